@@ -1,0 +1,37 @@
+# ---------------------------------------------------------------------------
+# Makefile  builds, own tests and sign-off of BOBNUL blocks
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG   := signoff/ctaz_amp.toml
+CELLS    := az_core
+
+export PDK_ROOT
+
+.PHONY: all test check clean
+
+# ---------------------------------------------------------------------------
+# Layouts
+# ---------------------------------------------------------------------------
+
+all: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl design/%.spice
+	@mkdir -p build/gds build/mag
+	$(MAGIC) layout/$*.tcl </dev/null > build/$*.magic.log 2>&1 || (tail -40 build/$*.magic.log; exit 1)
+	@test -s $@
+
+# ---------------------------------------------------------------------------
+# Own tests, then the one sign-off run
+# ---------------------------------------------------------------------------
+
+test:
+	tclsh tests/run.tcl
+
+check: all test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

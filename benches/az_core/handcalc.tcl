@@ -1,0 +1,193 @@
+# ---------------------------------------------------------------------------
+# handcalc.tcl  az_core gains by hand from the operating point
+# ---------------------------------------------------------------------------
+
+namespace eval handcalc {
+    variable tolerance 0.30
+    variable devices   {xm1 xm2 xm3 xm4 xm6 xm8 xm10}
+    variable pmos      {xm7 xm8 xm9 xm10}
+}
+
+# ---------------------------------------------------------------------------
+# Parsing
+# ---------------------------------------------------------------------------
+
+# Lines "xmN gm V gds V gmb V" and "name = V"; anything else after the op
+# marker is refused, so a changed ngspice output never reads as zero.
+proc handcalc::parse {text} {
+    variable devices
+    set op    [dict create]
+    set bench [dict create]
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "handcalc-begin"} { set inside 1; continue }
+        if {$line eq "handcalc-end"}   { set inside 0; continue }
+        if {!$inside || $line eq ""} continue
+        if {[regexp {^(xm\d+) gm (\S+) gds (\S+) gmb (\S+)$} $line -> dev gm gds gmb]} {
+            foreach value [list $gm $gds $gmb] {
+                if {![string is double -strict $value]} {
+                    error "handcalc: $dev has a value that is not a number: $value"
+                }
+            }
+            dict set op $dev [dict create gm $gm gds $gds gmb $gmb]
+        } elseif {[regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "handcalc: $name = $value is not a number"
+            }
+            dict set bench $name $value
+        } else {
+            error "handcalc: unparsed line: $line"
+        }
+    }
+    foreach dev $devices {
+        if {![dict exists $op $dev]} { error "handcalc: no operating point for $dev" }
+    }
+    foreach name {gain_db aux_gain_db} {
+        if {![dict exists $bench $name]} { error "handcalc: no bench figure $name" }
+    }
+    return [list $op $bench]
+}
+
+# ---------------------------------------------------------------------------
+# Small-signal model
+# ---------------------------------------------------------------------------
+
+# Output node of the right branch: NMOS cascode xm6 over the pairs xm2 and
+# xm4, PMOS cascode xm10 over the mirror output xm8.
+proc handcalc::cascode {gm gmb gds rsource} {
+    set ro [expr {1.0 / $gds}]
+    return [expr {$ro + $rsource + ($gm + $gmb) * $ro * $rsource}]
+}
+
+proc handcalc::gains {op} {
+    foreach dev {xm2 xm4 xm6 xm8 xm10} {
+        foreach key {gm gds gmb} { set $key.$dev [dict get $op $dev $key] }
+    }
+    set rpairs [expr {1.0 / ([set gds.xm2] + [set gds.xm4])}]
+    set rn [cascode [set gm.xm6]  [set gmb.xm6]  [set gds.xm6]  $rpairs]
+    set rp [cascode [set gm.xm10] [set gmb.xm10] [set gds.xm10] [expr {1.0 / [set gds.xm8]}]]
+    set rout [expr {$rn * $rp / ($rn + $rp)}]
+    set g1 [expr {0.5 * ([dict get $op xm1 gm] + [dict get $op xm2 gm])}]
+    set g5 [expr {0.5 * ([dict get $op xm3 gm] + [dict get $op xm4 gm])}]
+    return [dict create rout $rout rn $rn rp $rp g1 $g1 g5 $g5 \
+        a_on [expr {$g1 * $rout}] a_aux [expr {$g5 * $rout}] alpha [expr {$g1 / $g5}]]
+}
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+# Relative difference of the bench figure from the hand figure; both must be
+# positive, so a swapped sign or a missing figure never passes.
+proc handcalc::agrees {hand bench} {
+    variable tolerance
+    foreach value [list $hand $bench] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "handcalc: cannot compare '$hand' with '$bench'"
+        }
+    }
+    set difference [expr {abs($bench - $hand) / $hand}]
+    return [list [expr {$difference <= $tolerance}] $difference]
+}
+
+proc handcalc::compare {hand bench} {
+    set rows {}
+    set ok 1
+    set pairs [list \
+        A_on   [dict get $hand a_on]  [expr {pow(10, [dict get $bench gain_db] / 20.0)}] \
+        A'_on  [dict get $hand a_aux] [expr {pow(10, [dict get $bench aux_gain_db] / 20.0)}] \
+        alpha  [dict get $hand alpha] [expr {pow(10, ([dict get $bench gain_db] - [dict get $bench aux_gain_db]) / 20.0)}]]
+    foreach {name handvalue benchvalue} $pairs {
+        lassign [agrees $handvalue $benchvalue] pass difference
+        if {!$pass} { set ok 0 }
+        lappend rows [list $name $handvalue $benchvalue $difference $pass]
+    }
+    return [list $ok $rows]
+}
+
+# ---------------------------------------------------------------------------
+# Deck and run
+# ---------------------------------------------------------------------------
+
+proc handcalc::deck {root corner temp vdd} {
+    variable devices
+    variable pmos
+    set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+    set bench [read [set handle [open $root/benches/az_core/core.sp]]]
+    close $handle
+    regexp {(?s)\n(Vdd .*?\nXdut[^\n]*)\n} $bench -> circuit
+    set lines [list "* handcalc $corner $temp C $vdd V" \
+        ".lib $models/cornerMOSlv.lib mos_$corner" \
+        ".temp $temp" ".param vdd=$vdd" ".include $root/design/az_core.spice" \
+        $circuit ".control" "set num_threads=1" "op" "echo handcalc-begin"]
+    foreach dev $devices {
+        set model [expr {$dev in $pmos ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        set path "@n.xdut.$dev.n$model"
+        lappend lines "echo $dev gm \$&${path}\[gm\] gds \$&${path}\[gds\] gmb \$&${path}\[gmb\]"
+    }
+    lappend lines "echo handcalc-end" \
+        "ac dec 10 0.1 1e8" "meas ac gain_db find vdb(out) at=1" \
+        "alter vinp acmag=0" "alter vauxp acmag=1" \
+        "ac dec 10 0.1 1e8" "meas ac aux_gain_db find vdb(out) at=1" \
+        "echo handcalc-begin" "echo gain_db = \$&ac1.gain_db" \
+        "echo aux_gain_db = \$&aux_gain_db" "echo handcalc-end" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc handcalc::run {root folder corner temp vdd} {
+    file mkdir $folder
+    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
+    set handle [open $folder/handcalc.sp w]
+    puts -nonewline $handle [deck $root $corner $temp $vdd]
+    close $handle
+    set ::env(PDK) ihp-sg13g2
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b handcalc.sp 2>@1} output]
+    cd $here
+    if {$status} { error "handcalc: ngspice failed: [string range $output end-400 end]" }
+    return $output
+}
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+proc handcalc::main {argv} {
+    set root [file normalize [file join [file dirname [info script]] ../..]]
+    set corner tt; set temp 27; set vdd 1.2
+    foreach {key value} $argv {
+        switch -- $key {
+            --corner { set corner $value }
+            --temp   { set temp   $value }
+            --vdd    { set vdd    $value }
+            default  { error "handcalc: unknown option $key" }
+        }
+    }
+    lassign [parse [run $root $root/build/handcalc/$corner $corner $temp $vdd]] op bench
+    set hand [gains $op]
+    puts [format "%-6s %12s %12s %12s" device gm gds gmb]
+    foreach dev [lsort -dictionary [dict keys $op]] {
+        puts [format "%-6s %12.4e %12.4e %12.4e" $dev \
+            [dict get $op $dev gm] [dict get $op $dev gds] [dict get $op $dev gmb]]
+    }
+    puts [format "Rn = %.4g ohm  Rp = %.4g ohm  Rout = %.4g ohm" \
+        [dict get $hand rn] [dict get $hand rp] [dict get $hand rout]]
+    lassign [compare $hand $bench] ok rows
+    puts [format "%-6s %12s %12s %10s" figure hand bench difference]
+    foreach row $rows {
+        lassign $row name handvalue benchvalue difference pass
+        puts [format "%-6s %12.4g %12.4g %9.1f%% %s" $name $handvalue $benchvalue \
+            [expr {100 * $difference}] [expr {$pass ? "agrees" : "DIFFERS"}]]
+    }
+    return $ok
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {handcalc::main $argv} ok]} {
+        puts stderr $ok
+        exit 2
+    }
+    exit [expr {$ok ? 0 : 1}]
+}

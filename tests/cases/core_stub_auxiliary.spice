@@ -1,0 +1,13 @@
+* core_stub_auxiliary.spice  linear stand-in, G1 10 uS, G5 50 uS, 10 Mohm
+
+.subckt az_core VDD VSS INP INN AUXP AUXN OUT IBIAS
+G1    VSS  OUT   INP  INN  10u
+G5    VSS  OUT   AUXP AUXN 50u
+R0    OUT  REF   10Meg
+VREF  REF  VSS   0.74
+VXR   XR   VSS   0.5
+VVBN  VBN  VSS   0.8
+VTA   TAILA VSS  0.33
+RIB   IBIAS VSS  100k
+RDD   VDD  VSS   1Meg
+.ends az_core
