@@ -3,11 +3,12 @@
 * ---------------------------------------------------------------------------
 * Sources and load
 * ---------------------------------------------------------------------------
+.param vaux=0.74
 Vdd   vdd  0    {vdd}
 Iib   vdd  ibias 1u
 Vinp  inp  0    dc 0.6  ac 1
 Vinn  inn  0    dc 0.6
-Vauxp auxp 0    dc 0.74 ac 0
+Vauxp auxp 0    dc {vaux} ac 0
 Lfb   out  auxn 1G
 Cfb   auxn 0    1
 Cout  out  0    5p
