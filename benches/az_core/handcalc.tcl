@@ -116,7 +116,9 @@ proc handcalc::deck {root corner temp vdd} {
     set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
     set bench [read [set handle [open $root/benches/az_core/core.sp]]]
     close $handle
-    regexp {(?s)\n(Vdd .*?\nXdut[^\n]*)\n} $bench -> circuit
+    if {![regexp {(?s)^[^\n]*\n(.*?)\n\.control} $bench -> circuit]} {
+        error "handcalc: no circuit before .control in the core bench"
+    }
     set lines [list "* handcalc $corner $temp C $vdd V" \
         ".lib $models/cornerMOSlv.lib mos_$corner" \
         ".temp $temp" ".param vdd=$vdd" ".include $root/design/az_core.spice" \
