@@ -31,7 +31,13 @@ if {[lindex $argv 0] eq "--one"} {
     exit 0
 }
 
-set files [lsort [glob -nocomplain -directory [file join $root tests] *.test]]
+# Suites named on the command line, or every suite.
+if {[llength $argv]} {
+    set files {}
+    foreach name $argv { lappend files [file normalize $name] }
+} else {
+    set files [lsort [glob -nocomplain -directory [file join $root tests] *.test]]
+}
 if {$files eq ""} {
     puts "no test files"
     puts "0 passed, 1 failed"

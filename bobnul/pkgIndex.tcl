@@ -1,0 +1,10 @@
+# ---------------------------------------------------------------------------
+# pkgIndex.tcl  package index of BOBNUL
+# ---------------------------------------------------------------------------
+
+package ifneeded bobnul 0.1 [list apply {{dir} {
+    foreach file {bobnul.tcl units.tcl fourport.tcl tables.tcl} {
+        source [file join $dir $file]
+    }
+    package provide bobnul 0.1
+}} $dir]
