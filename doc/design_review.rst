@@ -97,3 +97,25 @@ The cases of the second review of the plan are listed in the following table, in
      - a signal step late in phase 2 is stored on Cm as a false offset
      - ``bobnul:unbuilt:step_bench``
      - open
+
+3. Equation core
+================
+
+The checks of the equation core that the design review found right are held by tests, as listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - check
+     - test or run
+     - state
+   * - every Table II cell, with the model-4 difference (33.4 kHz against a printed 3.3k)
+     - ``tests/table2.test`` on the copied tables, and the ``alpha_n_inverted`` fault caught by signoff
+     - shown
+   * - f_b as the lower of its two terms, against equation (15)
+     - ``tests/fourport.test`` (both orders, equality, and both forms printed at model 3)
+     - shown
+   * - chopper α for N = 1 (8/π²), squared form of (27), equation (31)
+     - the noise and chopper modules
+     - open
