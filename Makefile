@@ -10,7 +10,7 @@ CELLS    := az_core
 
 export PDK_ROOT
 
-.PHONY: all test check clean
+.PHONY: all test check plots clean
 
 # ---------------------------------------------------------------------------
 # Layouts
@@ -32,6 +32,13 @@ test:
 
 check: all test
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Generated documents, run by hand and committed
+# ---------------------------------------------------------------------------
+
+plots:
+	tclsh doc/plots/noise_psd.tcl
 
 clean:
 	rm -rf build

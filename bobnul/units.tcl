@@ -13,6 +13,7 @@ namespace eval bobnul::units {
         F     {F}
         Hz    {Hz}
         V     {V}
+        V^2/Hz {V^2/Hz V2/Hz}
         1     {}
     }
 }
