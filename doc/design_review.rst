@@ -116,6 +116,12 @@ The checks of the equation core that the design review found right are held by t
    * - f_b as the lower of its two terms, against equation (15)
      - ``tests/fourport.test`` (both orders, equality, and both forms printed at model 3)
      - shown
-   * - chopper α for N = 1 (8/π²), squared form of (27), equation (31)
-     - the noise and chopper modules
+   * - chopper α for N = 1 (8/π²) and the table of the lecture notes
+     - ``tests/chopper.test``
+     - shown
+   * - squared form of (27)
+     - ``tests/noise.test`` (``noise-eq27-limit`` and ``noise-eq27-printed``)
+     - shown
+   * - equation (31)
+     - the sizing module
      - open

@@ -49,7 +49,12 @@ test noise-image-sum-even {even images against the hand sum} -body {
 test noise-foldover-ratio {equation (11) over the AZ foldover estimate is 1.20} -body {
     set psd [bobnul::noise::psd $fast $white 100.0 20 n]
     set bandwidth [bobnul::noise::nulling_noise_bandwidth $fast]
-    near [expr {$psd / [bobnul::noise::foldover az $bandwidth 1000.0 1.0]}] 1.20 0.25
+    set ratio [expr {$psd / [bobnul::noise::foldover az $bandwidth 1000.0 1.0]}]
+    puts [format "image sum %.3f: odd %.3f, even %.3f, baseband %.4f; foldover ratio %.3f" $psd \
+        [bobnul::noise::psd $fast $white 100.0 20 n odd] \
+        [bobnul::noise::psd $fast $white 100.0 20 n even] \
+        [bobnul::noise::psd $fast $white 100.0 20 n baseband] $ratio]
+    near $ratio 1.20 0.25
 } -result 1
 
 test noise-image-range {the sum grows with its range, counted not timed} -body {

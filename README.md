@@ -13,7 +13,7 @@ The two commands are given in the following table. Both run from the repository 
 | `make` | builds every layout from its Magic script into `build/gds/` (now `az_core`) |
 | `make check` | the own tests (`make test`), then `signoff run signoff/ctaz_amp.toml` exactly once |
 
-The BOBNUL command is `bin/bobnul`. `bin/bobnul table2` recomputes Table II of the Finvers paper from its copied Table I, and `bin/bobnul fourport FILE` prints the gains, ratios, poles and zeros of one set of four-port parameters. The tool is described in `doc/bobnul.rst`.
+The BOBNUL command is `bin/bobnul`. `bin/bobnul table2` recomputes Table II of the Finvers paper from its copied Table I, `bin/bobnul fourport FILE` prints the gains, ratios, poles and zeros of one set of four-port parameters, `bin/bobnul noise 1 --freq 0.1,1,10` the output noise PSD of model 1, and `bin/bobnul chopper 1 3 5 15` the chopper gain loss. The tool is described in `doc/bobnul.rst`.
 
 `make test` runs the own tests alone and ends with a line `N passed, N failed`. A failing case listed in `signoff/pending` under `bobnul:miss:NAME` is reported as a listed miss and does not fail the run. `.ci/run` installs what is missing, calls `make check` and prints `signoff/pending`.
 
