@@ -196,7 +196,7 @@ As f tends to zero, (12) and (13) give |T_0|² = 1/(β A'_on)² for the nulling 
 
 The lecture notes Low Frequency Disturbances: Offset and Flicker Noise estimate the residual noise below the clock as 2B/f_ck · S_BB for auto-zero and 4B/f_ck · S_BB for correlated double sampling, with B the noise bandwidth of the circuit that is sampled. For the nulling loop in phase 1, a first-order loop with its corner at G5/(2π Cn), the tool takes B = (π/2) G5/(2π Cn) = G5/(4 Cn).
 
-The image sum is held against the estimate at one point: model 1 with Cm = Cn = 198.9 pF at a 1 kHz clock, so that x0 = G5/(2π C f_clk) = 4 and the nulling loop (2 kHz) is well above the clock, with white input noise, at f_clk/10. The hand calculation in ``tests/noise.test`` gives 13.92 for the odd images, 1.12 for the even images and 15.05 in all, against 2B/f_clk = 12.57, a ratio of 1.20. The test holds each within ±25 %, so a factor of 2 or a missing set of images fails. The run of ``tclsh tests/run.tcl tests/noise.test`` at commit COMMIT printed 13.884 (odd), 1.132 (even), 0.0032 (baseband) and 15.019 in all, a ratio of 1.195.
+The image sum is held against the estimate at one point: model 1 with Cm = Cn = 198.9 pF at a 1 kHz clock, so that x0 = G5/(2π C f_clk) = 4 and the nulling loop (2 kHz) is well above the clock, with white input noise, at f_clk/10. The hand calculation in ``tests/noise.test`` gives 13.92 for the odd images, 1.12 for the even images and 15.05 in all, against 2B/f_clk = 12.57, a ratio of 1.20. The test holds each within ±25 %, so a factor of 2 or a missing set of images fails. The run of ``tclsh tests/run.tcl tests/noise.test`` at commit 870543e printed 13.884 (odd), 1.132 (even), 0.0032 (baseband) and 15.019 in all, a ratio of 1.195.
 
 5.4 PSD of model 1
 ------------------
