@@ -231,6 +231,34 @@ The sizing was changed three times to bring A'_on to 40 dB at every corner and c
 
 Attempt 1 was run with plain ngspice in a scratch folder before the first commit, and its netlist was not kept. Attempt 2 is the netlist of commit 3d6dbde with XM1 and XM2 at ``w=4u l=8u``, run with ``signoff sim signoff/ctaz_amp.toml core --schematic`` on a patched copy. Attempt 3 is the committed design. Gain-boosted cascodes were not tried, because every corner and both crossings met 40 dB at 0.74 V after attempt 3. They remain the next step for the hold-range case at ff 85 C, with a cascode bias that does not follow the auxiliary level down.
 
+The hold-range case at ff 85 C 1.14 V was tried twice more on patched copies of commit 2840452, with ``signoff sim signoff/ctaz_amp.toml core --schematic --corner ff_cold --at temp=85 --at vdd=1.14 --at vaux=0.64,0.74``. The results are given in the following table, with the committed design for reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - at 0.64 V
+     - at 0.74 V
+     - worst at the corners
+   * - committed
+     - as attempt 3 above
+     - 33.3 dB
+     - 40.3 dB
+     - 45.9 dB (ss_hot)
+   * - 4
+     - primary pair at W = 10 µm and NMOS cascodes at W = 32 µm (lower saturation voltages)
+     - 29.4 dB
+     - 35.6 dB
+     - 45.4 dB (ss_hot)
+   * - 5
+     - PMOS mirror and cascodes at W = 32 µm
+     - 33.3 dB
+     - 40.8 dB
+     - 46.1 dB (ss_hot)
+
+Neither widens the window, because the limit is the stack itself. With the inputs at 0.6 V the primary tail sits at 0.33 V at ff 85 C, and the primary pair and the NMOS cascode each need about 0.16 V to 0.17 V, so OUT must stay above about 0.66 V whatever the bias. Below that level the gain can only come back if the stage tolerates a cascode in triode, as gain-boosted cascodes do, or if the hold range is moved up. Gain boosting has not been tried. The row stays listed in ``signoff/pending`` with 33.3 dB as the best figure.
+
 6. Run times
 ============
 
