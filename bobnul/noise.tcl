@@ -174,22 +174,24 @@ proc bobnul::noise::psd {values noise f {range 20} {sources {n m}} {images all}}
 # Low-frequency noise, equation (27)
 # ---------------------------------------------------------------------------
 
+# Low-frequency gains of the nulling and main noise, beta A'on and
+# beta A'on alpha_n/alpha_m.
+proc bobnul::noise::suppression {values} {
+    set gains [bobnul::fourport::gains $values]
+    set nulling [expr {[dict get $values beta] * [dict get $gains A'_on]}]
+    list $nulling [expr {$nulling * [dict get $gains alpha_n] / [dict get $gains alpha_m]}]
+}
+
 # Squared form, the f -> 0 limit of |T0|^2 S from (12) and (13). The paper
 # prints (27) without the squares.
 proc bobnul::noise::low_frequency {values noise f} {
-    set gains [bobnul::fourport::gains $values]
-    set beta [dict get $values beta]
-    set nulling [expr {$beta * [dict get $gains A'_on]}]
-    set main [expr {$nulling * [dict get $gains alpha_n] / [dict get $gains alpha_m]}]
+    lassign [suppression $values] nulling main
     set S [input [check $noise] $f]
     expr {$S / ($nulling * $nulling) + $S / ($main * $main)}
 }
 
 proc bobnul::noise::low_frequency_printed {values noise f} {
-    set gains [bobnul::fourport::gains $values]
-    set beta [dict get $values beta]
-    set nulling [expr {$beta * [dict get $gains A'_on]}]
-    set main [expr {$nulling * [dict get $gains alpha_n] / [dict get $gains alpha_m]}]
+    lassign [suppression $values] nulling main
     set S [input [check $noise] $f]
     expr {$S / $nulling + $S / $main}
 }
