@@ -189,7 +189,8 @@ proc bobnul::tables::table2 {table1} {
 
 # A recomputed value agrees with a printed cell when, rounded at the
 # printed cell's last significant digit, it gives the printed number.
-# Trailing zeros of a whole number are not significant (290 has two digits).
+# Trailing zeros of a whole number count only up to two significant digits
+# (290 and 100 are read to the tens).
 proc bobnul::tables::agrees {cell value scale} {
     if {![regexp {^(\d+)(?:\.(\d+))?(k?)$} $cell -> whole fraction suffix]} {
         refuse cell $cell "not a number"
@@ -202,8 +203,8 @@ proc bobnul::tables::agrees {cell value scale} {
     } elseif {$whole == 0} {
         set step 1.0
     } else {
-        set zeros [expr {[string length $whole] - [string length [string trimright $whole 0]]}]
-        set step [expr {10.0 ** $zeros}]
+        set digits [string length [string trimright $whole 0]]
+        set step [expr {10.0 ** max(0, [string length $whole] - max(2, $digits))}]
     }
     set rounded [expr {round($value / $scale / $step) * $step}]
     expr {abs($rounded - $printed) < 0.5 * $step}

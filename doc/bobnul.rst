@@ -106,7 +106,7 @@ Equation (17) is printed with two forms, f_e/(G2 G4 R3/G1) and f_b/(A'_on α_n/�
 
 Table I and Table II are copied from the paper by ``make -C tests/fixtures`` (``sed -n`` on the paper's lines, found by its title) into ``tests/fixtures/finvers_table1.txt`` and ``finvers_table2.txt``. The copies are generated files and say so in their first line. The Table I reader takes a blank unit cell to have the unit of the row above (R_2 and R_3 in MΩ, G_2 to G_5 in µA/V, C_n and C_sh in nF), except for β, which has no unit. It drops the footnote mark after a clock value and takes ``-`` as an empty cell.
 
-``tests/table2.test`` compares every cell of Table II, models 1 to 4, with the value recomputed from Table I, rounded at the printed cell's last significant digit (the trailing zeros of a whole number are not significant, so 294 agrees with a printed 290). Every cell agrees, except the one below. The recomputed table, as ``bin/bobnul table2`` printed it at commit c115e1a, is given in the following table.
+``tests/table2.test`` compares every cell of Table II, models 1 to 4, with the value recomputed from Table I, rounded at the printed cell's last significant digit (the trailing zeros of a whole number count only up to two significant digits, so 294 agrees with a printed 290 and a printed 100 is read to the tens). Every cell agrees, except the one below. The recomputed table, as ``bin/bobnul table2`` printed it at commit c115e1a, is given in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -62,9 +62,14 @@ test table2-digits-below {21.49 does not round to a printed 22, 21.5 does} -body
     list [bobnul::tables::agrees 22 21.49 1.0] [bobnul::tables::agrees 22 21.5 1.0]
 } -result {0 1}
 
-test table2-digits-whole-zeros {trailing zeros of a whole number are not significant} -body {
+test table2-digits-whole-zeros {a printed 290 is read to the tens} -body {
     list [bobnul::tables::agrees 290 294 1.0] [bobnul::tables::agrees 290 295 1.0]
 } -result {1 0}
+
+test table2-digits-hundred {a printed 100 is read to the tens, so 140 does not agree} -body {
+    list [bobnul::tables::agrees 100 104.9 1.0] [bobnul::tables::agrees 100 105.1 1.0] \
+         [bobnul::tables::agrees 100 140 1.0]
+} -result {1 0 0}
 
 test table2-digits-kilo {a k cell is read in thousands} -body {
     list [bobnul::tables::agrees 2.6k 2571 1.0] [bobnul::tables::agrees 2.6k 2649 1.0] \
