@@ -164,6 +164,18 @@ test fourport-clock-high-past {10.001 MHz is refused} -body {
     bobnul::fourport::read {fclk 10.001MHz}
 } -returnCodes error -result {bobnul: fclk = '10.001MHz': above 1e7 Hz}
 
+test fourport-beta-inside {a feedback factor of 1 is accepted} -body {
+    dict get [bobnul::fourport::read {beta 1}] beta
+} -result 1.0
+
+test fourport-beta-past {a feedback factor of 1.001 is refused} -body {
+    bobnul::fourport::read {beta 1.001}
+} -returnCodes error -result {bobnul: beta = '1.001': above 1.0}
+
+test fourport-cap-small {a capacitance just above zero is accepted} -body {
+    expr {[dict get [bobnul::fourport::read {Cn 1e-30}] Cn] > 0}
+} -result 1
+
 # ---------------------------------------------------------------------------
 # Bad input on the command line
 # ---------------------------------------------------------------------------

@@ -137,6 +137,14 @@ test noise-range-garbled {a range that is not a whole number} -body {
     bobnul::noise::psd $model1 $flicker 1.0 2.5
 } -returnCodes error -result {bobnul: range = '2.5': must be a whole number, at least 0}
 
+test noise-range-zero {a range of 0 gives the baseband alone} -body {
+    expr {[bobnul::noise::psd $model1 $flicker 1.0 0] == [bobnul::noise::psd $model1 $flicker 1.0 20 {n m} baseband]}
+} -result 1
+
+test noise-range-negative {a range of -1 is refused} -body {
+    bobnul::noise::psd $model1 $flicker 1.0 -1
+} -returnCodes error -result {bobnul: range = '-1': must be a whole number, at least 0}
+
 test noise-on-clock-multiple {a frequency on a clock multiple with flicker noise} -body {
     bobnul::noise::psd $model1 $flicker 200.0
 } -returnCodes error -result {bobnul: f = '200.0': on a multiple of fclk, where an image of the flicker term is infinite}
