@@ -262,4 +262,4 @@ Neither widens the window, because the limit is the stack itself. With the input
 6. Run times
 ============
 
-The whole CI run took 8 s on 8 cores (``bash .ci/run``, ``real`` of ``time``). The sign-off groups took 5.8 s (drc), 0.8 s (lvs), 0.8 s (pex) and 3.4 s (spec, 33 core runs), as ``report.json`` records them. The layout script runs in about 1.6 s.
+The whole CI run took 8 s on 8 cores (``bash .ci/run``, ``real`` of ``time``). The sign-off groups took 5.8 s (drc), 0.8 s (lvs), 0.8 s (pex) and 3.4 s (spec, 33 core runs), as ``report.json`` records them. The layout script ran in 1.0 s (``make all`` after removing ``build/gds`` and ``build/mag``, at commit f704a6b, timed with GNU time).
