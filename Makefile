@@ -10,7 +10,7 @@ CELLS    := az_core
 
 export PDK_ROOT
 
-.PHONY: all test check plots clean
+.PHONY: all test check plots examples clean
 
 # ---------------------------------------------------------------------------
 # Layouts
@@ -39,6 +39,9 @@ check: all test
 
 plots:
 	tclsh doc/plots/noise_psd.tcl
+
+examples:
+	tclsh doc/examples/table1_model.tcl 1
 
 clean:
 	rm -rf build

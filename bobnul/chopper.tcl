@@ -101,6 +101,9 @@ proc bobnul::chopper::printed {filename} {
     foreach line [bobnul::tables::lines $filename] {
         set label [lindex $line 0]
         if {![dict exists $names $label]} continue
+        if {[dict exists $cells [dict get $names $label]]} {
+            refuse [dict get $names $label] [join [lrange $line 1 end] " "] "row given twice"
+        }
         dict set cells [dict get $names $label] [lrange $line 1 end]
     }
     foreach {label name} $rows {

@@ -5,21 +5,22 @@
 namespace eval bobnul::fourport {
     namespace path ::bobnul
 
-    # key, then dimension, lower bound and upper bound (empty: none)
+    # key, then dimension, lower and upper bound; the bounds keep every
+    # figure of the model and of the noise sums a finite double
     variable keys {
-        R1    {ohm  positive {}}
-        R2    {ohm  positive {}}
-        R3    {ohm  positive {}}
-        G1    {A/V  positive {}}
-        G2    {A/V  positive {}}
-        G3    {A/V  positive {}}
-        G4    {A/V  positive {}}
-        G5    {A/V  positive {}}
-        Cm    {F    positive {}}
-        Cn    {F    positive {}}
-        Csh   {F    positive {}}
-        fclk  {Hz   1.0      1e7}
-        beta  {1    positive 1.0}
+        R1    {ohm  1.0     1e15}
+        R2    {ohm  1.0     1e15}
+        R3    {ohm  1.0     1e15}
+        G1    {A/V  1e-15   10.0}
+        G2    {A/V  1e-15   10.0}
+        G3    {A/V  1e-15   10.0}
+        G4    {A/V  1e-15   10.0}
+        G5    {A/V  1e-15   10.0}
+        Cm    {F    1e-18   1.0}
+        Cn    {F    1e-18   1.0}
+        Csh   {F    1e-18   1.0}
+        fclk  {Hz   1.0     1e7}
+        beta  {1    1e-6    1.0}
     }
     variable pi 3.14159265358979323846
 }
@@ -54,18 +55,20 @@ proc bobnul::fourport::check {values needed {texts {}}} {
             refuse $key "" "missing"
         }
         set value [dict get $values $key]
-        set given [expr {[dict exists $texts $key] ? [dict get $texts $key] : $value}]
-        if {![string is double -strict $value]} {
+        set given $value
+        if {[dict exists $texts $key]} { set given [dict get $texts $key] }
+        if {![finite $value]} {
             refuse $key $given "not a number"
         }
         lassign [dict get $keys $key] dimension lower upper
         set unit [expr {$dimension eq "1" ? "" : " $dimension"}]
-        if {$lower eq "positive"} {
-            if {$value <= 0} { refuse $key $given "must be greater than zero" }
-        } elseif {$value < $lower} {
+        if {$value <= 0} {
+            refuse $key $given "must be greater than zero"
+        }
+        if {$value < $lower} {
             refuse $key $given "below $lower$unit"
         }
-        if {$upper ne "" && $value > $upper} {
+        if {$value > $upper} {
             refuse $key $given "above $upper$unit"
         }
     }

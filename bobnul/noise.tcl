@@ -6,11 +6,15 @@ namespace eval bobnul::noise {
     namespace path ::bobnul
     variable pi 3.14159265358979323846
 
-    # noise keys, then dimension and lower bound
+    # noise keys, then dimension, lower and upper bound (zero: may be 0)
     variable keys {
-        S_BB  {V^2/Hz  positive}
-        fk    {Hz      zero}
+        S_BB  {V^2/Hz  1e-30  1.0}
+        fk    {Hz      zero   1e9}
     }
+
+    # frequencies and image range that keep the sums finite
+    variable frequency_bounds {1e-9 1e10}
+    variable range_bound      1000
 }
 
 # ---------------------------------------------------------------------------
@@ -39,7 +43,9 @@ proc bobnul::noise::cabs2 {a} {
     expr {$re * $re + $im * $im}
 }
 
+# cosh and sinh overflow above about 710, where coth is 1 to the last digit
 proc bobnul::noise::coth {x} {
+    if {abs($x) > 20.0} { return [expr {$x > 0 ? 1.0 : -1.0}] }
     expr {cosh($x) / sinh($x)}
 }
 
@@ -59,13 +65,47 @@ proc bobnul::noise::check {noise} {
     }
     dict for {key entry} $keys {
         if {![dict exists $noise $key]} { refuse $key "" "missing" }
-        set value [dict get $noise $key]
-        if {![string is double -strict $value]} { refuse $key $value "not a number" }
-        lassign $entry dimension lower
-        if {$lower eq "positive" && $value <= 0} { refuse $key $value "must be greater than zero" }
-        if {$lower eq "zero" && $value < 0} { refuse $key $value "must not be negative" }
+        check_value $key [dict get $noise $key]
     }
     return $noise
+}
+
+# One noise input inside its bounds, named as the caller gives it.
+proc bobnul::noise::check_value {key value {name ""} {given ""}} {
+    variable keys
+    if {$name eq ""} { set name $key }
+    if {$given eq ""} { set given $value }
+    lassign [dict get $keys $key] dimension lower upper
+    if {![finite $value]} { refuse $name $given "not a number" }
+    if {$lower eq "zero"} {
+        if {$value < 0} { refuse $name $given "must not be negative" }
+    } elseif {$value <= 0} {
+        refuse $name $given "must be greater than zero"
+    } elseif {$value < $lower} {
+        refuse $name $given "below $lower $dimension"
+    }
+    if {$value > $upper} { refuse $name $given "above $upper $dimension" }
+    return $value
+}
+
+# A frequency inside the bounds, named as given.
+proc bobnul::noise::check_frequency {key f {given ""}} {
+    variable frequency_bounds
+    lassign $frequency_bounds lower upper
+    if {$given eq ""} { set given $f }
+    if {![finite $f]} { refuse $key $given "not a number" }
+    if {$f <= 0} { refuse $key $given "must be a frequency above zero" }
+    if {$f < $lower} { refuse $key $given "below $lower Hz" }
+    if {$f > $upper} { refuse $key $given "above $upper Hz" }
+    return $f
+}
+
+proc bobnul::noise::check_range {range {key range}} {
+    variable range_bound
+    if {![regexp {^[0-9]{1,9}$} $range] || [scan $range %d] > $range_bound} {
+        refuse $key $range "must be a whole number from 0 to $range_bound"
+    }
+    scan $range %d
 }
 
 # S(f) = S_BB (1 + fk/|f|)
@@ -135,15 +175,19 @@ proc bobnul::noise::image {values source x f} {
 # Output PSD, equation (11)
 # ---------------------------------------------------------------------------
 
-# Sum over -range <= x <= range of |T_x(f)|^2 S(f - x fclk) for the chosen
+# One term of (11), |T_x(f)|^2 S(f - x fclk), for source n or m.
+proc bobnul::noise::term {values noise source x f} {
+    set shifted [expr {$f - $x * [dict get $values fclk]}]
+    expr {[cabs2 [image $values $source $x $f]] * [input $noise $shifted]}
+}
+
+# Sum over -range <= x <= range of the terms of (11) for the chosen
 # sources (n nulling, m main) and images (all, baseband, odd, even).
 proc bobnul::noise::psd {values noise f {range 20} {sources {n m}} {images all}} {
     bobnul::fourport::check $values {R1 R2 R3 G1 G2 G3 G4 G5 Cm Cn Csh fclk beta}
     check $noise
-    if {![string is double -strict $f] || $f <= 0} { refuse f $f "must be a frequency above zero" }
-    if {![string is integer -strict $range] || $range < 0} {
-        refuse range $range "must be a whole number, at least 0"
-    }
+    check_frequency f $f
+    set range [check_range $range]
     foreach source $sources {
         if {$source ni {n m}} { refuse source $source "must be n or m" }
     }
@@ -161,13 +205,11 @@ proc bobnul::noise::psd {values noise f {range 20} {sources {n m}} {images all}}
             odd      { if {$x % 2 == 0} continue }
             even     { if {$x == 0 || $x % 2} continue }
         }
-        set shifted [expr {$f - $x * $fclk}]
         foreach source $sources {
-            set gain [cabs2 [image $values $source $x $f]]
-            set total [expr {$total + $gain * [input $noise $shifted]}]
+            set total [expr {$total + [term $values $noise $source $x $f]}]
         }
     }
-    return $total
+    finite_result psd $total
 }
 
 # ---------------------------------------------------------------------------
@@ -177,6 +219,7 @@ proc bobnul::noise::psd {values noise f {range 20} {sources {n m}} {images all}}
 # Low-frequency gains of the nulling and main noise, beta A'on and
 # beta A'on alpha_n/alpha_m.
 proc bobnul::noise::suppression {values} {
+    bobnul::fourport::check $values {beta}
     set gains [bobnul::fourport::gains $values]
     set nulling [expr {[dict get $values beta] * [dict get $gains A'_on]}]
     list $nulling [expr {$nulling * [dict get $gains alpha_n] / [dict get $gains alpha_m]}]
@@ -185,12 +228,14 @@ proc bobnul::noise::suppression {values} {
 # Squared form, the f -> 0 limit of |T0|^2 S from (12) and (13). The paper
 # prints (27) without the squares.
 proc bobnul::noise::low_frequency {values noise f} {
+    check_frequency f $f
     lassign [suppression $values] nulling main
     set S [input [check $noise] $f]
     expr {$S / ($nulling * $nulling) + $S / ($main * $main)}
 }
 
 proc bobnul::noise::low_frequency_printed {values noise f} {
+    check_frequency f $f
     lassign [suppression $values] nulling main
     set S [input [check $noise] $f]
     expr {$S / $nulling + $S / $main}
@@ -209,7 +254,7 @@ proc bobnul::noise::nulling_noise_bandwidth {values} {
 
 proc bobnul::noise::foldover {kind bandwidth fclk S_BB} {
     foreach {key value} [list B $bandwidth fclk $fclk S_BB $S_BB] {
-        if {![string is double -strict $value]} { refuse $key $value "not a number" }
+        if {![finite $value]} { refuse $key $value "not a number" }
         if {$value <= 0} { refuse $key $value "must be greater than zero" }
     }
     if {$fclk < 1.0 || $fclk > 1e7} { refuse fclk $fclk "outside 1 Hz to 1e7 Hz" }

@@ -59,17 +59,10 @@ namespace eval bobnul::tables {
 # ---------------------------------------------------------------------------
 
 proc bobnul::tables::lines {filename} {
-    if {![file readable $filename]} {
-        refuse fixture $filename "cannot be read"
-    }
-    set handle [open $filename]
-    fconfigure $handle -encoding utf-8
-    set text [read $handle]
-    close $handle
     set rows {}
-    foreach line [split $text \n] {
+    foreach line [split [read_text fixture $filename] \n] {
         if {[string match "#*" $line]} continue
-        lappend rows [split [string trimright $line \n] \t]
+        lappend rows [split $line \t]
     }
     return $rows
 }
@@ -91,6 +84,9 @@ proc bobnul::tables::table1 {filename} {
         set symbol [lindex $cells 0]
         if {![dict exists $symbols $symbol]} continue
         lassign [dict get $symbols $symbol] key dimension
+        if {$symbol in $seen} {
+            refuse $symbol [join $cells " "] "row given twice"
+        }
         if {[llength $cells] != 7} {
             refuse $symbol [join $cells " "] "expected five models and a unit"
         }
@@ -139,6 +135,9 @@ proc bobnul::tables::table2_printed {filename} {
         set label [lindex $cells 0]
         if {![dict exists $labels $label]} continue
         lassign [dict get $labels $label] figure unit
+        if {[dict exists $printed $figure]} {
+            refuse $label [join $cells " "] "row given twice"
+        }
         if {[llength $cells] != 6 || [string trim [lindex $cells 5]] ne $unit} {
             refuse $label [join $cells " "] "expected four models and unit '$unit'"
         }

@@ -10,6 +10,7 @@ lappend auto_path $root
 package require bobnul
 
 set fixture [file join $root tests fixtures chopper_table.txt]
+source [file join $root tests lib command.tcl]
 set scratch [file join $root build tests chopper]
 file mkdir $scratch
 set pi 3.14159265358979323846
@@ -141,19 +142,7 @@ test chopper-table-empty {a table without N is refused} -body {
 # ---------------------------------------------------------------------------
 
 proc fixture_variant {name from to} {
-    set handle [open $::fixture]
-    fconfigure $handle -encoding utf-8
-    set text [read $handle]
-    close $handle
-    if {![regsub -line -- $from $text $to text]} {
-        error "variant $name: pattern not found"
-    }
-    set filename [file join $::scratch $name.txt]
-    set handle [open $filename w]
-    fconfigure $handle -encoding utf-8
-    puts -nonewline $handle $text
-    close $handle
-    return $filename
+    text_variant $::fixture [file join $::scratch $name.txt] $from $to
 }
 
 test chopper-fixture-garbled-alpha {an alpha cell that is not a number} -body {
@@ -185,16 +174,7 @@ test chopper-fixture-missing-file {a copy that does not exist} -body {
 # ---------------------------------------------------------------------------
 
 proc chopper_command {args} {
-    set status [catch {
-        exec tclsh $::root/bin/bobnul chopper {*}$args >$::scratch/out 2>$::scratch/err
-    }]
-    set texts {}
-    foreach stream {out err} {
-        set handle [open $::scratch/$stream]
-        lappend texts [string trim [read $handle]]
-        close $handle
-    }
-    list $status {*}$texts
+    bobnul_run $::scratch chopper {*}$args
 }
 
 test chopper-command-table {bobnul chopper 1 3 5 15 prints the table} -body {

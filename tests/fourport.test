@@ -9,24 +9,16 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path $root
 package require bobnul
 
+source [file join $root tests lib command.tcl]
 set scratch [file join $root build tests fourport]
 file mkdir $scratch
 set pi 3.14159265358979323846
 
-# Model 1 of Table I, as a parameter file would give it.
-set model1 {R1 20M R2 0.2M R3 20M G1 500u G2 5u G3 500u G4 500u G5 5u
-            Cm 100n Cn 100n Csh 10n fclk 100 beta 1}
+# Model 1 of the copied Table I, in SI units.
+set model1 [dict get [bobnul::tables::table1 $root/tests/fixtures/finvers_table1.txt] 1]
 
 proc near {value expected {relative 1e-3}} {
     expr {abs($value - $expected) <= $relative * abs($expected)}
-}
-
-proc write_file {name text} {
-    set handle [open [file join $::scratch $name] w]
-    fconfigure $handle -encoding utf-8
-    puts -nonewline $handle $text
-    close $handle
-    return [file join $::scratch $name]
 }
 
 proc parameter_file {name changes {drop {}}} {
@@ -34,26 +26,11 @@ proc parameter_file {name changes {drop {}}} {
     foreach key $drop { dict unset texts $key }
     set lines {}
     dict for {key text} $texts { lappend lines "$key $text" }
-    write_file $name [join $lines \n]\n
+    write_text [file join $::scratch $name] [join $lines \n]\n
 }
 
-# Runs bin/bobnul; gives exit code, standard output and standard error.
 proc bobnul_command {args} {
-    set status [catch {
-        exec tclsh $::root/bin/bobnul {*}$args >$::scratch/stdout 2>$::scratch/stderr
-    } result options]
-    set texts {}
-    foreach stream {stdout stderr} {
-        set handle [open $::scratch/$stream]
-        lappend texts [string trim [read $handle]]
-        close $handle
-    }
-    set code 0
-    if {$status} {
-        set errorcode [dict get $options -errorcode]
-        set code [expr {[lindex $errorcode 0] eq "CHILDSTATUS" ? [lindex $errorcode 2] : -1}]
-    }
-    list $code {*}$texts
+    bobnul_run $::scratch {*}$args
 }
 
 # ---------------------------------------------------------------------------
@@ -140,7 +117,7 @@ test fourport-poles-model1 {poles and zeros of model 1} -body {
 
 test fourport-units {prefixes and units} -body {
     lmap {text dimension expected} {
-        500u A/V 5e-4  500uA/V A/V 5e-4  500uS A/V 5e-4  20M ohm 2e7
+        500u A/V 5e-4  500uA/V A/V 5e-4  500uS A/V 5e-4  20Meg ohm 2e7
         20MOhm ohm 2e7  100nF F 1e-7  1kHz Hz 1e3
         5\u00b5A/V A/V 5e-6  20M\u03a9 ohm 2e7
     } {
@@ -172,9 +149,13 @@ test fourport-beta-past {a feedback factor of 1.001 is refused} -body {
     bobnul::fourport::read {beta 1.001}
 } -returnCodes error -result {bobnul: beta = '1.001': above 1.0}
 
-test fourport-cap-small {a capacitance just above zero is accepted} -body {
-    expr {[dict get [bobnul::fourport::read {Cn 1e-30}] Cn] > 0}
-} -result 1
+test fourport-cap-small {a capacitance of 1 aF is accepted} -body {
+    dict get [bobnul::fourport::read {Cn 1e-18}] Cn
+} -result 1e-18
+
+test fourport-cap-too-small {a capacitance just below 1 aF is refused} -body {
+    bobnul::fourport::read {Cn 0.999e-18}
+} -returnCodes error -result {bobnul: Cn = '0.999e-18': below 1e-18 F}
 
 # ---------------------------------------------------------------------------
 # Bad input on the command line
@@ -182,7 +163,7 @@ test fourport-cap-small {a capacitance just above zero is accepted} -body {
 
 test fourport-command-model1 {the command prints the model 1 gains} -body {
     lassign [bobnul_command fourport [parameter_file good.txt {}]] code output
-    list $code [regexp -line {^A'_on\s+= 100$} $output]
+    list $code [regexp -line {^A'_on\s+= 100 V/V$} $output]
 } -result {0 1}
 
 foreach {name changes drop message} {
@@ -208,13 +189,7 @@ foreach {name changes drop message} {
 # ---------------------------------------------------------------------------
 
 proc table1_variant {name from to} {
-    set handle [open $::root/tests/fixtures/finvers_table1.txt]
-    fconfigure $handle -encoding utf-8
-    set text [read $handle]
-    close $handle
-    set changed [regsub -line -- $from $text $to text]
-    if {!$changed} { error "variant $name: pattern not found" }
-    write_file $name.txt $text
+    text_variant $::root/tests/fixtures/finvers_table1.txt [file join $::scratch $name.txt] $from $to
 }
 
 test fourport-table1-inherited-unit {blank unit cells take the unit above} -body {

@@ -20,11 +20,10 @@ set scales  {A_om 1e6 A'_om 1e3 A_on 1e3 A'_on 1.0 alpha_m 1.0 alpha_n 1.0
 # ---------------------------------------------------------------------------
 
 # One test for each cell, named after the figure and the model, so a
-# failing cell names itself. The model-4 cell of G5/2 pi Cn is the
-# documented discrepancy below.
+# failing cell names itself. The model-4 cell of G5/2 pi Cn fails against
+# its printed 3.3k and is a listed miss, with the discrepancy test below.
 foreach figure [dict keys $printed] {
     foreach model {1 2 3 4} {
-        if {$figure eq "held_n" && $model == 4} continue
         lassign [dict get $printed $figure $model] cell
         set name [string map {' p} "table2-$figure-$model"]
         test $name "Table II $figure, model $model, printed $cell" -body {
