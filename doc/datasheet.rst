@@ -8,7 +8,7 @@ BOBNUL datasheet
 1.1 Description
 ---------------
 
-``az_core`` is the four-port input stage of both amplifiers of ``ctaz_amp``. An NMOS primary pair (INP, INN) and an NMOS auxiliary pair (AUXP, AUXN) share their drains at the sources of two telescopic NMOS cascodes. A wide-swing PMOS cascode mirror folds the two branches into the single-ended output OUT. The primary pair draws 2 x 1.9 µA and the auxiliary pair 2 x 0.6 µA, mirrored from the 1 µA sunk into IBIAS. The cascode gate sits one long diode above the auxiliary tail, so the cascode sources follow the auxiliary input level, and the PMOS cascode gate is a weak PMOS diode below VDD. Only ``sg13_lv_nmos`` and ``sg13_lv_pmos`` are used, with 19 devices. The netlist is ``design/az_core.spice`` and the layout is drawn by ``layout/az_core.tcl``.
+``az_core`` is the four-port input stage of the nulling amplifier of ``ctaz_amp``, and the main amplifier will use the same topology with short channels. An NMOS primary pair (INP, INN) and an NMOS auxiliary pair (AUXP, AUXN) share their drains at the sources of two telescopic NMOS cascodes. A wide-swing PMOS cascode mirror folds the two branches into the single-ended output OUT. By the device ratios of the netlist, the 1 µA sunk into IBIAS is mirrored as 3.5 µA into the primary tail and 1.7 µA into the auxiliary tail, of which 0.5 µA feeds the cascode-gate diode. The cascode gate sits one long diode above the auxiliary tail, so the cascode sources follow the auxiliary input level, and the PMOS cascode gate is a weak PMOS diode below VDD. Only ``sg13_lv_nmos`` and ``sg13_lv_pmos`` are used, with 19 devices. The netlist is ``design/az_core.spice`` and the layout is drawn by ``layout/az_core.tcl``.
 
 1.2 Pins
 --------
@@ -51,7 +51,7 @@ The internal nets XL, XR, YL, VBN, VBP, TAILP and TAILA are labelled in the top 
 1.3 Core figures
 ----------------
 
-The figures were measured with the core bench (``benches/az_core/core.sp``) on the netlist extracted from the layout, by the one ``signoff run signoff/ctaz_amp.toml`` of ``bash .ci/run`` at commit 3d6dbde. The primary inputs sit at 0.6 V, the auxiliary inputs at 0.74 V, the auxiliary loop is closed at DC through 1 GH and 1 F, and OUT drives 5 pF. The figures at each corner are given in the following table.
+The figures were measured with the core bench (``benches/az_core/core.sp``) on the netlist extracted from the layout, by the one ``signoff run signoff/ctaz_amp.toml`` of ``bash .ci/run`` at commit 3d6dbde, and again by ``signoff sim signoff/ctaz_amp.toml core`` at commit dce6443 with the same figures. The primary inputs sit at 0.6 V, the auxiliary inputs at 0.74 V, the auxiliary loop is closed at DC through 1 GH and 1 F, and OUT drives 5 pF. The figures at each corner are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The row ``core_aux_gain`` requires A'_on of at least 40 dB at every corner, and 
 1.4 Crossings and hold range
 ----------------------------
 
-The crossings of the ranges, run in CI as own rows, are given in the following table. The auxiliary inputs are at 0.74 V unless a range is given.
+The crossings of the ranges are own rows of the sign-off, and their figures come from the same two runs. They are given in the following table. The auxiliary inputs are at 0.74 V unless a range is given.
 
 .. list-table::
    :header-rows: 1
@@ -116,9 +116,9 @@ The crossings of the ranges, run in CI as own rows, are given in the following t
      - 33.31 (0.64 V)
      - missed, listed in ``signoff/pending``
 
-The last case and the attempts behind the sizing are in the report ``doc/runs/az_core-core.rst``.
+The hold range at ff 85 C 1.14 V is the condition of the own row ``core_aux_gain_ff_hot_hold`` (0.64 V to 0.76 V). That case and the attempts behind the sizing are in the report az_core core bench and hand check (``doc/runs/az_core-core.rst``), sections 4 to 6.
 
 1.5 Layout
 ----------
 
-The layout is 105.5 µm by 101.1 µm (10581 µm²), with 252 fF of extracted wiring capacitance. The primary and auxiliary pairs are each one common-centroid row (ABBA) with a dummy at both ends, and every other row has end dummies too. The NMOS devices are inside one closed ptap ring tied to VSS and the PMOS devices inside one closed ntap ring tied to VDD, with tap strips across each ring between rows. Metal5 and TopMetal1 are left free for the MIM capacitors of ``ctaz_amp``. DRC and LVS are clean in the sign-off of commit 3d6dbde.
+The layout script prints a bounding box of 105.50 µm by 101.11 µm (``make all`` at commit dce6443). The sign-off gives an area of 10581 µm² (``az_core.area_um2``) and 252 fF of extracted wiring capacitance (``az_core.wiring_fF``), from ``signoff run signoff/ctaz_amp.toml --only drc,lvs,pex`` at commit dce6443. The primary and auxiliary pairs are each one common-centroid row (ABBA) with a dummy at both ends, and every other row has end dummies too. The NMOS devices are inside one closed ptap ring tied to VSS and the PMOS devices inside one closed ntap ring tied to VDD, with tap strips across each ring between rows. Metal5 and TopMetal1 are left free for the MIM capacitors of ``ctaz_amp``. DRC and LVS are clean in the sign-off of commit 3d6dbde and in the partial run at dce6443 named above.

@@ -5,123 +5,261 @@ BOBNUL review table
 1. Findings of the design review
 ================================
 
-Every finding of the BOBNUL Design Review is listed in the following table with the test or run that shows it and its state. A finding is open until that test or run exists, shown when it has run and holds, and mended when the design was changed because of it.
+Every finding of the BOBNUL Design Review is listed in this document by its label, with its failing case, its severity, the fix, the test or run that shows it and its state. The failing cases and fixes are those of the review, in short. The severity says what the failing case would cost if it went unseen: high when a row of the specification or an own row would be missed, or a check would pass a wrong design, medium when a figure or a check is weakened but a later test would catch it, and low for cost, time or clarity. The state is one of three words. A finding is open while its test or run does not exist or has not been run on the part concerned. It is shown when that test or run has been made and holds on the current commit, or when the miss it shows is listed in ``signoff/pending`` under its own key. It is mended when a built part failed that test or run, was changed because of it, and now holds.
+
+The findings of the BOBNUL Design Review, sections 2 to 4 (limits, errors and mode changes, budgets, ordinary operation), are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 46 36 10
+   :widths: 7 23 7 23 26 14
 
    * - label
-     - finding
+     - failing case
+     - severity
+     - fix or reason for none
      - test or run
      - state
    * - L1
-     - sign-off ran twice and the budget left out the fault rebuilds
-     - ``tests/make_check.test`` holds one ``signoff run`` in ``make -n check`` and none in ``.ci/run``; the CI log holds one run. The measured nulling run time comes with the nulling bench.
-     - shown (run time open)
+     - ``make check`` ran ``signoff run`` and ``.ci/run`` ran it again, and the CI budget left out the rebuild and re-extraction of each fault copy
+     - low
+     - ``make check`` runs the own tests and then one ``signoff run``, ``.ci/run`` calls ``make check`` only, and the fault rebuilds are in the budget
+     - ``tests/make_check.test`` (``make -n check`` names ``signoff run`` once and ``.ci/run`` never). The measured nulling run time comes with the nulling bench (``bobnul:unbuilt:ctaz_amp_benches``).
+     - shown, open for the nulling run time
    * - L2
-     - a W-only cut of the auxiliary pair could not break the offset row
-     - ``bobnul predict offset`` on the faulted sizing and ``signoff sim`` with 40 samples on the patched copy
+     - a cut of W alone on an auxiliary pair already near the minimum width leaves the residual offset under the 150 µV row, so the planted fault survives
+     - high
+     - the patch cuts W/L in the schematic and the layout script together, to an α that BOBNUL predicts breaks the offset row
+     - ``bobnul predict offset`` on the faulted sizing, then ``signoff sim`` with 40 samples on the patched copy, both above 150 µV (``bobnul:unbuilt:fault_aux_pair_shrunk``)
      - open
    * - L3
-     - a crossing miss had no key that fails
-     - crossings of the core bench are own rows with ``corners`` and ``at``, and a failing one is listed under its own key (``ctaz_amp:spec:core_aux_gain_ff_hot_hold``)
+     - a crossing miss listed under a key of the specification (``ctaz_amp:spec:gain``) is a pending row under which nothing fails, which signoff rejects
+     - high
+     - a crossing that fails becomes an own ``[[spec]]`` row with ``corners`` and ``at``, listed under its own key while unmet
+     - the crossing and hold-range rows of the core bench in ``signoff/ctaz_amp.toml``, with the failing one listed as ``ctaz_amp:spec:core_aux_gain_ff_hot_hold``. The crossings of ``ctaz_amp`` are ``bobnul:unbuilt:crossings``.
      - shown for az_core, open for ctaz_amp
    * - L4
-     - correctable offset overstated
-     - nulling run with a 6 sigma offset at ss -40 C 1.14 V, and the range test of the offset model
+     - the auxiliary pair corrects at most its tail current over G1 and the hold node can move little above VREFA, so at α = 20 the correctable range covers too few σ of raw offset
+     - high
+     - α = 5 (range 4 to 8), a moderate-inversion auxiliary pair, and the range rule α·(6σ + V_sys) ≤ the distance from VREFA to the nearer window edge, at both supply-low crossings
+     - a nulling run with a 6σ offset at ss -40 C 1.14 V that settles inside the offset row, and the range check of the offset model with a case just past the rule (``bobnul:unbuilt:offset_model``)
      - open
    * - L5
-     - the hold-capacitor fault showed ringing, not injection
-     - one-seed sweep of the Cm and Cn cut beside the predicted injection term
+     - a cut of all four hold capacitors keeps the replica cancellation and moves the loop poles, so the fault fails by ringing, not by injection
+     - medium
+     - the fault cuts Cm and Cn only, keeps the replicas, and is sized from the uncancelled injection
+     - a one-seed sweep of the cut that prints the BOBNUL injection term beside the measured offset, then the fault entry (``bobnul:unbuilt:fault_hold_cap_cut``)
      - open
    * - B1
-     - A'on of 200 was out of reach
-     - core bench at every corner after extraction (``core_aux_gain``), compared with a hand calculation at tt (``tests/handcalc.test``, ``doc/runs/az_core-core.md``)
-     - shown
+     - A'_on of 200 is out of reach of a telescopic core at the planned α, so equation (1) gives a residual offset above the row
+     - high
+     - α falls to 5, the primary pair and cascodes are drawn at L ≥ 4 µm, the own row ``core_aux_gain`` holds A'_on ≥ 100 (40 dB) at every corner after extraction, and gain-boosted cascodes are the fallback
+     - the core bench at every corner after extraction against the hand calculation at tt (``tests/handcalc.test``, ``doc/runs/az_core-core.rst``, sections 2 and 3), then the 40-seed nulling run at tt and ss_hot against ``bobnul predict offset``
+     - shown for the core bench, open for the nulling run
    * - B2
-     - a cut of all four hold capacitors could not be caught
-     - the hold-capacitor fault entry, or its listed miss with the sweep
+     - a small cut of all four hold capacitors moves the offset far less than the row, so the fault cannot be caught
+     - high
+     - as L5, and if no cut above the auxiliary gate capacitance breaks the row, the fault stays a listed miss with that analysis
+     - the fault entry, or its listed miss with the sweep (``bobnul:unbuilt:fault_hold_cap_cut``)
      - open
    * - B3
-     - the first-stage window nearly closed at ff 85 C 1.14 V
-     - core bench at ff 85 C 1.14 V over the hold range (``core_aux_gain_ff_hot_hold``); the ac bench part waits for ctaz_amp
-     - shown for az_core, unmet and listed
+     - at ff 85 C 1.14 V the auxiliary pair drains take most of the headroom on the cascode sources, so the first stage loses its gain
+     - high
+     - a headroom table at both supply-low crossings, a cascode bias that tracks the threshold, L ≥ 4 µm, and a VREFA generated in the block
+     - the core bench at ff 85 C 1.14 V at 0.74 V (``core_aux_gain_ff_hot_low``) and over the hold range (``core_aux_gain_ff_hot_hold``, section 4 below), with the sizing attempts in ``doc/runs/az_core-core.rst``, sections 4 to 6. The ac bench with the real bias waits for ctaz_amp.
+     - mended at 0.74 V, shown over the hold range (unmet and listed), open for ctaz_amp
    * - B4
-     - two work items were far over three hours
-     - each issue's closing note records its flow run times
+     - the first work item and the ctaz_amp layout item each held several flows and were far over three hours
+     - low
+     - the layout check is its own item, and the ctaz_amp layout is split into device arrays, MIM and routing, and extraction with the rows and faults
+     - each issue's closing note records its flow run times, and ``doc/runs/az_core-core.rst``, section 7, those of az_core
      - shown
    * - O1
-     - the start-up comparison was made after the decay had ended
-     - start-up model against the nulling waveform inside the decay, and a patch that doubles tau2
+     - the start-up comparison at 200 µs comes after the decay has ended, so a model wrong by 2× in τ or with the phases swapped still agrees
+     - high
+     - the predicted error is compared against time inside the decay within ±30 %, with one case at T/2 near 2τ
+     - the start-up model against the nulling waveform inside the decay, and a patch that doubles τ2 and makes the comparison fail (``bobnul:unbuilt:startup_model``)
      - open
    * - O2
-     - the hold-capacitor fault would break the row by instability
-     - sweep of Cm from 5 pF to 0.2 pF with replicas kept and cut
+     - as Cm is cut the unity crossing of the nulling loop approaches the main GBW, so the hold-capacitor fault breaks the row by instability while the injection stays small
+     - medium
+     - the replicas are kept, BOBNUL predicts which term crosses the row first, and a case where instability comes first is a listed miss whose patch names only what really breaks
+     - a sweep of Cm over 5, 2, 1, 0.5 and 0.2 pF at tt with the replicas kept and cut, printing the output step at the end of phase 2 and the peak-to-peak ringing
      - open
    * - O3
-     - CI ran signoff twice
+     - ``.ci/run`` ran ``make check``, which holds the sign-off, and then ``signoff run`` again
+     - low
+     - as L1
      - ``tests/make_check.test``
      - shown
    * - O4
-     - ``make`` overwrote the committed sizing
-     - after touching a model file, ``make`` leaves ``design/`` clean
+     - ``make`` re-ran ``bobnul size`` and rewrote the committed sizing on a landing that touched no circuit, and a fault build that ran ``make`` undid its own patch
+     - medium
+     - ``make size`` is run by hand and its output committed, builds write the sizing only under ``build/sizing/``, a test fails when the two differ, and fault builds remake only what their patch touches
+     - after touching a model file, ``make`` leaves ``design/`` clean in ``git status`` (``bobnul:unbuilt:size``)
      - open
    * - O5
-     - device parameters cannot be read from the extracted netlist
-     - ``bobnul predict noise`` on the netlist of ``signoff extract``; the core bench measures at pins and labelled nets only
+     - the extracted netlist is flat with renumbered devices, so the operating-point parameters of named transistors cannot be read from it
+     - medium
+     - the four-port parameters are measured at pins and labelled nets in each held phase, or taken from the schematic with ``--schematic``, and the report says which
+     - ``bobnul predict noise`` on the netlist of ``signoff extract`` (``bobnul:unbuilt:predict``). The core bench already measures at pins and labelled nets only.
      - open
 
-2. Cases of the second review
-=============================
+2. Cases of the second review of the plan
+=========================================
 
-The cases of the second review of the plan are listed in the following table, in the same form. The column circuit and ctaz_amp are not built yet, so each of their rules stands in the description of the pending row named.
+The cases C1 to C3 come from the second review of the plan, which the BOBNUL Architecture cites by case in section 6. The column circuit and ctaz_amp are not built yet, so each rule stands in the description of the pending row named. The cases are given in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 46 36 10
+   :widths: 7 23 7 23 26 14
 
-   * - case
-     - finding
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
      - test or run
      - state
    * - C1
-     - crossings ran only the shortest bench, so the nulling loop was never tested at ff 85 C and 1.26 V was never run
-     - az_core: the core bench runs at both crossings at 1.14 V and 1.26 V and over the hold range as own rows in CI. The ff 85 C window holds 40 dB only from 0.72 V to 0.76 V, which confirms the case for the core. ctaz_amp: ``bobnul:unbuilt:crossings``
+     - the crossings ran only the shortest bench, so the nulling loop was never run at ff 85 C and 1.26 V was never run
+     - high
+     - the crossings run the core, main, nulling (40 samples) and ac benches at ss -40 C and ff 85 C, each at 1.14 V and 1.26 V, on the schematic and after extraction
+     - az_core: the core bench at both crossings, at 1.14 V and 1.26 V and over the hold range, as own rows in CI. ctaz_amp: ``bobnul:unbuilt:crossings``.
      - shown for az_core, open for ctaz_amp
    * - C2
      - stopped-clock benches leave the hold and replica nets to gmin, so the ac gain is measured at a false bias point
-     - ``bobnul:unbuilt:ac_held_gates``; the core bench holds both auxiliary gates (one by a source, one by 1 GH from OUT)
+     - high
+     - the ac and noise benches feed each open hold and replica net through 1 GH from the level that a nulling transient left on it, and fail when the operating point moves by more than 5 mV
+     - ``bobnul:unbuilt:ac_held_gates``. The core bench holds both auxiliary gates (AUXP by a source, AUXN by 1 GH from OUT).
      - open
    * - C3
      - a signal step late in phase 2 is stored on Cm as a false offset
-     - ``bobnul:unbuilt:step_bench``
+     - high
+     - INP steps early in phase 1 and settles before phase 2, and the pixel and CDS timing derive from CLK
+     - the step bench (``bobnul:unbuilt:step_bench``)
      - open
 
-3. Equation core
-================
+3. Second round and the revised plan
+====================================
 
-The checks of the equation core that the design review found right are held by tests, as listed in the following table.
+The findings of the BOBNUL Design Review, section 6 (second round, on the first landed core) and section 7 (review of the revised plan), are given in the following table. Each is open until the issue that builds the part named in its state shows it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 50 20
+   :widths: 7 23 7 23 26 14
 
-   * - check
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
      - test or run
      - state
-   * - every Table II cell, with the model-4 difference (33.4 kHz against a printed 3.3k)
+   * - R2-1
+     - the core bench ties OUT to AUXN and so measures only phase 1 of the nulling amplifier, and with OUT set apart from the auxiliary level A'_on falls far below 40 dB at both supply-low crossings where the tied bench passes
+     - high
+     - the core bench sets OUT and the auxiliary levels apart, and the rows hold the box of both over the hold range at every corner and crossing
+     - the box rows of the core bench after extraction in CI
+     - open until the az_core second version
+   * - R2-2
+     - with the auxiliary drains at the NMOS cascode sources, the auxiliary pair and the NMOS cascode cannot both keep their saturation voltage over the hold range at ff 85 C 1.14 V, whatever the cascode bias
+     - high
+     - the auxiliary drains join the PMOS cascode sources, and VREFA follows the measured window centre
+     - the box rows at ff 85 C 1.14 V, and the entry of the listed row ``core_aux_gain_ff_hot_hold`` in section 4 below
+     - open until the az_core second version
+   * - R2-3
+     - the long-L core gives too little G1 for the GBW of the main amplifier, and a smaller Cc costs phase margin through the excess phase of the core itself
+     - high
+     - one topology sized twice, the long az_core for the nulling amplifier and a short main core in a new cell main_amp with its own gain, GBW and PM rows
+     - the main bench at every corner and crossing, and a hand calculation of GBW, the second pole and the zero (``bobnul:unbuilt:main_amp``)
+     - open until main_amp
+   * - R2-4
+     - the PMOS load mirror, the largest mismatch contributor, is a plain AB pair, the metal3 tracks load XL and XR unequally, and full-size dummies leave little of the cell as gate area
+     - medium
+     - a common-centroid load mirror, mirrored tracks under each pair, fingers for wide devices, and the shared procedures in a layout library
+     - ``check_layout.tcl`` on every pair, and the extracted capacitances of XL and XR within 10 % of each other (``bobnul:unbuilt:check_layout``)
+     - open until the main_amp layout and ``check_layout.tcl``
+   * - R2-5
+     - VBN referred to the auxiliary tail leaves the auxiliary pair below its saturation voltage at every corner and puts the main cascode into triode at ss -40 C 1.14 V, and VBP leaves the PMOS cascode in triode at ff 85 C
+     - high
+     - each VBN is referred to its own primary tail by a replica stack, and VBP to a PMOS replica
+     - the box rows and the main rows at every corner and crossing, and an operating-point print of Vds - Vdsat of each cascode in the core and main benches
+     - open until the az_core second version and main_amp
+   * - R3-1
+     - a fast main core with a pair of about 3 µm² has a raw σ that drives the hold excursion past the window at ff 85 C 1.14 V
+     - high
+     - the main pair keeps W·L near 30 µm² with Cc near 4 pF, the range rule bounds α for each amplifier with its own σ, and the headroom table gives the output floor of each core
+     - the range check of the offset model with a case just past the rule, and a nulling run with a 6σ offset at ff 85 C 1.14 V (``bobnul:unbuilt:offset_model``)
+     - open until the range check of the offset model
+   * - R3-2
+     - in phase 2 the nulling path adds a pole near zero frequency and a zero near G4/(2π α_m Cm), which cost phase margin and unity-gain frequency, so a main_amp that just meets 55° and 2 MHz fails the rows of the specification in phase 2
+     - high
+     - the own rows of main_amp hold 60° and 2.2 MHz, and BOBNUL keeps the zero below a tenth of the unity-gain frequency when it picks Cm
+     - the ac bench of ctaz_amp in phase 2 against the main bench, and the phase-2 margin in the hand calculation (``bobnul:unbuilt:ctaz_amp_benches``)
+     - open until the ctaz_amp ac bench
+
+4. Listed rows
+==============
+
+An own row that is measured and unmet is listed in ``signoff/pending`` under its own key. The one listed row is given in the following table. Its figure comes from ``signoff sim signoff/ctaz_amp.toml core --corner ff_cold --at temp=85 --at vdd=1.14 --at vaux=0.64,0.68,0.70,0.72,0.74,0.76,0.78,0.80`` at commit dce6443, on the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 23 7 23 26 14
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - state
+   * - ``core_aux_gain_ff_hot_hold``
+     - at ff 85 C 1.14 V over the hold range of 0.64 V to 0.76 V, A'_on is 33.31 dB at 0.64 V against 40 dB
+     - high
+     - not mended in the first version, because with the auxiliary drains at the NMOS cascode sources the stack sets a floor on OUT that neither of two sizing attempts moved. The fix is that of R2-2.
+     - the row in CI, and the window and the two attempts in ``doc/runs/az_core-core.rst``, sections 4 and 6
+     - shown (unmet and listed), open until the az_core second version
+
+5. Equation core
+================
+
+The checks of the equation core that the BOBNUL Design Review, section 5, found right are held by tests. The failing case of each is the error that its test would catch. They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 23 7 23 26 14
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - state
+   * - E1
+     - a cell of Table II recomputed from Table I differs from the printed cell
+     - high
+     - none needed, the review found every cell right. The model-4 cell (33.4 kHz against a printed 3.3k) is recorded as a difference in the manual (BOBNUL tool, section 4).
      - ``tests/table2.test`` on the copied tables, and the ``alpha_n_inverted`` fault caught by signoff
      - shown
-   * - f_b as the lower of its two terms, against equation (15)
-     - ``tests/fourport.test`` (both orders, equality, and both forms printed at model 3)
+   * - E2
+     - f_b taken as the sum of time constants that equation (15) prints, not as the lower of its two terms
+     - medium
+     - none needed. The lower term is kept, as equations (28) to (30) describe it, and both forms are printed at model 3.
+     - ``tests/fourport.test`` (both orders, equality, and both forms at model 3)
      - shown
-   * - chopper α for N = 1 (8/π²) and the table of the lecture notes
+   * - E3
+     - a chopper α for N = 1 other than 8/π², or off the table of the lecture notes
+     - medium
+     - none needed
      - ``tests/chopper.test``
      - shown
-   * - squared form of (27)
+   * - E4
+     - equation (27) taken as printed, without the squares that (11) to (13) imply
+     - medium
+     - none needed. The squared form is implemented and the printed form is a recorded difference.
      - ``tests/noise.test`` (``noise-eq27-limit`` and ``noise-eq27-printed``)
      - shown
-   * - equation (31)
-     - the sizing module
+   * - E5
+     - equation (31) gives the wrong hold capacitor for the lowest low-frequency noise
+     - medium
+     - none needed
+     - the sizing module (``bobnul:unbuilt:size``)
      - open

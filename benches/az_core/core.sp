@@ -9,6 +9,7 @@ Iib   vdd  ibias 1u
 Vinp  inp  0    dc 0.6  ac 1
 Vinn  inn  0    dc 0.6
 Vauxp auxp 0    dc {vaux} ac 0
+* 1 GH into 1 F closes the auxiliary loop at DC, so OUT settles at the auxiliary level, while at the 1 Hz read-out the 1 F holds AUXN at AC ground and the 1 GH keeps the loop open
 Lfb   out  auxn 1G
 Cfb   auxn 0    1
 Cout  out  0    5p

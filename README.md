@@ -1,27 +1,55 @@
 # BOBNUL
 
-BOBNUL (Bias Offset and Bandwidth for NULling) is a Tcl sizing tool for continuous-time auto-zeroed (CTAZ) amplifiers. It encodes how the nulling loop, the hold capacitors and the clock set residual offset, noise shape and start-up time, which a time-invariant sizing flow cannot see. Its predictions are held against blocks drawn on IHP SG13G2 at 1.2 V with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim`, simulated in ngspice 45 before and after extraction.
+BOBNUL (Bias Offset and Bandwidth for NULling) is a Tcl sizing tool for continuous-time auto-zeroed (CTAZ) amplifiers. It is built to encode how the nulling loop, the hold capacitors and the clock set residual offset, noise shape and start-up time, which a time-invariant sizing flow cannot see. Its predictions will be held against blocks drawn on IHP SG13G2 at 1.2 V with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim`, simulated in ngspice 45 before and after extraction.
 
-The first block is `ctaz_amp`, a CTAZ output amplifier for an image-sensor readout chain, built after the amplifier of Fig. 1 of the Finvers paper (Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier). Both of its amplifiers use one four-port input stage, `az_core`: an NMOS primary pair and an NMOS auxiliary pair that share telescopic NMOS cascodes, a wide-swing PMOS cascode mirror and a single-ended output. `az_core` is drawn, signed off and characterised on its own first, because every offset figure of the project rests on its gain ratio α = A_on/A'_on. Its datasheet is `doc/datasheet.rst`.
+The first block is `ctaz_amp`, a CTAZ output amplifier for an image-sensor readout chain, built after the amplifier of Fig. 1 of the Finvers paper (Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier). Both of its amplifiers use one four-port topology: an NMOS primary pair and an NMOS auxiliary pair that share telescopic NMOS cascodes, a wide-swing PMOS cascode mirror and a single-ended output. The long-channel `az_core` is the input stage of the nulling amplifier, and the main amplifier will use a short-channel core of the same topology inside `main_amp`. `az_core` is drawn, run through sign-off and characterised on its own first, because every offset figure of the project rests on its gain ratio α = A_on/A'_on. Its datasheet is `doc/datasheet.rst`.
 
-## 1. Commands
+## 1. What BOBNUL does today
 
-The two commands are given in the following table. Both run from the repository root.
+The BOBNUL command is `bin/bobnul`, run from the repository root. Today it reproduces the four-port model and the noise analysis of the Finvers paper and the chopper gain loss, and it sizes nothing yet. The commands that are built are given in the following table.
+
+| command | result |
+|---|---|
+| `bin/bobnul table2 [TABLE_I_COPY]` | Table II of the Finvers paper recomputed from the copied Table I |
+| `bin/bobnul fourport FILE` | gains, ratios, poles and zeros of one parameter file, one `key value` or `key = value` pair a line (model 1 of Table I is `doc/examples/model1.txt`) |
+| `bin/bobnul noise MODEL\|FILE --freq LIST [--sbb S] [--fk F] [--range N]` | output noise PSD of equation (11) and low-frequency noise of equation (27) at each frequency, and the AZ and CDS foldover estimates, for a model of Table I (1 to 4) or a parameter file |
+| `bin/bobnul chopper N ...` | chopper gain loss α and 1/α for each number of passed harmonics |
+| `bin/bobnul help`, `bin/bobnul --help` | usage, with the unit and default of every option |
+
+For example, `bin/bobnul noise 1 --freq 0.1,1,10` prints the output noise PSD of model 1 at three frequencies. The manual is `doc/bobnul.rst`.
+
+## 2. Not built yet
+
+The sizing, the predictions and the models behind them are not built yet. They are given in the following table, and each is listed in `signoff/pending` under its `bobnul:unbuilt` key. Of the blocks, only `az_core` is drawn, and `ctaz_amp` is not built yet.
+
+| command or part | purpose | state |
+|---|---|---|
+| `bin/bobnul size` | sizing of `ctaz_amp`, committed as its sizing file | not built |
+| `bin/bobnul predict offset\|startup\|noise` | offset, start-up time and noise predicted from a sizing or from four-port parameters measured at pins | not built |
+| `bin/bobnul report` | the datasheet tables, each figure with the run that made it | not built |
+| `bin/bobnul kit` | gm/Id tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every corner | not built |
+| offset model | equation (1), injection, feedthrough, leakage, kT/C and the correctable range | not built |
+| start-up model | error against time from the release of power-down | not built |
+| CDS model | kT/C sizing of the sampling capacitors and the CDS noise transfer | not built |
+
+## 3. Make commands
+
+The make commands are given in the following table. All run from the repository root.
 
 | command | result |
 |---|---|
 | `make` | builds every layout from its Magic script into `build/gds/` (now `az_core`) |
-| `make check` | the own tests (`make test`), then `signoff run signoff/ctaz_amp.toml` exactly once |
+| `make test` | the own tests alone, ending with a line `N passed, M failed` |
+| `make check` | the own tests, then `signoff run signoff/ctaz_amp.toml` exactly once |
+| `make plots` | redraws the noise PSD plot in `doc/plots/`, run by hand and committed |
 
-The BOBNUL command is `bin/bobnul`. `bin/bobnul table2` recomputes Table II of the Finvers paper from its copied Table I, `bin/bobnul fourport FILE` prints the gains, ratios, poles and zeros of one set of four-port parameters, `bin/bobnul noise 1 --freq 0.1,1,10` the output noise PSD of model 1, and `bin/bobnul chopper 1 3 5 15` the chopper gain loss. The tool is described in `doc/bobnul.rst`.
+A failing case listed in `signoff/pending` under `bobnul:miss:NAME` is reported by `make test` as a listed miss and does not fail the run. `.ci/run` installs what is missing, calls `make check` and prints `signoff/pending`.
 
-`make test` runs the own tests alone and ends with a line `N passed, N failed`. A failing case listed in `signoff/pending` under `bobnul:miss:NAME` is reported as a listed miss and does not fail the run. `.ci/run` installs what is missing, calls `make check` and prints `signoff/pending`.
-
-## 2. Sign-off
+## 4. Sign-off
 
 The project needs the `signoff` command, which judges what the project has built: the kit's DRC and LVS, Magic extraction and the benches of `benches/` on the extracted netlists over the corners of the specification. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of unmet figures and unbuilt parts of the plan. The specification's limits are the locked file `signoff/ctaz_amp.limits.toml`, which is copied from the project's lock and never edited here.
 
-## 3. Tools
+## 5. Tools
 
 The tools are listed in the following table.
 
@@ -36,7 +64,7 @@ The tools are listed in the following table.
 | Tcl 8.6 with tcllib | BOBNUL, scripts and tcltest | Debian `tcl` and `tcllib`, by `.ci/run` when missing |
 | GNU make | the commands | Debian `make`, by `.ci/run` when missing |
 
-## 4. Layout of the repository
+## 6. Layout of the repository
 
 The folders are listed in the following table.
 
@@ -48,6 +76,6 @@ The folders are listed in the following table.
 | benches/CELL/ | ngspice decks and their scripts |
 | signoff/ | the configuration, the copied limits and `pending` |
 | tests/ | tcltest suites, `cases/` (own inputs), `fixtures/` (copied), `faults/` (patches) |
-| doc/ | datasheet, review table and run reports under `runs/` |
+| doc/ | datasheet, manual, review table, run reports under `runs/` and plots under `plots/` |
 
 Built files go under `build/` and are never committed.
