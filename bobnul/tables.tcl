@@ -50,6 +50,12 @@ namespace eval bobnul::tables {
         alpha_n alpha_n  GBW GBW  held_m G5/2piCm  held_n G5/2piCn
     }
 
+    # the unit each report row carries after the scale of its column
+    variable printed_units {
+        A_om V/V  A'_om V/V  A_on V/V  A'_on V/V  alpha_m S/S  alpha_n S/S
+        GBW {}  held_m {}  held_n {}
+    }
+
     variable models {1 2 3 4}
     variable pi 3.14159265358979323846
 }
@@ -228,6 +234,7 @@ proc bobnul::tables::report {table2} {
     variable table2_scales
     variable models
     variable names
+    variable printed_units
     set lines [list [format "%-14s %8s %8s %8s %8s  %s" figure {*}$models unit]]
     foreach {label figure unit} $table2_rows {
         set scale [dict get $table2_scales $unit]
@@ -235,7 +242,8 @@ proc bobnul::tables::report {table2} {
         foreach model $models {
             lappend cells [format3 [expr {[dict get $table2 $figure $model] / $scale}]]
         }
-        lappend lines [format "%-14s %8s %8s %8s %8s  %s" [dict get $names $figure] {*}$cells $unit]
+        lappend lines [format "%-14s %8s %8s %8s %8s  %s" [dict get $names $figure] {*}$cells \
+            [string trim "$unit [dict get $printed_units $figure]"]]
     }
     join $lines \n
 }

@@ -126,6 +126,15 @@ test command-noise-units {every noise line carries its unit} -body {
     list $code [lindex $lines 0] [llength $lines] $bare
 } -result [list 0 [format "%-12s %-14s %s" "f (Hz)" "psd (V^2/Hz)" "eq27 (V^2/Hz)"] 6 {}]
 
+test command-table2-units {every Table II row carries its unit} -body {
+    lassign [run table2] code output
+    set bare {}
+    foreach line [lrange [split $output \n] 1 end] {
+        if {![regexp {  (10\^[36] )?(V/V|S/S|MHz|Hz)$} $line]} { lappend bare $line }
+    }
+    list $code $bare
+} -result {0 {}}
+
 # ---------------------------------------------------------------------------
 # Noise densities on the command line
 # ---------------------------------------------------------------------------

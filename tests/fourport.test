@@ -217,7 +217,7 @@ test fourport-table1-missing-file {a Table I copy that does not exist} -body {
 
 test fourport-table2-command {the command prints Table II to three digits} -body {
     lassign [bobnul_command table2] code output
-    list $code [regexp -line {^A_om\s+1\.00\s+1\.00\s+1\.42\s+1\.42\s+10\^6$} $output] \
+    list $code [regexp -line {^A_om\s+1\.00\s+1\.00\s+1\.42\s+1\.42\s+10\^6 V/V$} $output] \
          [regexp -line {^G5/2piCn\s+7\.96\s+884\s+2\.57k\s+33\.4k\s+Hz$} $output]
 } -result {0 1 1}
 
