@@ -1,48 +1,13 @@
-===========
-BOBNUL tool
-===========
+=============
+BOBNUL manual
+=============
 
-1. Package
-==========
+1. Model
+========
 
-BOBNUL is a Tcl 8.6 package (``package require bobnul`` with ``bobnul/`` on ``auto_path``) with the command ``bin/bobnul``. It uses the Tcl core and tcltest only. The modules built so far are listed in the following table.
+BOBNUL models a continuous-time auto-zeroed (CTAZ) amplifier as two four-port amplifiers, after Fig. 1, 3 and 5 of Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier. The main amplifier stays in the signal path. The nulling amplifier zeroes its own offset onto the hold capacitor Cn in phase 1 and the offset of the main amplifier onto Cm in phase 2. Each amplifier has a primary input and an auxiliary input, and the ratio of their gains, α, sets how far an offset is corrected. The residual offset follows equation (1), Vos,eff = Vos,m (α_m/α_n)/A'_on + Vos,n/A'_on.
 
-.. list-table::
-   :header-rows: 1
-
-   * - file
-     - contents
-   * - ``bobnul/units.tcl``
-     - values with SI prefixes and units (``500u``, ``500uA/V``, ``20MOhm``, ``100nF``, ``1kHz``)
-   * - ``bobnul/fourport.tcl``
-     - the four-port model: parameters and their bounds, gains and ratios, effective offset, poles and zeros
-   * - ``bobnul/tables.tcl``
-     - Table I and Table II of the Finvers paper, read from their copies, and Table II recomputed
-   * - ``bobnul/noise.tcl``
-     - baseband and image transfer functions, the output PSD of equation (11), low-frequency noise (27), AZ and CDS foldover
-   * - ``bobnul/chopper.tcl``
-     - chopper gain loss α and 1/α against the number of passed harmonics, and the copied table of the lecture notes
-
-The commands are listed in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - command
-     - result
-   * - ``bobnul table2 [TABLE_I_COPY]``
-     - Table II for models 1 to 4 recomputed from the copy of Table I, three significant digits
-   * - ``bobnul fourport FILE``
-     - gains, ratios, poles and zeros of one parameter set, one ``key value`` pair a line
-   * - ``bobnul noise MODEL|FILE --freq LIST``
-     - the output PSD and equation (27) at each frequency, and the AZ and CDS foldover estimates, for a model of Table I or a parameter file
-   * - ``bobnul chopper N ...``
-     - α and 1/α of the chopper for each N
-
-2. Four-port model
-==================
-
-The model is that of Section II.B of Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier (Fig. 5). Its parameters are given in the following table, with the bounds that the tool enforces. A value is given with an SI prefix and, if wished, its unit.
+The small-signal model of Section II.B (Fig. 5) has the parameters in the following table. Every value has a lower and an upper bound, so that every figure the tool prints is a finite number.
 
 .. list-table::
    :header-rows: 1
@@ -51,62 +16,218 @@ The model is that of Section II.B of Noise Analysis of a Continuous-Time Auto-Ze
      - meaning
      - unit
      - bounds
-   * - R1, R2, R3
-     - output resistances of the main first and second stage and of the nulling amplifier
+   * - R1, R2
+     - output resistances of the main first and second stage
      - Ohm
-     - above zero
+     - 1 to 1e15
+   * - R3
+     - output resistance of the nulling amplifier
+     - Ohm
+     - 1 to 1e15
    * - G1, G2
      - main primary and auxiliary transconductance
      - A/V
-     - above zero
+     - 1e-15 to 10
    * - G3
      - main second-stage transconductance
      - A/V
-     - above zero
+     - 1e-15 to 10
    * - G4, G5
      - nulling primary and auxiliary transconductance
      - A/V
-     - above zero
+     - 1e-15 to 10
    * - Cm, Cn
      - hold capacitors of the main and nulling amplifier
      - F
-     - above zero
+     - 1e-18 to 1
    * - Csh
      - compensation capacitor of the main amplifier
      - F
-     - above zero
+     - 1e-18 to 1
    * - fclk
      - nulling clock
      - Hz
-     - 1 Hz to 10 MHz
+     - 1 to 1e7
    * - beta
      - feedback factor
      - none
-     - above zero, at most 1
+     - 1e-6 to 1
 
-The figures follow equations (5) to (10): A_om = G1 R1 G3 R2, A'_om = G2 R1 G3 R2, A_on = G4 R3, A'_on = G5 R3, α_m = G1/G2, α_n = G4/G5, and GBW = A_om/(2π R1 Csh). The effective offset follows equation (1), Vos,eff = Vos,m (α_m/α_n)/A'_on + Vos,n/A'_on. The poles and zeros follow equations (14) to (19), with the two exceptions of section 3.
+The gains follow equations (5) to (10): A_om = G1 R1 G3 R2, A'_om = G2 R1 G3 R2, A_on = G4 R3, A'_on = G5 R3, α_m = G1/G2, α_n = G4/G5, and GBW = A_om/(2π R1 Csh). Gains print in V/V, the ratios α in S/S (a ratio of transconductances) and GBW in Hz. The poles and zeros of the baseband transfer functions follow equations (14) to (19), with the two readings of section 6.
 
-A missing, unknown or garbled input (an unknown key, a unit that cannot be read, a value that is not a number, a resistance, conductance or capacitance that is not above zero, a clock outside its bounds, a Table I copy with a row missing or a cell that is not a number) stops the command. Its message names the key and the value as given (for example ``bobnul: fclk = '20MHz': above 1e7 Hz``), nothing is printed on standard output, and the exit code is 1.
+2. Worked example
+=================
 
-3. Differences from the printed equations
-=========================================
+Model 1 of Table I of the paper is a low-bandwidth nulling amplifier at a 100 Hz clock. Its parameter file, ``doc/examples/model1.txt``, is generated from the copy of Table I by ``make examples``. Its first lines are as follows.
 
-3.1 Nulling bandwidth f_b
--------------------------
+.. code-block:: text
 
-Equation (15) of the paper combines the hold-capacitor bandwidth G5/(4π Cn) and the switched limit 4√2 f_clk/π of equation (30) as a sum of time constants. The project takes f_b as the lower of the two, which is what equations (28) to (30) describe in words. The two forms differ most where the terms are close. At model 3 of Table I (G5 = 21 µS, Cn = 1.3 nF, f_clk = 333 Hz) the terms are 1285.5 Hz and 599.6 Hz, so the project's f_b is 599.6 Hz and equation (15) gives 408.9 Hz. The test ``fourport-fb-against-eq15`` prints both values at that point, and the tests ``fourport-fb-held-lower``, ``fourport-fb-switched-lower`` and ``fourport-fb-equal`` hold the choice in both orders and at equality. The pole f_e of equation (18) is taken as printed.
+   R1    = 20MOhm     # main first-stage output resistance
+   R2    = 200kOhm    # main second-stage output resistance
+   R3    = 20MOhm     # nulling output resistance
+   G1    = 500uA/V    # main primary transconductance
 
-3.2 Zero f_d
-------------
+The four-port figures of model 1, as ``bin/bobnul fourport doc/examples/model1.txt`` printed them at commit c7c2124, are the following.
 
-Equation (17) is printed with two forms, f_e/(G2 G4 R3/G1) and f_b/(A'_on α_n/α_m). The two divisors are equal, since G2 G4 R3/G1 = A_on/α_m = A'_on α_n/α_m, but the numerators are f_e and f_b. The tool takes the first form, by analogy with f_a = f_b/A'_on of equation (14), where the zero of a transfer function is its pole over the same low-frequency gain. This is recorded as a documented discrepancy of the extracted text and has no test against a printed value, because the paper gives no f_d in a table.
+.. code-block:: text
 
-4. Table II
+   A_om     = 1e+06 V/V
+   A'_om    = 10000 V/V
+   A_on     = 10000 V/V
+   A'_on    = 100 V/V
+   alpha_m  = 100 S/S
+   alpha_n  = 100 S/S
+   GBW      = 7.9577e+05 Hz
+   f_a      = 0.039789 Hz
+   f_b      = 3.9789 Hz
+   f_c      = 3.9789 Hz
+   f_d      = 0.038929 Hz
+   f_e      = 3.8929 Hz
+   f_f      = 7.9577e+05 Hz
+   f_b_eq15 = 3.8929 Hz  form of equation (15), printed for comparison with f_b
+
+A'_on = 100 means that the offset of the nulling amplifier reaches the output divided by 100, and with α_m = α_n the main offset is divided by the same factor. The nulling loop is held below its clock (f_b = 3.98 Hz, from G5/(4π Cn)), so the auto-zeroing removes low-frequency noise only up to a few hertz.
+
+The output noise of model 1 with the input noise of equation (26), as ``bin/bobnul noise 1 --freq 0.1,1,10`` printed it at commit c7c2124, is the following.
+
+.. code-block:: text
+
+   f (Hz)       psd (V^2/Hz)   eq27 (V^2/Hz)
+   0.1          2.0779e-13     8.0000e-15
+   1            6.1138e-13     8.0004e-16
+   10           4.1523e-13     8.0040e-17
+   B        = 12.5 Hz  nulling noise bandwidth G5/(4 Cn)
+   az_fold  = 5e-17 V^2/Hz
+   cds_fold = 1e-16 V^2/Hz
+
+The column eq27 is the baseband alone at the low-frequency limit, which falls as 1/f with the flicker noise. The column psd adds the images of equation (11), and those dominate at every frequency shown, because the slow nulling loop folds the noise near the clock down to baseband.
+
+3. Commands
 ===========
 
-Table I and Table II are copied from the paper by ``make -C tests/fixtures`` (``sed -n`` on the paper's lines, found by its title) into ``tests/fixtures/finvers_table1.txt`` and ``finvers_table2.txt``. The copies are generated files and say so in their first line. The Table I reader takes a blank unit cell to have the unit of the row above (R_2 and R_3 in MΩ, G_2 to G_5 in µA/V, C_n and C_sh in nF), except for β, which has no unit. It drops the footnote mark after a clock value and takes ``-`` as an empty cell.
+The command is ``bin/bobnul``, run from anywhere. Its commands are listed in the following table.
 
-``tests/table2.test`` compares every cell of Table II, models 1 to 4, with the value recomputed from Table I, rounded at the printed cell's last significant digit (the trailing zeros of a whole number count only up to two significant digits, so 294 agrees with a printed 290 and a printed 100 is read to the tens). Every cell agrees, except the one below. The recomputed table, as ``bin/bobnul table2`` printed it at commit c115e1a, is given in the following table.
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - result
+   * - ``table2 [TABLE_I_COPY]``
+     - Table II for models 1 to 4 recomputed from a copy of Table I (by default ``tests/fixtures/finvers_table1.txt``), three significant digits
+   * - ``fourport FILE``
+     - gains, ratios, poles and zeros of one parameter file
+   * - ``noise MODEL|FILE --freq LIST [options]``
+     - the output PSD of equation (11) and the low-frequency noise of equation (27) at each frequency, and the AZ and CDS foldover estimates, for model 1 to 4 of Table I or a parameter file
+   * - ``chopper N [N ...]``
+     - the chopper gain loss α and 1/α for each number of passed harmonics
+   * - ``help``, ``--help``
+     - the usage, with every option's unit and default
+
+The options of ``noise`` are listed in the following table. An option may be given once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - unit
+     - bounds
+     - default
+   * - ``--freq``
+     - Hz
+     - 1e-9 to 1e10, a comma-separated list
+     - none, required
+   * - ``--sbb``
+     - V²/Hz, or a density in V/√Hz
+     - 1e-30 to 1 V²/Hz
+     - 200e-18 (200 nV²/Hz, equation (26))
+   * - ``--fk``
+     - Hz
+     - 0 to 1e9
+     - 2e4 (equation (26))
+   * - ``--range``
+     - images on each side of the baseband
+     - 0 to 1000
+     - 20
+
+4. Parameter files and units
+============================
+
+A parameter file holds one pair a line, as ``key value`` or ``key = value``, and ``#`` starts a comment. Every key of section 1 that a command needs must be given, no key may be given twice, and the file must be UTF-8 text. A value may carry an SI prefix and its unit, with or without a space between the number and the unit (``500u``, ``500uA/V``, ``500 uS``, ``20MOhm``, ``100nF``, ``1kHz``).
+
+The prefixes are those of the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - prefix
+     - factor
+   * - f, p, n
+     - 1e-15, 1e-12, 1e-9
+   * - u, µ
+     - 1e-6
+   * - m
+     - 1e-3, only with a unit after it (``5mS``)
+   * - k
+     - 1e3
+   * - M
+     - 1e6, only with a unit after it (``20MOhm``)
+   * - Meg (also meg, MEG)
+     - 1e6
+   * - G, T
+     - 1e9, 1e12
+
+SPICE reads M as milli and SI reads it as mega, so a bare ``M`` or ``m`` with no unit after it is refused as ambiguous (``R1 20M`` and ``R1 20m`` both fail). ``Meg`` is mega as in SPICE, and ``MOhm`` and ``mS`` follow SI. A key without a unit (``beta``) takes a plain number.
+
+A noise density in V²/Hz takes its prefix squared with the volt, so ``200nV^2/Hz`` is 200e-18 V²/Hz (``V2/Hz`` and ``V²/Hz`` are read alike). A density in V/√Hz (``4nV/rtHz``, ``4nV/sqrtHz``, ``4nV/√Hz``) is read as its square, 16e-18 V²/Hz.
+
+5. Errors
+=========
+
+A missing, unknown or garbled input stops the command with a message that names the key or option and the value as given, for example ``bobnul: fclk = '20MHz': above 1e7 Hz``. Nothing is printed on standard output, and the exit code is 1. The inputs refused are the following: an unknown key or option, a key or option given twice, a unit that cannot be read, a value outside its bounds or too large for a number, a folder or an unreadable file given as a file, a byte that is not UTF-8, a model number other than 1 to 4, a frequency on a multiple of the clock while the flicker term is on, and a copy of a table with a row missing, a row given twice or a cell that is not a number. A computed figure that comes out infinite or not a number is refused in the same way. Any other error is reported as ``bobnul: COMMAND: unexpected error: ...`` with exit code 2.
+
+6. Readings of the printed equations
+====================================
+
+6.1 Nulling bandwidth f_b
+-------------------------
+
+Equation (15) combines the hold-capacitor bandwidth G5/(4π Cn) and the switched limit 4√2 f_clk/π of equation (30) as a sum of time constants. The tool takes f_b as the lower of the two, which is what equations (28) to (30) describe in words, and prints the form of equation (15) as ``f_b_eq15`` for comparison. The two differ most where the terms are close. At model 3 of Table I (G5 = 21 µS, Cn = 1.3 nF, f_clk = 333 Hz) the terms are 1285.5 Hz and 599.6 Hz, so f_b is 599.6 Hz and equation (15) gives 408.9 Hz. The pole f_e of equation (18) is taken as printed.
+
+6.2 Zero f_d
+------------
+
+Equation (17) is printed with two forms, f_e/(G2 G4 R3/G1) and f_b/(A'_on α_n/α_m). The two divisors are equal, but the numerators are f_e and f_b. The tool takes the first form, by analogy with f_a = f_b/A'_on of equation (14), where the zero of a transfer function is its pole over the same low-frequency gain. The paper gives no f_d in a table.
+
+6.3 Equation (20)
+-----------------
+
+The third term of equation (20) is printed with 2πn C_m in place of 2πx C_m. No n is defined there, so the tool reads it as x.
+
+6.4 Low-frequency noise, equation (27)
+--------------------------------------
+
+As f tends to zero, equations (12) and (13) give |T_0|² = 1/(β A'_on)² for the nulling noise and 1/(β A'_on α_n/α_m)² for the main noise. The paper prints (27) as S_en/(β A'_on) + S_em/(β A'_on α_n/α_m), without the squares. The tool implements the squared form, which is consistent with (11) to (13). For model 1 (A'_on = 100) the printed form is 100 times higher.
+
+7. Noise model
+==============
+
+The baseband transfer functions of the nulling and main input noise are equations (12) and (13). The image transfer functions are equations (20) and (21) for odd x and (22) and (23) for even x. The output PSD is equation (11), the sum over -N ≤ x ≤ N of |T_x(f)|² S(f - x f_clk) for both sources, with N set by ``--range``. The input noise of each amplifier is S(f) = S_BB (1 + f_k/|f|) of Section II.A.
+
+The lecture notes Low Frequency Disturbances: Offset and Flicker Noise estimate the residual noise below the clock as 2B/f_ck · S_BB for auto-zero and 4B/f_ck · S_BB for correlated double sampling, where B is the noise bandwidth of the sampled circuit. For the nulling loop in phase 1, a first-order loop with its corner at G5/(2π Cn), the tool takes B = (π/2) G5/(2π Cn) = G5/(4 Cn). With the nulling loop well above the clock (model 1 with Cm = Cn = 198.9 pF at 1 kHz), the image sum of equation (11) is 1.195 times that estimate at f_clk/10, as ``tclsh tests/run.tcl tests/noise.test`` printed it at commit c7c2124.
+
+The output PSD of model 1 with the input noise of equation (26) is plotted below at clocks of 100 Hz and 1 kHz. The plot is generated by ``make plots``.
+
+.. image:: plots/noise_psd_model1.svg
+
+8. Chopper gain loss
+====================
+
+The chopper modulator is a square wave with the Fourier coefficients |C_k| = 2/(π k) for odd k and zero for even k, as given in Low Frequency Disturbances: Offset and Flicker Noise, section "Chopper modulation: analysis in the frequency domain". An amplifier whose bandwidth passes the harmonics up to N keeps the fraction α = Σ |C_k|² of its gain, summed over k = -N to N, and its input-referred broadband noise density rises by 1/α. At N = 1, α = 8/π² = 0.8106. N must be a positive integer, and an even N gives the α of N - 1. Up to N = 1000 the terms are summed, and above that the odd terms past N are taken from the asymptotic series of the trigamma function, with an error below 1e-20.
+
+9. Table II
+===========
+
+Table I and Table II are copied from the paper by ``make -C tests/fixtures`` into ``tests/fixtures/``. A blank unit cell of Table I takes the unit of the row above, except for β, which has no unit. Table II recomputed from Table I, as ``bin/bobnul table2`` printed it at commit c7c2124, is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -122,37 +243,37 @@ Table I and Table II are copied from the paper by ``make -C tests/fixtures`` (``
      - 1.00
      - 1.42
      - 1.42
-     - 10^6
+     - 10^6 V/V
    * - A'_om
      - 10.0
      - 10.0
      - 87.1
      - 87.1
-     - 10^3
+     - 10^3 V/V
    * - A_on
      - 10.0
      - 10.0
      - 4.20
      - 4.20
-     - 10^3
+     - 10^3 V/V
    * - A'_on
      - 100
      - 100
      - 294
      - 294
-     -
+     - V/V
    * - α_m
      - 100
      - 100
      - 16.3
      - 16.3
-     -
+     - S/S
    * - α_n
      - 100
      - 100
      - 14.3
      - 14.3
-     -
+     - S/S
    * - GBW
      - 0.796
      - 0.796
@@ -172,60 +293,4 @@ Table I and Table II are copied from the paper by ``make -C tests/fixtures`` (``
      - 33.4k
      - Hz
 
-The cell G5/2π Cn of model 4 recomputes to 21 µS/(2π × 0.1 nF) = 33.4 kHz, where Table II prints 3.3k, a factor of ten lower. Table I gives Cn = 0.1 nF for model 4 and 1.3 nF for model 3, whose cell (2.6k) agrees, so the printed cell is taken as the error. The test ``table2-held_n-4-discrepancy`` expects exactly this difference: the recomputed value within 1 % of 33.4 kHz and the printed cell 3.3k.
-
-The planted fault ``tests/faults/alpha_n_inverted.patch`` writes α_n as G5/G4. The ``[[fault]]`` entry ``alpha_n_inverted`` of ``signoff/ctaz_amp.toml`` applies it to a copy and runs the Table II test, which must fail with ``failed: table2-alpha_n-1``. It does, in the sign-off of commit c115e1a.
-
-5. Noise model
-==============
-
-5.1 Transfer functions and the output PSD
------------------------------------------
-
-The module ``bobnul/noise.tcl`` follows Section III of the Finvers paper. The baseband transfer functions of the nulling and main input noise are equations (12) and (13), built from the poles and zeros of section 2. The image transfer functions are equations (20) and (21) for odd x and (22) and (23) for even x. The output PSD is equation (11), the sum over -20 ≤ x ≤ 20 of |T_x(f)|² S(f - x f_clk) for both sources, where the range is a parameter counted in images. The input noise of each amplifier is S(f) = S_BB (1 + f_k/|f|) of Section II.A, and ``bobnul noise`` takes equation (26) (200 nV²/Hz with a 20 kHz corner) unless ``--sbb`` and ``--fk`` are given. A frequency on a clock multiple within the range is refused when f_k is not zero, because an image of the flicker term is infinite there.
-
-The third term of equation (20) is printed with 2πn C_m in place of 2πx C_m. No n is defined there, so the tool reads it as x.
-
-5.2 Low-frequency noise, equation (27)
---------------------------------------
-
-As f tends to zero, (12) and (13) give |T_0|² = 1/(β A'_on)² for the nulling noise and 1/(β A'_on α_n/α_m)² for the main noise. The paper prints (27) as S_en/(β A'_on) + S_em/(β A'_on α_n/α_m), without the squares. The tool implements the squared form, which is consistent with (11) to (13), and records the difference as a documented discrepancy. The test ``noise-eq27-limit`` holds (27) equal to the baseband sum of (11) at 1e-7 Hz for model 1 within 1e-6, and ``noise-eq27-printed`` shows that the printed form is 100 times higher there (A'_on = 100).
-
-5.3 Foldover estimates
-----------------------
-
-The lecture notes Low Frequency Disturbances: Offset and Flicker Noise estimate the residual noise below the clock as 2B/f_ck · S_BB for auto-zero and 4B/f_ck · S_BB for correlated double sampling, with B the noise bandwidth of the circuit that is sampled. For the nulling loop in phase 1, a first-order loop with its corner at G5/(2π Cn), the tool takes B = (π/2) G5/(2π Cn) = G5/(4 Cn).
-
-The image sum is held against the estimate at one point: model 1 with Cm = Cn = 198.9 pF at a 1 kHz clock, so that x0 = G5/(2π C f_clk) = 4 and the nulling loop (2 kHz) is well above the clock, with white input noise, at f_clk/10. The hand calculation in ``tests/noise.test`` gives 13.92 for the odd images, 1.12 for the even images and 15.05 in all, against 2B/f_clk = 12.57, a ratio of 1.20. The test holds each within ±25 %, so a factor of 2 or a missing set of images fails. The run of ``tclsh tests/run.tcl tests/noise.test`` at commit 870543e printed 13.884 (odd), 1.132 (even), 0.0032 (baseband) and 15.019 in all, a ratio of 1.195.
-
-5.4 PSD of model 1
-------------------
-
-The output PSD of model 1 with the input noise of equation (26) is plotted below at clocks of 100 Hz and 1 kHz (Table I gives both). The plot ``doc/plots/noise_psd_model1.svg`` is a generated file, written by ``make plots`` (``tclsh doc/plots/noise_psd.tcl``), and the test ``noise-plot-current`` fails when the committed plot differs from what the script writes.
-
-.. image:: plots/noise_psd_model1.svg
-
-6. Chopper gain loss
-====================
-
-The chopper modulator is a square wave m(t) with the Fourier coefficients |C_k| = 2/(π k) for odd k and zero for even k, as given in Low Frequency Disturbances: Offset and Flicker Noise, section "Chopper modulation: analysis in the frequency domain". An amplifier whose bandwidth B passes the harmonics up to N (B/f_ck rounded down) keeps the fraction α = Σ |C_k|² of its gain, summed over k = -N to N. Its input-referred broadband noise density rises by 1/α. At N = 1, α = 8/π² = 0.8106.
-
-The procedures are listed in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - procedure
-     - result
-   * - ``bobnul::chopper::alpha N``
-     - α for one N
-   * - ``bobnul::chopper::table {N ...}``
-     - one list ``{N alpha inverse}`` for each N, in the order given, N in decimal and α and 1/α unrounded
-   * - ``bobnul::chopper::report ROWS``
-     - a header line and one line for each row of ``table``, α to four decimals and 1/α to three
-   * - ``bobnul::chopper::printed FILE``
-     - the copied table as printed, a dict from N to ``{alpha CELL inverse CELL}``
-
-Because α lies between 0.81 and 1, three decimals of 1/α are its four significant digits, as in the notes. N must be a positive integer written in decimal digits, and leading zeros are ignored. An even N gives the α of N - 1, because the even coefficients are zero. Zero, a negative number, a fraction, a word and an empty value are refused (for example ``bobnul: N = '1.5': must be a positive integer``). Up to N = 1000 the terms are summed. Above that, the odd terms past N are taken from the asymptotic series of the trigamma function, with an error below 1e-20, so a large N costs no time.
-
-The table of the notes for N = 1, 3, 5 and 15 is copied by ``make -C tests/fixtures chopper_table.txt`` into ``tests/fixtures/chopper_table.txt``. ``tests/chopper.test`` compares every α and 1/α cell with the recomputed value, rounded at the printed cell's last digit, and every cell agrees. A copy with a cell that is not a number, a row missing or a row short of cells is refused, and the message names the row and the value.
+Every cell agrees with the printed one after rounding at its last printed digit, except G5/2π Cn of model 4. It recomputes to 21 µS/(2π × 0.1 nF) = 33.4 kHz where Table II prints 3.3k. Table I gives Cn = 0.1 nF for model 4 and 1.3 nF for model 3, whose cell (2.6k) agrees, so the printed cell is taken as a factor of ten low and recorded as a documented discrepancy. The comparison with the printed cell stays a failing test, listed in ``signoff/pending``. The tests and runs behind this manual are in ``doc/runs/bobnul-checks.rst``.

@@ -42,6 +42,7 @@ The make commands are given in the following table. All run from the repository 
 | `make test` | the own tests alone, ending with a line `N passed, M failed` |
 | `make check` | the own tests, then `signoff run signoff/ctaz_amp.toml` exactly once |
 | `make plots` | redraws the noise PSD plot in `doc/plots/`, run by hand and committed |
+| `make examples` | rewrites the example parameter file `doc/examples/model1.txt` from the copy of Table I, run by hand and committed |
 
 A failing case listed in `signoff/pending` under `bobnul:miss:NAME` is reported by `make test` as a listed miss and does not fail the run. `.ci/run` installs what is missing, calls `make check` and prints `signoff/pending`.
 
