@@ -274,6 +274,16 @@ test command-unexpected-error {a raw Tcl error becomes a named message with exit
     rename saved_report bobnul::tables::report
 } -result {2 {bobnul: table2: unexpected error: divide by zero}}
 
+foreach {name value} {infinite Inf negative -Inf nan NaN} {
+    test command-result-$name "a computed figure of $value is refused" -body {
+        bobnul::cli::figure GBW $value Hz
+    } -returnCodes error -result "bobnul: GBW = '$value': result is not finite"
+}
+
+test command-result-finite {the largest finite double is printed} -body {
+    bobnul::cli::figure GBW 1.7976931348623157e308 Hz
+} -result {GBW      = 1.7977e+308 Hz}
+
 test command-own-error {an error of the tool keeps exit 1} -body {
     bobnul::cli::main {chopper 0}
 } -result {1 {bobnul: N = '0': must be a positive integer}}
