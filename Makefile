@@ -18,7 +18,7 @@ export PDK_ROOT
 
 all: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl design/%.spice
+build/gds/%.gds: layout/%.tcl design/%.spice $(wildcard layout/lib/*.tcl)
 	@mkdir -p build/gds build/mag
 	$(MAGIC) layout/$*.tcl </dev/null > build/$*.magic.log 2>&1 || (tail -40 build/$*.magic.log; exit 1)
 	@test -s $@
