@@ -5,37 +5,55 @@
 .subckt az_core VDD VSS INP INN AUXP AUXN OUT IBIAS
 
 * ---------------------------------------------------------------------------
-* Bias
+* Bias mirrors
 * ---------------------------------------------------------------------------
-* The cascode gate rides one diode above the auxiliary tail, so the cascode
-* sources track the auxiliary gate level and its threshold. XMTA sinks the
-* 0.5 uA of the diode on top of the auxiliary pair current.
-XMB   IBIAS IBIAS VSS   VSS sg13_lv_nmos w=2u   l=4u ng=1 m=1
-XMT   TAILP IBIAS VSS   VSS sg13_lv_nmos w=3.5u l=4u ng=1 m=2
-XMTA  TAILA IBIAS VSS   VSS sg13_lv_nmos w=1.7u l=4u ng=1 m=2
-XMBP  PBG   IBIAS VSS   VSS sg13_lv_nmos w=2u   l=4u ng=1 m=1
-XMBC  VBP   IBIAS VSS   VSS sg13_lv_nmos w=2u   l=4u ng=1 m=1
-XMPD  PBG   PBG   VDD   VDD sg13_lv_pmos w=2u   l=4u ng=1 m=1
-XMPS  VBN   PBG   VDD   VDD sg13_lv_pmos w=1u   l=4u ng=1 m=1
-XMPW  VBP   VBP   VDD   VDD sg13_lv_pmos w=1u   l=4u ng=1 m=1
-XMC1  VBN   VBN   TAILA VSS sg13_lv_nmos w=0.6u l=8u ng=1 m=1
+XMB   IBIAS IBIAS VSS   VSS sg13_lv_nmos w=2u    l=4u  ng=1 m=1
+XMT   TAILP IBIAS VSS   VSS sg13_lv_nmos w=3.5u  l=4u  ng=1 m=2
+XMTA  TAILA IBIAS VSS   VSS sg13_lv_nmos w=1.2u  l=4u  ng=1 m=2
+XMBP  PBG   IBIAS VSS   VSS sg13_lv_nmos w=2u    l=4u  ng=1 m=1
+XMPD  PBG   PBG   VDD   VDD sg13_lv_pmos w=2u    l=4u  ng=1 m=1
+
+* ---------------------------------------------------------------------------
+* NMOS cascode bias, a replica of the primary stack
+* ---------------------------------------------------------------------------
+* XMRF copies a primary device at its current density, so TR sits at the
+* primary tail level and follows the input level, process and temperature.
+* XMRM, held in triode, adds the pair's margin, and the cascode replica
+* XMRC puts VBN one cascode Vgs above that, so XR stays just above the
+* pair's saturation voltage.
+XMRF  VDD   INN   TR    VSS sg13_lv_nmos w=5u    l=16u ng=1 m=1
+XMRS  TR    IBIAS VSS   VSS sg13_lv_nmos w=2.75u l=4u  ng=1 m=1
+XMPS  VBN   PBG   VDD   VDD sg13_lv_pmos w=1u    l=4u  ng=1 m=1
+XMRC  VBN   VBN   RR    VSS sg13_lv_nmos w=4.5u  l=8u  ng=1 m=1
+XMRM  RR    VBN   TR    VSS sg13_lv_nmos w=0.8u  l=8u  ng=1 m=1
+
+* ---------------------------------------------------------------------------
+* PMOS cascode bias, a replica of the load stack
+* ---------------------------------------------------------------------------
+* XMPT in triode sets the load's source-drain voltage at PQ, and XMPW
+* copies the PMOS cascode, so PL and PR sit near PQ.
+XMBC  VBP   IBIAS VSS   VSS sg13_lv_nmos w=1u    l=4u  ng=1 m=1
+XMPW  VBP   VBP   PQ    VDD sg13_lv_pmos w=4.5u  l=2u  ng=1 m=1
+XMPT  PQ    VBP   VDD   VDD sg13_lv_pmos w=1u    l=4u  ng=1 m=1
 
 * ---------------------------------------------------------------------------
 * Primary and auxiliary pairs
 * ---------------------------------------------------------------------------
-XM1   XL    INP   TAILP VSS sg13_lv_nmos w=5u   l=16u ng=1 m=2
-XM2   XR    INN   TAILP VSS sg13_lv_nmos w=5u   l=16u ng=1 m=2
-XM3   XL    AUXP  TAILA VSS sg13_lv_nmos w=0.5u l=8u ng=1 m=2
-XM4   XR    AUXN  TAILA VSS sg13_lv_nmos w=0.5u l=8u ng=1 m=2
+* The auxiliary drains join the PMOS cascode sources, so the auxiliary pair
+* has its own headroom and no longer shares XL and XR with the primary pair.
+XM1   XL    INP   TAILP VSS sg13_lv_nmos w=5u    l=16u ng=1 m=2
+XM2   XR    INN   TAILP VSS sg13_lv_nmos w=5u    l=16u ng=1 m=2
+XM3   PL    AUXP  TAILA VSS sg13_lv_nmos w=0.5u  l=16u ng=1 m=2
+XM4   PR    AUXN  TAILA VSS sg13_lv_nmos w=0.5u  l=16u ng=1 m=2
 
 * ---------------------------------------------------------------------------
 * Cascodes and load
 * ---------------------------------------------------------------------------
-XM5   YL    VBN   XL    VSS sg13_lv_nmos w=16u  l=8u ng=1 m=1
-XM6   OUT   VBN   XR    VSS sg13_lv_nmos w=16u  l=8u ng=1 m=1
-XM7   PL    YL    VDD   VDD sg13_lv_pmos w=16u  l=2u ng=1 m=1
-XM8   PR    YL    VDD   VDD sg13_lv_pmos w=16u  l=2u ng=1 m=1
-XM9   YL    VBP   PL    VDD sg13_lv_pmos w=16u  l=2u ng=1 m=1
-XM10  OUT   VBP   PR    VDD sg13_lv_pmos w=16u  l=2u ng=1 m=1
+XM5   YL    VBN   XL    VSS sg13_lv_nmos w=16u   l=8u  ng=1 m=1
+XM6   OUT   VBN   XR    VSS sg13_lv_nmos w=16u   l=8u  ng=1 m=1
+XM7   PL    YL    VDD   VDD sg13_lv_pmos w=8u    l=2u  ng=1 m=2
+XM8   PR    YL    VDD   VDD sg13_lv_pmos w=8u    l=2u  ng=1 m=2
+XM9   YL    VBP   PL    VDD sg13_lv_pmos w=16u   l=2u  ng=1 m=1
+XM10  OUT   VBP   PR    VDD sg13_lv_pmos w=16u   l=2u  ng=1 m=1
 
 .ends az_core
