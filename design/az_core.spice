@@ -49,11 +49,11 @@ XM4   PR    AUXN  TAILA VSS sg13_lv_nmos w=0.5u  l=16u ng=1 m=2
 * ---------------------------------------------------------------------------
 * Cascodes and load
 * ---------------------------------------------------------------------------
-XM5   YL    VBN   XL    VSS sg13_lv_nmos w=16u   l=8u  ng=1 m=1
-XM6   OUT   VBN   XR    VSS sg13_lv_nmos w=16u   l=8u  ng=1 m=1
-XM7   PL    YL    VDD   VDD sg13_lv_pmos w=8u    l=2u  ng=1 m=2
-XM8   PR    YL    VDD   VDD sg13_lv_pmos w=8u    l=2u  ng=1 m=2
-XM9   YL    VBP   PL    VDD sg13_lv_pmos w=16u   l=2u  ng=1 m=1
-XM10  OUT   VBP   PR    VDD sg13_lv_pmos w=16u   l=2u  ng=1 m=1
+XM5   YL    VBN   XL    VSS sg13_lv_nmos w=16u   l=8u  ng=4 m=1
+XM6   OUT   VBN   XR    VSS sg13_lv_nmos w=16u   l=8u  ng=4 m=1
+XM7   PL    YL    VDD   VDD sg13_lv_pmos w=8u    l=2u  ng=2 m=2
+XM8   PR    YL    VDD   VDD sg13_lv_pmos w=8u    l=2u  ng=2 m=2
+XM9   YL    VBP   PL    VDD sg13_lv_pmos w=16u   l=2u  ng=4 m=1
+XM10  OUT   VBP   PR    VDD sg13_lv_pmos w=16u   l=2u  ng=4 m=1
 
 .ends az_core

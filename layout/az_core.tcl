@@ -18,26 +18,25 @@ dict set settings supply      VDD
 # Device rows, bottom row first. A row "*" takes every unit of the area's
 # devices that no other row names, in schematic order.
 dict set settings nmos_rows {
-    {XMTA XMT XMB XMT XMTA}
-    {XM3  XM4 XM4 XM3}
-    {XM1  XM2 XM2 XM1}
+    {XMBC XMRF XMRS XMTA XMT XMB XMT XMTA XMRM XMRC XMBP}
+    {XM3  XM4  XM4  XM3}
+    {XM1  XM2  XM2  XM1}
     {XM5  XM6}
-    {*}
 }
 dict set settings pmos_rows {
-    {XM9  XM10}
-    {XM7  XM8}
-    {*}
+    {XMPD XMPS XM9  XM10 XMPW XMPT}
+    {XM7  XM8  XM8  XM7}
 }
 
 # spine order
 dict set settings centred_nets  {TAILP TAILA}
 dict set settings mirrored_nets {{XL XR} {YL OUT} {PL PR}}
-dict set settings probed_nets   {XL XR YL VBN VBP TAILP TAILA}
+dict set settings probed_nets   {XL XR YL PL PR VBN VBP TAILP TAILA TR RR PQ}
 
 # lengths in grid steps of 5 nm
 dict set settings device_gap     100
 dict set settings channel_edge   100
+dict set settings zone_gap       240
 dict set settings track_pitch    120
 dict set settings track_width     60
 dict set settings min_track      200

@@ -32,7 +32,7 @@ proc layout::make_devices {instances} {
     dict for {inst record} $instances {
         set_box $park -40000 $park -40000
         magic::gencell sg13g2::[dict get $record model] $inst \
-            w [dict get $record w] l [dict get $record l] nf 1 m 1 \
+            w [dict get $record w] l [dict get $record l] nf [dict get $record ng] m 1 \
             guard 0 topc 1 botc 0
         select cell $inst
         if {[dict get $record mirror]} {
@@ -97,69 +97,94 @@ proc layout::read_uses {path} {
     return $uses
 }
 
-# Terminals D, S and G of a generated device, each the outline of the
-# metal2 and via1 shapes joined to its label.
+# Terminals D, S and G of a generated device, each a list of outlines of
+# the metal2 and via1 shapes on one diffusion strip or gate contact.
+# Strips are drain and source in turn from the left. The generator leaves
+# the last strip of a fingered device unlabelled, so it is named by its
+# place and the labelled strips are checked against theirs.
 proc layout::read_terminals {path} {
     set lines [read_lines $path]
     set scale [mag_scale $lines]
     set section ""
     set rects {}
-    set labels [dict create]
+    set labels {}
     foreach line $lines {
         if {[regexp {^<< (\S+) >>} $line -> section]} continue
         if {$section in {metal2 via1} && [regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line -> x1 y1 x2 y2]} {
             lappend rects [list $x1 $y1 $x2 $y2]
         }
         if {$section eq "labels" && [regexp {^rlabel\s+\S+\s+(-?\d+)\s+(-?\d+)\s+\S+\s+\S+\s+\S+\s+(\S+)} $line -> x y name]} {
-            dict set labels $name [list $x $y $x $y]
+            lappend labels $name [list $x $y $x $y]
         }
     }
 
-    set terminals [dict create]
-    foreach name {D S G} {
-        if {![dict exists $labels $name]} {
-            error "$path has no terminal $name"
-        }
-        set group [list [dict get $labels $name]]
-        set rest $rects
-        set grown 1
-        while {$grown} {
-            set grown 0
-            set left {}
-            foreach rect $rest {
-                set joined 0
-                foreach member $group {
-                    if {[touches $rect $member]} {
-                        set joined 1
-                        break
-                    }
-                }
-                if {$joined} {
-                    lappend group $rect
-                    set grown 1
-                } else {
-                    lappend left $rect
+    # joined shapes
+    set groups {}
+    foreach rect $rects {
+        set merged [list $rect]
+        set rest {}
+        foreach group $groups {
+            set joined 0
+            foreach member $group {
+                if {[touches $rect $member]} {
+                    set joined 1
+                    break
                 }
             }
-            set rest $left
+            if {$joined} {
+                lappend merged {*}$group
+            } else {
+                lappend rest $group
+            }
         }
-        if {[llength $group] == 1} {
-            error "$path: terminal $name has no via1 to metal2"
+        set groups [linsert $rest end $merged]
+    }
+
+    # strips and gate contacts
+    set strips {}
+    set terminals [dict create D {} S {} G {}]
+    foreach group $groups {
+        set kind ""
+        foreach {name point} $labels {
+            foreach member $group {
+                if {[touches $point $member]} {
+                    set kind [string index $name 0]
+                }
+            }
         }
-        set xs {}
-        set ys {}
-        foreach rect [lrange $group 1 end] {
-            lassign $rect x1 y1 x2 y2
-            lappend xs $x1 $x2
-            lappend ys $y1 $y2
+        set outline [lmap value [outline $group] {expr {$value * $scale}}]
+        if {$kind eq "G"} {
+            dict lappend terminals G $outline
+        } else {
+            lappend strips [list $outline $kind]
         }
-        dict set terminals $name [lmap value [list \
-            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-            [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {
-            expr {$value * $scale}
-        }]
+    }
+    foreach strip [lsort -real -index {0 0} $strips] index [lsearch -all $strips *] {
+        lassign $strip outline kind
+        set name [expr {$index % 2 ? "S" : "D"}]
+        if {$kind ni [list "" $name]} {
+            error "$path: strip $index is labelled $kind, not $name"
+        }
+        dict lappend terminals $name $outline
+    }
+    foreach name {D S G} {
+        if {[llength [dict get $terminals $name]] == 0} {
+            error "$path has no terminal $name with via1 to metal2"
+        }
     }
     return $terminals
+}
+
+proc layout::outline {rects} {
+    set xs {}
+    set ys {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
 }
 
 # Terminal positions are read from the written cells, because findlabel
@@ -175,9 +200,11 @@ proc layout::read_placed_terminals {instances} {
         if {![dict exists $cell_terminals $def]} {
             dict set cell_terminals $def [read_terminals $def.mag]
         }
+        set transform [dict get $uses $inst transform]
         foreach name {D S G} {
-            dict set terminals $inst $name [transform_rect \
-                [dict get $uses $inst transform] [dict get $cell_terminals $def $name]]
+            dict set terminals $inst $name [lmap rect [dict get $cell_terminals $def $name] {
+                transform_rect $transform $rect
+            }]
         }
     }
     return $terminals

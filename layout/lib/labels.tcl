@@ -12,7 +12,8 @@ proc layout::put_label {name layer x y port} {
 
 # Labels go on plain metal, since one over a via moves to the via's
 # upper metal: supplies on their ring corners, spine nets between two
-# spine vias, other nets between two track vias or past a track's end.
+# spine vias, other nets between two track vias or past the track's outer
+# end, which keeps clear of a mirrored partner on the same level.
 proc layout::put_labels {ports ring net_tracks spine_slot spine_ys track_y track_vias track_span} {
     use ground supply probed_nets spine_pitch track_width label_room
     set named [dict create]
@@ -59,10 +60,15 @@ proc layout::put_labels {ports ring net_tracks spine_slot spine_ys track_y track
             }
         }
         if {$gap < $label_room} {
-            set x2 [lindex [dict get $track_span $key] 1]
-            set x [expr {$x2 + $label_room / 2}]
-            set_box $x2 [expr {$y - $track_width / 2}] \
-                [expr {$x2 + $label_room}] [expr {$y + $track_width / 2}]
+            lassign [dict get $track_span $key] x1 x2
+            if {$x1 + $x2 < 0} {
+                set end [expr {$x1 - $label_room}]
+            } else {
+                set end [expr {$x2 + $label_room}]
+            }
+            set x [centre $end [expr {$x1 + $x2 < 0 ? $x1 : $x2}]]
+            set_box [expr {min($end, $x2)}] [expr {$y - $track_width / 2}] \
+                [expr {max($end, $x1)}] [expr {$y + $track_width / 2}]
             paint m3
         }
         put_label $net m3 $x $y $port

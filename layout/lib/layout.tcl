@@ -9,9 +9,9 @@ namespace eval layout {
         top_cell      schematic     mag_folder    gds_folder
         ground        supply        nmos_rows     pmos_rows
         centred_nets  mirrored_nets probed_nets
-        device_gap    channel_edge  track_pitch   track_width   min_track
-        via_size      pad_size      stack_pad     spine_pitch   spine_width
-        ring_inset_x  ring_inset_y  ring_gap      ring_metal
+        device_gap    channel_edge  zone_gap      track_pitch   track_width
+        min_track     via_size      pad_size      stack_pad     spine_pitch
+        spine_width   ring_inset_x  ring_inset_y  ring_gap      ring_metal
         tap_half      tap_contact   label_room
     }
 }
@@ -57,8 +57,9 @@ proc layout::draw {cell_settings} {
     # devices and placement
     open_cell
     set instances [make_devices $instances]
-    set tracks [assign_tracks $rows $instances $devices]
-    lassign [place_rows $rows $instances $tracks] track_y ring
+    set positions [unit_positions $rows $instances]
+    set tracks [assign_tracks $rows $instances $devices $positions]
+    lassign [place_rows $rows $instances $tracks $positions] track_y ring
     set terminals [read_placed_terminals $instances]
 
     # wiring

@@ -28,7 +28,7 @@ proc layout::draw_taps {ring rows tracks track_y} {
         for {set channel 1} {$channel < [dict get $rows $area count]} {incr channel} {
             set gates {}
             set drains {}
-            foreach entry [dict get $tracks $area $channel] {
+            foreach entry [concat {*}[dict get $tracks $area $channel]] {
                 set y [dict get $track_y $area $channel {*}$entry]
                 if {[lindex $entry 0] eq "gate"} {
                     lappend gates $y

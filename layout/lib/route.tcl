@@ -33,6 +33,63 @@ proc layout::nearest_slot {start taken vias} {
     error "no slot for a spine near $start"
 }
 
+# Spines that run beside a spine at slot k and within two slots of it, as
+# a dict of offset and net
+proc layout::spine_neighbours {slot range spine_slot spine_range} {
+    set found [dict create]
+    dict for {net taken} $spine_slot {
+        set offset [expr {$taken - $slot}]
+        if {$offset != 0 && abs($offset) <= 2
+            && [overlaps $range [dict get $spine_range $net]]} {
+            dict set found $offset $net
+        }
+    }
+    return $found
+}
+
+proc layout::overlaps {first second} {
+    lassign $first low high
+    lassign $second other_low other_high
+    expr {$low <= $other_high && $other_low <= $high}
+}
+
+proc layout::mirror_net {net} {
+    use mirrored_nets
+    foreach pair $mirrored_nets {
+        lassign $pair left right
+        if {$net eq $left} {
+            return $right
+        }
+        if {$net eq $right} {
+            return $left
+        }
+    }
+    return $net
+}
+
+# The spines of a mirrored pair at slots -k and k must see mirrored
+# neighbours: none, one shared centre spine, or another mirrored pair.
+proc layout::mirrored_neighbours {slot left right spine_slot spine_range} {
+    lassign [dict get $spine_range $left] left_low left_high
+    lassign [dict get $spine_range $right] right_low right_high
+    set range [list [expr {min($left_low, $right_low)}] [expr {max($left_high, $right_high)}]]
+    dict set spine_slot $left [expr {-$slot}]
+    dict set spine_slot $right $slot
+    set left_side [spine_neighbours [expr {-$slot}] $range $spine_slot $spine_range]
+    set right_side [spine_neighbours $slot $range $spine_slot $spine_range]
+    if {[dict size $left_side] != [dict size $right_side]} {
+        return 0
+    }
+    dict for {offset net} $left_side {
+        set mirror_offset [expr {-$offset}]
+        if {![dict exists $right_side $mirror_offset]
+            || [dict get $right_side $mirror_offset] ne [mirror_net $net]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # ---------------------------------------------------------------------------
 # Device wiring
 # ---------------------------------------------------------------------------
@@ -49,19 +106,22 @@ proc layout::wire_devices {instances devices terminals track_y ring} {
         # Narrow devices get their drain and source metal1 lengthened
         # downwards, away from the gate contact, to meet M1.d (0.09 um2).
         foreach name {D S} {
-            lassign [dict get $terminals $inst $name] x1 y1 x2 y2
-            if {$y2 - $y1 < 80} {
-                set y [centre $y1 $y2]
-                add_rect m1 [expr {$x1 - 10}] [expr {$y - 50}] [expr {$x2 + 10}] $y
+            foreach rect [dict get $terminals $inst $name] {
+                lassign $rect x1 y1 x2 y2
+                if {$y2 - $y1 < 80} {
+                    set y [centre $y1 $y2]
+                    add_rect m1 [expr {$x1 - 10}] [expr {$y - 50}] [expr {$x2 + 10}] $y
+                }
             }
         }
 
         if {[dict get $record dummy]} {
             lassign [lsort -integer -index 0 [list \
-                [dict get $terminals $inst D] [dict get $terminals $inst S]]] left right
+                [lindex [dict get $terminals $inst D] 0] \
+                [lindex [dict get $terminals $inst S] 0]]] left right
             lassign $left lx1 ly1 lx2 ly2
             lassign $right sx1 sy1 sx2 sy2
-            lassign [dict get $terminals $inst G] gx1 gy1 gx2 gy2
+            lassign [lindex [dict get $terminals $inst G] 0] gx1 gy1 gx2 gy2
 
             # gate, drain and source
             add_rect m2 $lx1 $gy1 $sx2 $gy2
@@ -82,25 +142,31 @@ proc layout::wire_devices {instances devices terminals track_y ring} {
             continue
         }
 
+        # every strip down to its track
         set device [dict get $devices [dict get $record device]]
         foreach name {D S} net [list [dict get $device drain] [dict get $device source]] {
-            lassign [dict get $terminals $inst $name] x1 y1 x2 y2
-            set x [centre $x1 $x2]
             set y [dict get $track_y $area $row sd $net]
-            add_rect m2 $x1 [expr {$y - $pad_size / 2}] $x2 $y1
-            add_via 2 $x $y
-            dict lappend track_vias [list $area $row sd $net] $x
+            foreach rect [dict get $terminals $inst $name] {
+                lassign $rect x1 y1 x2 y2
+                set x [centre $x1 $x2]
+                add_rect m2 $x1 [expr {$y - $pad_size / 2}] $x2 $y1
+                add_via 2 $x $y
+                dict lappend track_vias [list $area $row sd $net] $x
+            }
         }
 
-        lassign [dict get $terminals $inst G] x1 y1 x2 y2
+        # every gate contact up to its track
         set net [dict get $device gate]
         set channel [expr {$row + 1}]
-        set x [centre $x1 $x2]
         set y [dict get $track_y $area $channel gate $net]
-        add_rect m2 [expr {$x - $via_size / 2}] $y1 [expr {$x + $via_size / 2}] \
-            [expr {$y + $pad_size / 2}]
-        add_via 2 $x $y
-        dict lappend track_vias [list $area $channel gate $net] $x
+        foreach rect [dict get $terminals $inst G] {
+            lassign $rect x1 y1 x2 y2
+            set x [centre $x1 $x2]
+            add_rect m2 [expr {$x - $via_size / 2}] $y1 [expr {$x + $via_size / 2}] \
+                [expr {$y + $pad_size / 2}]
+            add_via 2 $x $y
+            dict lappend track_vias [list $area $channel gate $net] $x
+        }
     }
     return $track_vias
 }
@@ -119,14 +185,22 @@ proc layout::draw_spines {track_vias track_y ring} {
     }
     set net_vias [dict create]
     set wanted [dict create]
+    set spine_range [dict create]
     dict for {net keys} $net_tracks {
         if {[llength $keys] < 2 && $net ni [list $ground $supply]} continue
         set xs {}
+        set ys {}
         foreach key $keys {
             lappend xs {*}[dict get $track_vias $key]
+            lappend ys [dict get $track_y {*}$key]
+        }
+        if {$net in [list $ground $supply]} {
+            lassign [dict get $ring [expr {$net eq $ground ? "nmos" : "pmos"}]] - ry1 - ry2
+            lappend ys $ry1 $ry2
         }
         dict set net_vias $net $xs
         dict set wanted $net [expr {round([tcl::mathop::+ {*}$xs] / double([llength $xs]) / $spine_pitch)}]
+        dict set spine_range $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
     }
 
     # centred, mirrored, then the rest
@@ -137,22 +211,32 @@ proc layout::draw_spines {track_vias track_y ring} {
                 [dict get $net_vias $net]]
         }
     }
+    set mirrored {}
     foreach pair $mirrored_nets {
         lassign $pair left right
         if {![dict exists $net_vias $left] || ![dict exists $net_vias $right]} continue
         set slot [expr {max(1, (abs([dict get $wanted $left]) + abs([dict get $wanted $right])) / 2)}]
         while {![slot_free [expr {-$slot}] [dict values $spine_slot] [dict get $net_vias $left]]
-               || ![slot_free $slot [dict values $spine_slot] [dict get $net_vias $right]]} {
+               || ![slot_free $slot [dict values $spine_slot] [dict get $net_vias $right]]
+               || ![mirrored_neighbours $slot $left $right $spine_slot $spine_range]} {
             incr slot
         }
         dict set spine_slot $left [expr {-$slot}]
         dict set spine_slot $right $slot
+        lappend mirrored $left $right
     }
+
+    # Other spines keep two slots away from a mirrored one they run beside.
     dict for {net xs} $net_vias {
-        if {![dict exists $spine_slot $net]} {
-            dict set spine_slot $net [nearest_slot [dict get $wanted $net] \
-                [dict values $spine_slot] $xs]
+        if {[dict exists $spine_slot $net]} continue
+        set blocked [dict values $spine_slot]
+        foreach other $mirrored {
+            if {[overlaps [dict get $spine_range $net] [dict get $spine_range $other]]} {
+                set slot [dict get $spine_slot $other]
+                lappend blocked {*}[lmap offset {-2 -1 1 2} {expr {$slot + $offset}}]
+            }
         }
+        dict set spine_slot $net [nearest_slot [dict get $wanted $net] $blocked $xs]
     }
 
     set spine_ys [dict create]
@@ -198,12 +282,13 @@ proc layout::draw_spines {track_vias track_y ring} {
 # Tracks
 # ---------------------------------------------------------------------------
 
-# metal3 from the first via of a track to its last
+# Metal3 runs from the first via of a track to its last. The two tracks
+# of a mirrored pair in one zone are then drawn as mirror images, each
+# grown to cover the other's reflection.
 proc layout::draw_tracks {track_vias track_y} {
-    use track_width min_track
+    use mirrored_nets track_width min_track
     set track_span [dict create]
     dict for {key xs} $track_vias {
-        set y [dict get $track_y {*}$key]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - $track_width / 2}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + $track_width / 2}]
         if {$x2 - $x1 < $min_track} {
@@ -212,6 +297,27 @@ proc layout::draw_tracks {track_vias track_y} {
             incr x2 $grow
         }
         dict set track_span $key [list $x1 $x2]
+    }
+
+    # mirrored pairs
+    dict for {key span} $track_span {
+        lassign $key area channel zone net
+        foreach pair $mirrored_nets {
+            lassign $pair left right
+            set other [list $area $channel $zone $right]
+            if {$net ne $left || ![dict exists $track_span $other]} continue
+            lassign $span lx1 lx2
+            lassign [dict get $track_span $other] rx1 rx2
+            set x1 [expr {min($lx1, -$rx2)}]
+            set x2 [expr {max($lx2, -$rx1)}]
+            dict set track_span $key [list $x1 $x2]
+            dict set track_span $other [list [expr {-$x2}] [expr {-$x1}]]
+        }
+    }
+
+    dict for {key span} $track_span {
+        lassign $span x1 x2
+        set y [dict get $track_y {*}$key]
         add_rect m3 $x1 [expr {$y - $track_width / 2}] $x2 [expr {$y + $track_width / 2}]
     }
     return $track_span
