@@ -18,22 +18,24 @@ XMPD  PBG   PBG   VDD   VDD sg13_lv_pmos w=2u    l=4u  ng=1 m=1
 * ---------------------------------------------------------------------------
 * XMRF copies a primary device at its current density, so TR sits at the
 * primary tail level and follows the input level, process and temperature.
-* XMRM, held in triode, adds the pair's margin, and the cascode replica
-* XMRC puts VBN one cascode Vgs above that, so XR stays just above the
-* pair's saturation voltage.
+* XMRM, held in triode, adds the pair's margin, and XMRC, one 4 um finger
+* like those of the cascodes, puts VBN one cascode Vgs above that, so XR
+* stays just above the pair's saturation voltage. A 4 um finger has about
+* 30 mV more Vgs than a 16 um one here, so the replica must keep the
+* cascodes' finger width.
 XMRF  VDD   INN   TR    VSS sg13_lv_nmos w=5u    l=16u ng=1 m=1
 XMRS  TR    IBIAS VSS   VSS sg13_lv_nmos w=2.75u l=4u  ng=1 m=1
 XMPS  VBN   PBG   VDD   VDD sg13_lv_pmos w=1u    l=4u  ng=1 m=1
-XMRC  VBN   VBN   RR    VSS sg13_lv_nmos w=4.5u  l=8u  ng=1 m=1
-XMRM  RR    VBN   TR    VSS sg13_lv_nmos w=0.8u  l=8u  ng=1 m=1
+XMRC  VBN   VBN   RR    VSS sg13_lv_nmos w=4u    l=8u  ng=1 m=1
+XMRM  RR    VBN   TR    VSS sg13_lv_nmos w=0.6u  l=8u  ng=1 m=1
 
 * ---------------------------------------------------------------------------
 * PMOS cascode bias, a replica of the load stack
 * ---------------------------------------------------------------------------
 * XMPT in triode sets the load's source-drain voltage at PQ, and XMPW
-* copies the PMOS cascode, so PL and PR sit near PQ.
+* copies one finger of the PMOS cascode, so PL and PR sit near PQ.
 XMBC  VBP   IBIAS VSS   VSS sg13_lv_nmos w=1u    l=4u  ng=1 m=1
-XMPW  VBP   VBP   PQ    VDD sg13_lv_pmos w=4.5u  l=2u  ng=1 m=1
+XMPW  VBP   VBP   PQ    VDD sg13_lv_pmos w=4u    l=2u  ng=1 m=1
 XMPT  PQ    VBP   VDD   VDD sg13_lv_pmos w=1u    l=4u  ng=1 m=1
 
 * ---------------------------------------------------------------------------

@@ -47,15 +47,28 @@ test handcalc-negative {a negative figure is refused} -body {
 # Small-signal model on a recorded operating point
 # ---------------------------------------------------------------------------
 
-# Rs = 1/(0.534552 + 0.364256) uS = 1.113 Mohm
-# Rn = ro6 + Rs + (gm6 + gmb6) ro6 Rs = 47.79 Mohm, Rp = 353.6 Mohm
-# Rout = 42.10 Mohm, A_on = 24.43 uS x Rout = 1028, alpha = 24.43/5.812 = 4.203
+# NMOS side: Rs = 1/gds2 = 1/0.675565 uS = 1.480 Mohm, ro6 = 1.086 Mohm,
+#   Rn = ro6 + Rs + (gm6 + gmb6) ro6 Rs = 2.566 + 64.06 = 66.63 Mohm
+# PMOS side: Rs = 1/(gds8 + gds4) = 1/1.11781 uS = 0.8946 Mohm, ro10 =
+#   5.503 Mohm, Rp = 6.397 + 42.213 uS x 5.503 x 0.8946 Mohm^2 = 214.2 Mohm
+# Rout = 50.82 Mohm, A_on = 24.32 uS x Rout = 1236, alpha = 24.32/4.6234
+#   = 5.262
 test handcalc-model {gains from the recorded tt operating point} -body {
     lassign [handcalc::parse [readcase handcalc_op_tt.txt]] op bench
     set hand [handcalc::gains $op]
-    list [format %.4g [dict get $hand rn]] [format %.4g [dict get $hand rout]] \
-         [format %.4g [dict get $hand a_on]] [format %.4g [dict get $hand alpha]]
-} -result {4.779e+07 4.21e+07 1028 4.203}
+    list [format %.4g [dict get $hand rn]] [format %.4g [dict get $hand rp]] \
+         [format %.4g [dict get $hand rout]] [format %.4g [dict get $hand a_on]] \
+         [format %.4g [dict get $hand alpha]]
+} -result {6.663e+07 2.142e+08 5.082e+07 1236 5.262}
+
+# The auxiliary device xm4 loads PR, so dropping it from the PMOS side
+# must raise Rp: gds4 is 4.4 % of the conductance there.
+test handcalc-auxiliary-load {the auxiliary drain at PR lowers Rp} -body {
+    lassign [handcalc::parse [readcase handcalc_op_tt.txt]] op bench
+    set loaded [dict get [handcalc::gains $op] rp]
+    dict set op xm4 gds 1e-15
+    expr {[dict get [handcalc::gains $op] rp] > 1.03 * $loaded}
+} -result 1
 
 test handcalc-swapped-pairs {primary and auxiliary swapped gives alpha below 1} -body {
     lassign [handcalc::parse [readcase handcalc_op_tt.txt]] op bench
@@ -85,6 +98,27 @@ test handcalc-missing-device {no operating point for the cascode} -body {
 test handcalc-garbled-number {a value that is not a number} -body {
     handcalc::parse [readcase handcalc_op_garbled.txt]
 } -returnCodes error -match glob -result {handcalc: xm6 has a value that is not a number*}
+
+test handcalc-garbled-margin {a margin value that is not a number} -body {
+    handcalc::parse [readcase handcalc_op_margin_garbled.txt]
+} -returnCodes error -match glob -result {handcalc: xm7 has a margin value that is not a number*}
+
+# Vds - Vdsat, NMOS and PMOS alike: xm1 0.193245 - 0.16369 = 29.6 mV,
+# xm7 (PMOS, printed positive) 0.146244 - 0.130239 = 16.0 mV
+test handcalc-margins {Vds - Vdsat from the recorded tt operating point} -body {
+    lassign [handcalc::parse [readcase handcalc_op_tt.txt]] op bench margins
+    list [llength [dict keys $margins]] [format %.1f [expr {1e3 * [dict get $margins xm1]}]] \
+         [format %.1f [expr {1e3 * [dict get $margins xm7]}]]
+} -result {12 29.6 16.0}
+
+# A PMOS operating point may print negative voltages, so the margin takes
+# magnitudes, and a device below its saturation voltage stays negative in
+# either sign.
+test handcalc-margin-sign {margins of negative and positive prints agree} -body {
+    lmap {vds vdss} {-0.14102 -0.130833  0.14102 0.130833  0.12 0.130833  -0.12 -0.130833} {
+        format %.1f [expr {1e3 * [handcalc::margin $vds $vdss]}]
+    }
+} -result {10.2 10.2 -10.8 -10.8}
 
 test handcalc-unparsed-line {a line of another form} -body {
     handcalc::parse [readcase handcalc_op_unparsed.txt]

@@ -1,18 +1,27 @@
 * core.sp  az_core primary and auxiliary gain
 
 * ---------------------------------------------------------------------------
+* Levels
+* ---------------------------------------------------------------------------
+.param vout=0.745 vauxp=0.745 vauxn=0.745
+
+* ---------------------------------------------------------------------------
 * Sources and load
 * ---------------------------------------------------------------------------
-.param vaux=0.74
 Vdd   vdd  0    {vdd}
 Iib   vdd  ibias 1u
 Vinp  inp  0    dc 0.6  ac 1
-Vinn  inn  0    dc 0.6
-Vauxp auxp 0    dc {vaux} ac 0
-* 1 GH into 1 F closes the auxiliary loop at DC, so OUT settles at the auxiliary level, while at the 1 Hz read-out the 1 F holds AUXN at AC ground and the 1 GH keeps the loop open
-Lfb   out  auxn 1G
-Cfb   auxn 0    1
+Vinac inac 0    dc 0    ac 0
+Vauxp auxp 0    dc {vauxp} ac 0
+Vauxn auxn 0    dc {vauxn}
 Cout  out  0    5p
+
+* The servo moves INN by at most 50 mV so that OUT sits at {vout} at DC.
+* Its 1 GH into 1 F resonates near 5 uHz, five decades below the 1 Hz
+* read-out, where the 1 F holds INN at AC ground and the loop is open.
+Bsrv  srv  0    v = 0.6 + 0.05*tanh(2000*(v(out) - {vout}))
+Lsrv  srv  inn  1G
+Csrv  inn  inac 1
 
 Xdut  vdd 0 inp inn auxp auxn out ibias az_core
 
@@ -24,11 +33,14 @@ set num_threads=1
 
 op
 let out_v   = v(out)
+let inn_mv  = (v(inn) - 0.6)*1e3
 let xr_v    = v(xdut.xr)
+let pr_v    = v(xdut.pr)
 let vbn_v   = v(xdut.vbn)
-let taila_v = v(xdut.taila)
+let vbp_v   = v(xdut.vbp)
+let tailp_v = v(xdut.tailp)
 let idd_ua  = -i(vdd)*1e6
-print out_v xr_v vbn_v taila_v idd_ua
+print out_v inn_mv xr_v pr_v vbn_v vbp_v tailp_v idd_ua
 
 * primary input alone, then auxiliary input alone
 ac dec 10 0.1 1e8

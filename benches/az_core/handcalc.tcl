@@ -5,7 +5,9 @@
 namespace eval handcalc {
     variable tolerance 0.30
     variable devices   {xm1 xm2 xm3 xm4 xm6 xm8 xm10}
-    variable pmos      {xm7 xm8 xm9 xm10}
+    variable pmos      {xm7 xm8 xm9 xm10 xmpd xmps xmpw xmpt}
+    variable stack     {xmt xm1 xm2 xm5 xm6 xm7 xm8 xm9 xm10 xmta xm3 xm4}
+    variable half      0.06
 }
 
 # ---------------------------------------------------------------------------
@@ -16,8 +18,9 @@ namespace eval handcalc {
 # marker is refused, so a changed ngspice output never reads as zero.
 proc handcalc::parse {text} {
     variable devices
-    set op    [dict create]
-    set bench [dict create]
+    set op      [dict create]
+    set bench   [dict create]
+    set margins [dict create]
     set inside 0
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -31,6 +34,13 @@ proc handcalc::parse {text} {
                 }
             }
             dict set op $dev [dict create gm $gm gds $gds gmb $gmb]
+        } elseif {[regexp {^margin (xm\w+) vds (\S+) vdss (\S+)$} $line -> dev vds vdss]} {
+            foreach value [list $vds $vdss] {
+                if {![string is double -strict $value]} {
+                    error "handcalc: $dev has a margin value that is not a number: $value"
+                }
+            }
+            dict set margins $dev [margin $vds $vdss]
         } elseif {[regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]} {
             if {![string is double -strict $value]} {
                 error "handcalc: $name = $value is not a number"
@@ -46,15 +56,21 @@ proc handcalc::parse {text} {
     foreach name {gain_db aux_gain_db} {
         if {![dict exists $bench $name]} { error "handcalc: no bench figure $name" }
     }
-    return [list $op $bench]
+    return [list $op $bench $margins]
+}
+
+# Vds - Vdsat in magnitudes, for NMOS and PMOS alike
+proc handcalc::margin {vds vdss} {
+    expr {abs($vds) - abs($vdss)}
 }
 
 # ---------------------------------------------------------------------------
 # Small-signal model
 # ---------------------------------------------------------------------------
 
-# Output node of the right branch: NMOS cascode xm6 over the pairs xm2 and
-# xm4, PMOS cascode xm10 over the mirror output xm8.
+# Output node of the right branch: NMOS cascode xm6 over the primary device
+# xm2, PMOS cascode xm10 over the mirror output xm8 in parallel with the
+# auxiliary device xm4, whose drain joins the cascode source PR.
 proc handcalc::cascode {gm gmb gds rsource} {
     set ro [expr {1.0 / $gds}]
     return [expr {$ro + $rsource + ($gm + $gmb) * $ro * $rsource}]
@@ -64,9 +80,9 @@ proc handcalc::gains {op} {
     foreach dev {xm2 xm4 xm6 xm8 xm10} {
         foreach key {gm gds gmb} { set $key.$dev [dict get $op $dev $key] }
     }
-    set rpairs [expr {1.0 / ([set gds.xm2] + [set gds.xm4])}]
-    set rn [cascode [set gm.xm6]  [set gmb.xm6]  [set gds.xm6]  $rpairs]
-    set rp [cascode [set gm.xm10] [set gmb.xm10] [set gds.xm10] [expr {1.0 / [set gds.xm8]}]]
+    set rn [cascode [set gm.xm6]  [set gmb.xm6]  [set gds.xm6]  [expr {1.0 / [set gds.xm2]}]]
+    set rp [cascode [set gm.xm10] [set gmb.xm10] [set gds.xm10] \
+        [expr {1.0 / ([set gds.xm8] + [set gds.xm4])}]]
     set rout [expr {$rn * $rp / ($rn + $rp)}]
     set g1 [expr {0.5 * ([dict get $op xm1 gm] + [dict get $op xm2 gm])}]
     set g5 [expr {0.5 * ([dict get $op xm3 gm] + [dict get $op xm4 gm])}]
@@ -110,14 +126,23 @@ proc handcalc::compare {hand bench} {
 # Deck and run
 # ---------------------------------------------------------------------------
 
-proc handcalc::deck {root corner temp vdd} {
+# Levels is a dict of vout, vauxp and vauxn; the bench's own line of
+# levels is replaced, and a bench without one fails.
+proc handcalc::deck {root corner temp vdd {levels {}}} {
     variable devices
     variable pmos
+    variable stack
     set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
     set bench [read [set handle [open $root/benches/az_core/core.sp]]]
     close $handle
     if {![regexp {(?s)^[^\n]*\n(.*?)\n\.control} $bench -> circuit]} {
         error "handcalc: no circuit before .control in the core bench"
+    }
+    set values [dict merge {vout 0.745 vauxp 0.745 vauxn 0.745} $levels]
+    set line [format ".param vout=%s vauxp=%s vauxn=%s" \
+        [dict get $values vout] [dict get $values vauxp] [dict get $values vauxn]]
+    if {![regsub -line {^\.param vout=\S+ vauxp=\S+ vauxn=\S+$} $circuit $line circuit]} {
+        error "handcalc: no line of levels in the core bench"
     }
     set lines [list "* handcalc $corner $temp C $vdd V" \
         ".lib $models/cornerMOSlv.lib mos_$corner" \
@@ -128,6 +153,11 @@ proc handcalc::deck {root corner temp vdd} {
         set path "@n.xdut.$dev.n$model"
         lappend lines "echo $dev gm \$&${path}\[gm\] gds \$&${path}\[gds\] gmb \$&${path}\[gmb\]"
     }
+    foreach dev $stack {
+        set model [expr {$dev in $pmos ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        set path "@n.xdut.$dev.n$model"
+        lappend lines "echo margin $dev vds \$&${path}\[vds\] vdss \$&${path}\[vdss\]"
+    }
     lappend lines "echo handcalc-end" \
         "ac dec 10 0.1 1e8" "meas ac gain_db find vdb(out) at=1" \
         "alter vinp acmag=0" "alter vauxp acmag=1" \
@@ -137,11 +167,11 @@ proc handcalc::deck {root corner temp vdd} {
     return [join $lines \n]\n
 }
 
-proc handcalc::run {root folder corner temp vdd} {
+proc handcalc::run {root folder corner temp vdd {levels {}}} {
     file mkdir $folder
     file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
     set handle [open $folder/handcalc.sp w]
-    puts -nonewline $handle [deck $root $corner $temp $vdd]
+    puts -nonewline $handle [deck $root $corner $temp $vdd $levels]
     close $handle
     set ::env(PDK) ihp-sg13g2
     set here [pwd]
@@ -153,19 +183,73 @@ proc handcalc::run {root folder corner temp vdd} {
 }
 
 # ---------------------------------------------------------------------------
+# Margins over the box
+# ---------------------------------------------------------------------------
+
+# Vds - Vdsat of every stack device at the centre and at the four corners
+# of the box of OUT and AUXN, AUXP at the centre. Gives a list of
+# {label margins-dict}, and fails when a device has no margin.
+proc handcalc::box {root corner temp vdd centre} {
+    variable half
+    variable stack
+    set low  [format %.3f [expr {$centre - $half}]]
+    set high [format %.3f [expr {$centre + $half}]]
+    set points [list centre [list vout $centre vauxn $centre]]
+    foreach vout [list $low $high] {
+        foreach vauxn [list $low $high] {
+            lappend points $vout/$vauxn [list vout $vout vauxn $vauxn]
+        }
+    }
+    set columns {}
+    set index 0
+    foreach {label levels} $points {
+        dict set levels vauxp $centre
+        set folder $root/build/handcalc/box/[incr index]
+        lassign [parse [run $root $folder $corner $temp $vdd $levels]] op bench margins
+        foreach dev $stack {
+            if {![dict exists $margins $dev]} { error "handcalc: no margin for $dev at $label" }
+        }
+        lappend columns [list $label $margins]
+    }
+    return $columns
+}
+
+proc handcalc::box_table {columns} {
+    variable stack
+    set labels [lmap column $columns { lindex $column 0 }]
+    set lines [list [format "%-6s %s" device [join [lmap label $labels { format %12s $label }] ""]]]
+    foreach dev $stack {
+        set cells [lmap column $columns {
+            format %12.0f [expr {1e3 * [dict get [lindex $column 1] $dev]}]
+        }]
+        lappend lines [format "%-6s %s" $dev [join $cells ""]]
+    }
+    join $lines \n
+}
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
+# tclsh benches/az_core/handcalc.tcl [--corner tt] [--temp 27] [--vdd 1.2]
+#     [--box CENTRE]
 proc handcalc::main {argv} {
     set root [file normalize [file join [file dirname [info script]] ../..]]
-    set corner tt; set temp 27; set vdd 1.2
+    set corner tt; set temp 27; set vdd 1.2; set centre ""
     foreach {key value} $argv {
         switch -- $key {
             --corner { set corner $value }
             --temp   { set temp   $value }
             --vdd    { set vdd    $value }
+            --box    { set centre $value }
             default  { error "handcalc: unknown option $key" }
         }
+    }
+    if {$centre ne ""} {
+        if {![string is double -strict $centre]} { error "handcalc: --box $centre is not a level" }
+        puts "Vds - Vdsat (mV) at $corner $temp C $vdd V, box of OUT/AUXN around $centre V"
+        puts [box_table [box $root $corner $temp $vdd $centre]]
+        return 1
     }
     lassign [parse [run $root $root/build/handcalc/$corner $corner $temp $vdd]] op bench
     set hand [gains $op]

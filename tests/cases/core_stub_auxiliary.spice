@@ -8,6 +8,9 @@ VREF  REF  VSS   0.74
 VXR   XR   VSS   0.5
 VVBN  VBN  VSS   0.8
 VTA   TAILA VSS  0.33
+VTP   TAILP VSS  0.26
+VPR   PR   VSS   1.05
+VVBP  VBP  VSS   0.68
 RIB   IBIAS VSS  100k
 RDD   VDD  VSS   1Meg
 .ends az_core
