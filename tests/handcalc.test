@@ -125,6 +125,64 @@ test handcalc-unparsed-line {a line of another form} -body {
 } -returnCodes error -match glob -result {handcalc: unparsed line*}
 
 # ---------------------------------------------------------------------------
+# Raw offset and the range rule
+# ---------------------------------------------------------------------------
+
+proc scratch_file {name text} {
+    set path [file join $::root build tests handcalc $name]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# primary sqrt(2) 3.9 mV um/sqrt(160 um^2) = 0.4360 mV
+# load    sqrt(2) 2.2 mV um/sqrt(32 um^2) x 42.2649/24.330 = 0.9554 mV
+# aux     sqrt(2) 3.9 mV um/sqrt(16 um^2) x 4.62348/24.330 = 0.2620 mV
+# total   1.0824 mV
+test handcalc-sigma {raw offset sigma from the recorded tt operating point} -body {
+    lassign [handcalc::parse [readcase handcalc_op_tt.txt]] op
+    set parts [handcalc::sigma $op {xm1 160.0 xm7 32.0 xm3 16.0} {nmos 0.0039 pmos 0.0022}]
+    lmap key {primary load auxiliary total} { format %.4f [expr {1e3 * [dict get $parts $key]}] }
+} -result {0.4360 0.9554 0.2620 1.0824}
+
+# The load term scales with gm7/gm1, so a load twice as strong doubles it.
+test handcalc-sigma-load-gm {the load sigma follows gm of the load} -body {
+    lassign [handcalc::parse [readcase handcalc_op_tt.txt]] op
+    set base [dict get [handcalc::sigma $op {xm1 160.0 xm7 32.0 xm3 16.0} {nmos 0.0039 pmos 0.0022}] load]
+    dict set op xm7 gm [expr {2.0 * [dict get $op xm7 gm]}]
+    set double [dict get [handcalc::sigma $op {xm1 160.0 xm7 32.0 xm3 16.0} {nmos 0.0039 pmos 0.0022}] load]
+    format %.6f [expr {$double / $base}]
+} -result 2.000000
+
+# 5 x (6 x 1 mV + 3 mV) = 45 mV
+test handcalc-excursion {alpha (6 sigma + 3 mV) by hand} -body {
+    format %.1f [expr {1e3 * [handcalc::excursion 5.0 1e-3]}]
+} -result 45.0
+
+test handcalc-area {gate area of a device with fingers and units} -body {
+    set text "XM7   PL    YL    VDD   VDD sg13_lv_pmos w=8u    l=2u  ng=2 m=2\n"
+    handcalc::area $text XM7
+} -result 32.0
+
+test handcalc-area-missing {a device the netlist does not hold} -body {
+    handcalc::area "XM1 XL INP TAILP VSS sg13_lv_nmos w=5u l=16u ng=1 m=2\n" XM7
+} -returnCodes error -result {handcalc: no size of XM7 in the netlist}
+
+test handcalc-pelgrom {coefficients read from a mismatch library} -body {
+    handcalc::pelgrom [scratch_file mismatch.lib ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n.param sg13g2_lv_pmos_delvto_mm  = 0.0022\n"]
+} -result {nmos 0.0039 pmos 0.0022}
+
+test handcalc-pelgrom-missing {a library without the PMOS coefficient} -body {
+    handcalc::pelgrom [scratch_file missing.lib ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n"]
+} -returnCodes error -match glob -result {handcalc: no delvto_mm of the lv pmos in *missing.lib}
+
+test handcalc-pelgrom-garbled {a coefficient that is not a number} -body {
+    handcalc::pelgrom [scratch_file garbled.lib ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n.param sg13g2_lv_pmos_delvto_mm  = 2.2m\n"]
+} -returnCodes error -match glob -result {handcalc: no delvto_mm of the lv pmos in *garbled.lib}
+
+# ---------------------------------------------------------------------------
 # Schematic at tt
 # ---------------------------------------------------------------------------
 

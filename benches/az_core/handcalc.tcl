@@ -4,10 +4,18 @@
 
 namespace eval handcalc {
     variable tolerance 0.30
-    variable devices   {xm1 xm2 xm3 xm4 xm6 xm8 xm10}
+    variable devices   {xm1 xm2 xm3 xm4 xm6 xm7 xm8 xm10}
     variable pmos      {xm7 xm8 xm9 xm10 xmpd xmps xmpw xmpt}
     variable stack     {xmt xm1 xm2 xm5 xm6 xm7 xm8 xm9 xm10 xmta xm3 xm4}
     variable half      0.06
+    variable systematic 3e-3
+
+    # mismatched pairs: device, kind, and the device whose gm refers it
+    variable pairs {
+        primary    xm1  nmos
+        load       xm7  pmos
+        auxiliary  xm3  nmos
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -88,6 +96,75 @@ proc handcalc::gains {op} {
     set g5 [expr {0.5 * ([dict get $op xm3 gm] + [dict get $op xm4 gm])}]
     return [dict create rout $rout rn $rn rp $rp g1 $g1 g5 $g5 \
         a_on [expr {$g1 * $rout}] a_aux [expr {$g5 * $rout}] alpha [expr {$g1 / $g5}]]
+}
+
+# ---------------------------------------------------------------------------
+# Raw offset and the range rule
+# ---------------------------------------------------------------------------
+
+# Pelgrom coefficients of the kit's mismatch library in V um, as
+# {nmos A pmos A}; a library without them fails.
+proc handcalc::pelgrom {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set result [dict create]
+    foreach kind {nmos pmos} {
+        if {![regexp -line "^\\.param\\s+sg13g2_lv_${kind}_delvto_mm\\s*=\\s*(\\S+)" $text -> value]
+                || ![string is double -strict $value] || $value <= 0} {
+            error "handcalc: no delvto_mm of the lv $kind in $path"
+        }
+        dict set result $kind $value
+    }
+    return $result
+}
+
+# Gate area W x L x m in um^2 of one device of the netlist.
+proc handcalc::area {text dev} {
+    if {![regexp -nocase -line "^$dev\\s.*\\sw=(\\S+)u\\s+l=(\\S+)u\\s+ng=\\d+\\s+m=(\\d+)\\s*$" $text -> w l m]
+            || ![string is double -strict $w] || ![string is double -strict $l]} {
+        error "handcalc: no size of $dev in the netlist"
+    }
+    expr {double($w) * $l * $m}
+}
+
+# Input-referred raw offset sigma in V: each pair's difference sigma,
+# sqrt(2) A/sqrt(W L m), referred to the primary input by gm/gm1.
+proc handcalc::sigma {op areas coefficients} {
+    variable pairs
+    set gm1 [dict get $op xm1 gm]
+    set total 0.0
+    set parts [dict create]
+    foreach {name dev kind} $pairs {
+        set part [expr {sqrt(2.0) * [dict get $coefficients $kind]
+            / sqrt([dict get $areas $dev]) * [dict get $op $dev gm] / $gm1}]
+        dict set parts $name $part
+        set total [expr {$total + $part * $part}]
+    }
+    dict set parts total [expr {sqrt($total)}]
+    return $parts
+}
+
+# alpha (6 sigma + V_sys), the largest excursion of the hold node
+proc handcalc::excursion {alpha sigma} {
+    variable systematic
+    expr {$alpha * (6.0 * $sigma + $systematic)}
+}
+
+proc handcalc::offset_lines {root op hand} {
+    variable pairs
+    set handle [open $root/design/az_core.spice]
+    set text [read $handle]
+    close $handle
+    set areas [dict create]
+    foreach {name dev kind} $pairs { dict set areas $dev [area $text $dev] }
+    set coefficients [pelgrom $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib]
+    set parts [sigma $op $areas $coefficients]
+    set lines [list [format "raw offset sigma: primary %.2f mV, load %.2f mV, auxiliary %.2f mV, total %.2f mV" \
+        {*}[lmap key {primary load auxiliary total} { expr {1e3 * [dict get $parts $key]} }]]]
+    lappend lines [format "range: alpha (6 sigma + 3 mV) = %.1f mV" \
+        [expr {1e3 * [excursion [dict get $hand alpha] [dict get $parts total]]}]]
+    join $lines \n
 }
 
 # ---------------------------------------------------------------------------
@@ -260,6 +337,7 @@ proc handcalc::main {argv} {
     }
     puts [format "Rn = %.4g ohm  Rp = %.4g ohm  Rout = %.4g ohm" \
         [dict get $hand rn] [dict get $hand rp] [dict get $hand rout]]
+    puts [offset_lines $root $op $hand]
     lassign [compare $hand $bench] ok rows
     puts [format "%-6s %12s %12s %10s" figure hand bench difference]
     foreach row $rows {

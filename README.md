@@ -2,7 +2,7 @@
 
 BOBNUL (Bias Offset and Bandwidth for NULling) is a Tcl sizing tool for continuous-time auto-zeroed (CTAZ) amplifiers. It is built to encode how the nulling loop, the hold capacitors and the clock set residual offset, noise shape and start-up time, which a time-invariant sizing flow cannot see. Its predictions will be held against blocks drawn on IHP SG13G2 at 1.2 V with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim`, simulated in ngspice 45 before and after extraction.
 
-The first block is `ctaz_amp`, a CTAZ output amplifier for an image-sensor readout chain, built after the amplifier of Fig. 1 of the Finvers paper (Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier). Both of its amplifiers use one four-port topology: an NMOS primary pair and an NMOS auxiliary pair that share telescopic NMOS cascodes, a wide-swing PMOS cascode mirror and a single-ended output. The long-channel `az_core` is the input stage of the nulling amplifier, and the main amplifier will use a short-channel core of the same topology inside `main_amp`. `az_core` is drawn, run through sign-off and characterised on its own first, because every offset figure of the project rests on its gain ratio α = A_on/A'_on. Its datasheet is `doc/datasheet.rst`.
+The first block is `ctaz_amp`, a CTAZ output amplifier for an image-sensor readout chain, built after the amplifier of Fig. 1 of the Finvers paper (Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier). Both of its amplifiers use one four-port topology: an NMOS primary pair under telescopic NMOS cascodes, a wide-swing PMOS cascode mirror with a single-ended output, and an NMOS auxiliary pair whose drains join the sources of the PMOS cascodes. The long-channel `az_core` is the input stage of the nulling amplifier, and the main amplifier will use a short-channel core of the same topology inside `main_amp`. `az_core` is drawn, run through sign-off and characterised on its own first, because every offset figure of the project rests on its gain ratio α = A_on/A'_on. Its datasheet is `doc/datasheet.rst`.
 
 ## 1. What BOBNUL does today
 
@@ -73,7 +73,7 @@ The folders are listed in the following table.
 |---|---|
 | bobnul/, bin/ | the Tcl package and its command |
 | design/ | SPICE netlists, one file for each cell, with literal sizes |
-| layout/ | Magic Tcl scripts that draw each cell |
+| layout/ | Magic Tcl scripts that draw each cell, and `lib/` with the procedures they share |
 | benches/CELL/ | ngspice decks and their scripts |
 | signoff/ | the configuration, the copied limits and `pending` |
 | tests/ | tcltest suites, `cases/` (own inputs), `fixtures/` (copied), `faults/` (patches) |
