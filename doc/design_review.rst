@@ -35,7 +35,7 @@ The findings of the BOBNUL Design Review, sections 2 to 4 (limits, errors and mo
      - a crossing miss listed under a key of the specification (``ctaz_amp:spec:gain``) is a pending row under which nothing fails, which signoff rejects
      - high
      - a crossing that fails becomes an own ``[[spec]]`` row with ``corners`` and ``at``, listed under its own key while unmet
-     - the crossing and hold-range rows of the core bench in ``signoff/ctaz_amp.toml``, with the failing one listed as ``ctaz_amp:spec:core_aux_gain_ff_hot_hold``. The crossings of ``ctaz_amp`` are ``bobnul:unbuilt:crossings``.
+     - the crossing and box rows of the core bench in ``signoff/ctaz_amp.toml``, each with ``corners`` and ``at``. The first version's failing row was listed as ``ctaz_amp:spec:core_aux_gain_ff_hot_hold`` (section 4 below). The crossings of ``ctaz_amp`` are ``bobnul:unbuilt:crossings``.
      - shown for az_core, open for ctaz_amp
    * - L4
      - the auxiliary pair corrects at most its tail current over G1 and the hold node can move little above VREFA, so at α = 20 the correctable range covers too few σ of raw offset
@@ -53,7 +53,7 @@ The findings of the BOBNUL Design Review, sections 2 to 4 (limits, errors and mo
      - A'_on of 200 is out of reach of a telescopic core at the planned α, so equation (1) gives a residual offset above the row
      - high
      - α falls to 5, the primary pair and cascodes are drawn at L ≥ 4 µm, the own row ``core_aux_gain`` holds A'_on ≥ 100 (40 dB) at every corner after extraction, and gain-boosted cascodes are the fallback
-     - the core bench at every corner after extraction against the hand calculation at tt (``tests/handcalc.test``, ``doc/runs/az_core-core.rst``, sections 2 and 3), then the 40-seed nulling run at tt and ss_hot against ``bobnul predict offset``
+     - the core bench at every corner after extraction against the hand calculation at tt (``tests/handcalc.test``, ``doc/runs/az_core-core.rst``, sections 3 and 4), then the 40-seed nulling run at tt and ss_hot against ``bobnul predict offset``
      - shown for the core bench, open for the nulling run
    * - B2
      - a small cut of all four hold capacitors moves the offset far less than the row, so the fault cannot be caught
@@ -65,13 +65,13 @@ The findings of the BOBNUL Design Review, sections 2 to 4 (limits, errors and mo
      - at ff 85 C 1.14 V the auxiliary pair drains take most of the headroom on the cascode sources, so the first stage loses its gain
      - high
      - a headroom table at both supply-low crossings, a cascode bias that tracks the threshold, L ≥ 4 µm, and a VREFA generated in the block
-     - the core bench at ff 85 C 1.14 V at 0.74 V (``core_aux_gain_ff_hot_low``) and over the hold range (``core_aux_gain_ff_hot_hold``, section 4 below), with the sizing attempts in ``doc/runs/az_core-core.rst``, sections 4 to 6. The ac bench with the real bias waits for ctaz_amp.
-     - mended at 0.74 V, shown over the hold range (unmet and listed), open for ctaz_amp
+     - the core bench at ff 85 C 1.14 V (``core_aux_gain_ff_hot_low``) and its box row ``core_aux_gain_box_ff_hot_low`` (41.51 dB over 0.685 V to 0.805 V in the sign-off of commit a24afa7), with the window table in ``doc/runs/az_core-core.rst``, section 5. The ac bench with the real bias waits for ctaz_amp.
+     - mended for az_core, open for ctaz_amp
    * - B4
      - the first work item and the ctaz_amp layout item each held several flows and were far over three hours
      - low
      - the layout check is its own item, and the ctaz_amp layout is split into device arrays, MIM and routing, and extraction with the rows and faults
-     - each issue's closing note records its flow run times, and ``doc/runs/az_core-core.rst``, section 7, those of az_core
+     - each issue's closing note records its flow run times, and ``doc/runs/az_core-core.rst``, section 9, those of az_core
      - shown
    * - O1
      - the start-up comparison at 200 µs comes after the decay has ended, so a model wrong by 2× in τ or with the phases swapped still agrees
@@ -123,13 +123,13 @@ The cases C1 to C3 come from the second review of the plan, which the BOBNUL Arc
      - the crossings ran only the shortest bench, so the nulling loop was never run at ff 85 C and 1.26 V was never run
      - high
      - the crossings run the core, main, nulling (40 samples) and ac benches at ss -40 C and ff 85 C, each at 1.14 V and 1.26 V, on the schematic and after extraction
-     - az_core: the core bench at both crossings, at 1.14 V and 1.26 V and over the hold range, as own rows in CI. ctaz_amp: ``bobnul:unbuilt:crossings``.
+     - az_core: the core bench at both crossings, at 1.14 V and 1.26 V, and its box rows there, as own rows in CI. ctaz_amp: ``bobnul:unbuilt:crossings``.
      - shown for az_core, open for ctaz_amp
    * - C2
      - stopped-clock benches leave the hold and replica nets to gmin, so the ac gain is measured at a false bias point
      - high
      - the ac and noise benches feed each open hold and replica net through 1 GH from the level that a nulling transient left on it, and fail when the operating point moves by more than 5 mV
-     - ``bobnul:unbuilt:ac_held_gates``. The core bench holds both auxiliary gates (AUXP by a source, AUXN by 1 GH from OUT).
+     - ``bobnul:unbuilt:ac_held_gates``. The core bench drives both auxiliary gates from sources and holds OUT by a servo into INN.
      - open
    * - C3
      - a signal step late in phase 2 is stored on Cm as a false offset
@@ -156,15 +156,15 @@ The findings of the BOBNUL Design Review, section 6 (second round, on the first 
    * - R2-1
      - the core bench ties OUT to AUXN and so measures only phase 1 of the nulling amplifier, and with OUT set apart from the auxiliary level A'_on falls far below 40 dB at both supply-low crossings where the tied bench passes
      - high
-     - the core bench sets OUT and the auxiliary levels apart, and the rows hold the box of both over the hold range at every corner and crossing
-     - the box rows of the core bench after extraction in CI
-     - open until the az_core second version
+     - the core bench sets OUT by a servo into INN and drives AUXP and AUXN from sources, and the box rows hold OUT and AUXN at the window centre ± 60 mV, AUXP at the centre, at every corner and crossing
+     - the nine box rows ``core_aux_gain_box_*`` after extraction, all met in the sign-off of commit a24afa7 (least 41.51 dB at ff 85 C 1.14 V), and ``tests/core_bench.test`` (``core_bench-levels``) on a stand-in
+     - mended
    * - R2-2
      - with the auxiliary drains at the NMOS cascode sources, the auxiliary pair and the NMOS cascode cannot both keep their saturation voltage over the hold range at ff 85 C 1.14 V, whatever the cascode bias
      - high
      - the auxiliary drains join the PMOS cascode sources, and VREFA follows the measured window centre
-     - the box rows at ff 85 C 1.14 V, and the entry of the listed row ``core_aux_gain_ff_hot_hold`` in section 4 below
-     - open until the az_core second version
+     - the window at ff 85 C 1.14 V (0.67 V to 0.82 V, centre 0.745 V) and its box row (41.51 dB), ``doc/runs/az_core-core.rst``, sections 5 and 8, and the row of section 4 below. VREFA itself waits for ctaz_amp.
+     - mended for az_core, open for the VREFA reference
    * - R2-3
      - the long-L core gives too little G1 for the GBW of the main amplifier, and a smaller Cc costs phase margin through the excess phase of the core itself
      - high
@@ -175,14 +175,14 @@ The findings of the BOBNUL Design Review, section 6 (second round, on the first 
      - the PMOS load mirror, the largest mismatch contributor, is a plain AB pair, the metal3 tracks load XL and XR unequally, and full-size dummies leave little of the cell as gate area
      - medium
      - a common-centroid load mirror, mirrored tracks under each pair, fingers for wide devices, and the shared procedures in a layout library
-     - ``check_layout.tcl`` on every pair, and the extracted capacitances of XL and XR within 10 % of each other (``bobnul:unbuilt:check_layout``)
-     - open until the main_amp layout and ``check_layout.tcl``
+     - the layout of commit a24afa7: ABBA rows for both pairs and the load mirror, fingered cascodes, ``layout/lib/``, and extracted wiring of 15.80 fF on XL and 14.94 fF on XR (5.8 % apart). ``check_layout.tcl`` on every pair comes with the main_amp layout (``bobnul:unbuilt:check_layout``).
+     - mended for az_core, open for ``check_layout.tcl``
    * - R2-5
      - VBN referred to the auxiliary tail leaves the auxiliary pair below its saturation voltage at every corner and puts the main cascode into triode at ss -40 C 1.14 V, and VBP leaves the PMOS cascode in triode at ff 85 C
      - high
      - each VBN is referred to its own primary tail by a replica stack, and VBP to a PMOS replica
-     - the box rows and the main rows at every corner and crossing, and an operating-point print of Vds - Vdsat of each cascode in the core and main benches
-     - open until the az_core second version and main_amp
+     - the box rows, and the print of Vds - Vdsat of every stack device over the box at ff 85 C 1.14 V by ``benches/az_core/handcalc.tcl --box`` (``doc/runs/az_core-core.rst``, section 6, every device above its saturation voltage). The main rows wait for main_amp.
+     - mended for az_core, open for main_amp
    * - R3-1
      - a fast main core with a pair of about 3 µm² has a raw σ that drives the hold excursion past the window at ff 85 C 1.14 V
      - high
@@ -199,7 +199,7 @@ The findings of the BOBNUL Design Review, section 6 (second round, on the first 
 4. Listed rows
 ==============
 
-An own row that is measured and unmet is listed in ``signoff/pending`` under its own key. The one listed row is given in the following table. Its figure comes from ``signoff sim signoff/ctaz_amp.toml core --corner ff_cold --at temp=85 --at vdd=1.14 --at vaux=0.64,0.68,0.70,0.72,0.74,0.76,0.78,0.80`` at commit dce6443, on the extracted netlist.
+An own row that is measured and unmet is listed in ``signoff/pending`` under its own key. The one row listed so far is given in the following table. Its first figure comes from ``signoff sim signoff/ctaz_amp.toml core --corner ff_cold --at temp=85 --at vdd=1.14 --at vaux=0.64,0.68,0.70,0.72,0.74,0.76,0.78,0.80`` at commit dce6443, on the extracted netlist of the first version.
 
 .. list-table::
    :header-rows: 1
@@ -212,11 +212,11 @@ An own row that is measured and unmet is listed in ``signoff/pending`` under its
      - test or run
      - state
    * - ``core_aux_gain_ff_hot_hold``
-     - at ff 85 C 1.14 V over the hold range of 0.64 V to 0.76 V, A'_on is 33.31 dB at 0.64 V against 40 dB
+     - at ff 85 C 1.14 V over the hold range of 0.64 V to 0.76 V, A'_on of the first version is 33.31 dB at 0.64 V against 40 dB
      - high
-     - not mended in the first version, because with the auxiliary drains at the NMOS cascode sources the stack sets a floor on OUT that neither of two sizing attempts moved. The fix is that of R2-2.
-     - the row in CI, and the window and the two attempts in ``doc/runs/az_core-core.rst``, sections 4 and 6
-     - shown (unmet and listed), open until the az_core second version
+     - two sizing attempts did not move the floor on OUT. The second version moves the auxiliary drains to PL and PR (R2-2), and the row is replaced by ``core_aux_gain_box_ff_hot_low``.
+     - the box row in CI, met with 41.51 dB in the sign-off of commit a24afa7, and ``doc/runs/az_core-core.rst``, sections 5 and 8
+     - mended, no longer listed
 
 5. Equation core
 ================
