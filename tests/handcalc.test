@@ -182,6 +182,26 @@ test handcalc-pelgrom-garbled {a coefficient that is not a number} -body {
     handcalc::pelgrom [scratch_file garbled.lib ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n.param sg13g2_lv_pmos_delvto_mm  = 2.2m\n"]
 } -returnCodes error -match glob -result {handcalc: no delvto_mm of the lv pmos in *garbled.lib}
 
+# A copy of the core bench without its line of levels, so the levels of a
+# box point could not be set.
+test handcalc-deck-no-levels {a core bench without its .param line of levels} -body {
+    set fake [file join $root build tests handcalc fake]
+    file mkdir $fake/benches/az_core
+    set handle [open $root/benches/az_core/core.sp]
+    set text [read $handle]
+    close $handle
+    regsub -line {^\.param vout=.*$} $text "" text
+    set handle [open $fake/benches/az_core/core.sp w]
+    puts -nonewline $handle $text
+    close $handle
+    handcalc::deck $fake tt 27 1.2 {vout 0.7}
+} -returnCodes error -result {handcalc: no line of levels in the core bench}
+
+test handcalc-deck-levels {the levels of a box point reach the deck} -body {
+    regexp -line {^\.param vout=0.685 vauxp=0.745 vauxn=0.805$} \
+        [handcalc::deck $root ff 85 1.14 {vout 0.685 vauxp 0.745 vauxn 0.805}]
+} -result 1
+
 # ---------------------------------------------------------------------------
 # Schematic at tt
 # ---------------------------------------------------------------------------
