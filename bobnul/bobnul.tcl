@@ -30,6 +30,55 @@ proc bobnul::finite_result {name value} {
 }
 
 # ---------------------------------------------------------------------------
+# Tables of keys
+# ---------------------------------------------------------------------------
+
+# A table maps each key to {dimension lower upper}. A positive lower bound
+# also refuses zero and negative values as such.
+proc bobnul::read_table {table texts} {
+    set values [dict create]
+    dict for {key text} $texts {
+        if {![dict exists $table $key]} {
+            refuse $key $text "unknown key"
+        }
+        set dimension [lindex [dict get $table $key] 0]
+        dict set values $key [bobnul::units::value $key $text $dimension]
+    }
+    check_table $table $values [dict keys $values] $texts
+}
+
+# Holds every needed key present and inside its bounds. A message names
+# the value as it was given, when the texts are known.
+proc bobnul::check_table {table values needed {texts {}}} {
+    foreach key $needed {
+        if {![dict exists $table $key]} {
+            refuse $key "" "unknown key"
+        }
+        if {![dict exists $values $key]} {
+            refuse $key "" "missing"
+        }
+        set value [dict get $values $key]
+        set given $value
+        if {[dict exists $texts $key]} { set given [dict get $texts $key] }
+        if {![finite $value]} {
+            refuse $key $given "not a number"
+        }
+        lassign [dict get $table $key] dimension lower upper
+        set unit [expr {$dimension eq "1" ? "" : " $dimension"}]
+        if {$lower > 0 && $value <= 0} {
+            refuse $key $given "must be greater than zero"
+        }
+        if {$value < $lower} {
+            refuse $key $given "below $lower$unit"
+        }
+        if {$value > $upper} {
+            refuse $key $given "above $upper$unit"
+        }
+    }
+    return $values
+}
+
+# ---------------------------------------------------------------------------
 # Text files
 # ---------------------------------------------------------------------------
 

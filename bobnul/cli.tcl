@@ -32,6 +32,8 @@ proc bobnul::cli::usage_text {} {
         "  noise MODEL|FILE --freq F   output noise PSD, equation (11), and equation (27),"
         "                              for model 1 to 4 of Table I or a parameter file"
         "  chopper N [N ...]           chopper gain loss for N passed harmonics"
+        "  predict offset FILE         residual offset, correctable range and phase-2 loop"
+        "  predict startup FILE        start-up error against time from power-down release"
         "  help, --help                this text"
         ""
         "noise options"
@@ -49,7 +51,17 @@ proc bobnul::cli::usage_text {} {
         set unit [expr {$dimension eq "1" ? "none" : $dimension}]
         lappend lines [format "  %-14s %-6s %s to %s" [join $keys " "] $unit $lower $upper]
     }
-    lappend lines "" \
+    foreach {title table} [list "predict keys, offset" $bobnul::offset::keys \
+            "predict keys, start-up" $bobnul::startup::keys] {
+        lappend lines "" $title
+        dict for {key entry} $table {
+            lassign $entry dimension lower upper
+            set unit [expr {$dimension eq "1" ? "none" : $dimension}]
+            lappend lines [format "  %-14s %-6s %s to %s" $key $unit $lower $upper]
+        }
+    }
+    lappend lines "  sigma_X, or else pair_area_X, load_area_X, aux_area_X and gm_load_X" \
+        "" \
         "prefixes f p n u \u00b5 m k Meg G T; a bare M or m is refused, because SPICE" \
         "reads it as milli and SI as mega (write 20Meg, 20MOhm or 20e6)"
     join $lines \n
@@ -63,8 +75,10 @@ proc bobnul::cli::usage {} {
 # Parameter files
 # ---------------------------------------------------------------------------
 
-# One "key value" or "key = value" pair a line; # starts a comment.
-proc bobnul::cli::read_parameters {filename} {
+# One "key value" or "key = value" pair a line; # starts a comment. The
+# keys are those of the four-port model unless a table is given.
+proc bobnul::cli::read_parameters {filename {table ""}} {
+    if {$table eq ""} { set table $bobnul::fourport::keys }
     set texts [dict create]
     foreach line [split [read_text file $filename] \n] {
         set line [string trim [regsub {#.*$} $line ""]]
@@ -77,7 +91,7 @@ proc bobnul::cli::read_parameters {filename} {
         }
         dict set texts $key $text
     }
-    return [bobnul::fourport::read $texts]
+    return [read_table $table $texts]
 }
 
 proc bobnul::cli::figure {name value unit {note ""}} {
@@ -175,6 +189,20 @@ proc bobnul::cli::noise {arguments} {
     return [join $lines \n]
 }
 
+# predict offset|startup FILE, with the four-port keys and those of both
+# models in one file
+proc bobnul::cli::predict {arguments} {
+    if {[llength $arguments] != 2} { usage }
+    lassign $arguments model filename
+    if {$model ni {offset startup}} { refuse model $model "must be offset or startup" }
+    set table [dict merge $bobnul::fourport::keys $bobnul::offset::keys $bobnul::startup::keys]
+    set values [read_parameters $filename $table]
+    if {$model eq "offset"} {
+        return [bobnul::offset::report [bobnul::offset::predict $values]]
+    }
+    bobnul::startup::report [bobnul::startup::predict $values]
+}
+
 proc bobnul::cli::chopper {arguments} {
     bobnul::chopper::report [bobnul::chopper::table $arguments]
 }
@@ -196,6 +224,7 @@ proc bobnul::cli::main {arguments} {
             fourport { fourport [lrange $arguments 1 end] }
             noise    { noise    [lrange $arguments 1 end] }
             chopper  { chopper  [lrange $arguments 1 end] }
+            predict  { predict  [lrange $arguments 1 end] }
             default  { usage }
         }
     } output options]

@@ -32,47 +32,12 @@ namespace eval bobnul::fourport {
 # Reads a dict of key and text (with prefix and unit) into SI values.
 proc bobnul::fourport::read {texts} {
     variable keys
-    set values [dict create]
-    dict for {key text} $texts {
-        if {![dict exists $keys $key]} {
-            refuse $key $text "unknown key"
-        }
-        set dimension [lindex [dict get $keys $key] 0]
-        dict set values $key [bobnul::units::value $key $text $dimension]
-    }
-    return [check $values [dict keys $values] $texts]
+    read_table $keys $texts
 }
 
-# Holds every needed key present and inside its bounds. A message names
-# the value as it was given, when the texts are known.
 proc bobnul::fourport::check {values needed {texts {}}} {
     variable keys
-    foreach key $needed {
-        if {![dict exists $keys $key]} {
-            refuse $key "" "unknown key"
-        }
-        if {![dict exists $values $key]} {
-            refuse $key "" "missing"
-        }
-        set value [dict get $values $key]
-        set given $value
-        if {[dict exists $texts $key]} { set given [dict get $texts $key] }
-        if {![finite $value]} {
-            refuse $key $given "not a number"
-        }
-        lassign [dict get $keys $key] dimension lower upper
-        set unit [expr {$dimension eq "1" ? "" : " $dimension"}]
-        if {$value <= 0} {
-            refuse $key $given "must be greater than zero"
-        }
-        if {$value < $lower} {
-            refuse $key $given "below $lower$unit"
-        }
-        if {$value > $upper} {
-            refuse $key $given "above $upper$unit"
-        }
-    }
-    return $values
+    check_table $keys $values $needed $texts
 }
 
 # ---------------------------------------------------------------------------

@@ -20,6 +20,12 @@ namespace eval bobnul::units {
         Hz      {{Hz}                           1}
         V       {{V}                            1}
         V^2/Hz  {{V^2/Hz V2/Hz V\u00b2/Hz}      2}
+        C       {{C}                            1}
+        A       {{A}                            1}
+        s       {{s}                            1}
+        V/s     {{V/s}                          1}
+        K       {{K}                            1}
+        m^2     {{m^2 m2 m\u00b2}               2}
         1       {{}                             1}
     }
 

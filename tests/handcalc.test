@@ -176,11 +176,11 @@ test handcalc-pelgrom {coefficients read from a mismatch library} -body {
 
 test handcalc-pelgrom-missing {a library without the PMOS coefficient} -body {
     handcalc::pelgrom [scratch_file missing.lib ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n"]
-} -returnCodes error -match glob -result {handcalc: no delvto_mm of the lv pmos in *missing.lib}
+} -returnCodes error -match glob -result {bobnul: mismatch_library = '*missing.lib': no delvto_mm of the lv pmos}
 
 test handcalc-pelgrom-garbled {a coefficient that is not a number} -body {
     handcalc::pelgrom [scratch_file garbled.lib ".param sg13g2_lv_nmos_delvto_mm  = 0.0039\n.param sg13g2_lv_pmos_delvto_mm  = 2.2m\n"]
-} -returnCodes error -match glob -result {handcalc: no delvto_mm of the lv pmos in *garbled.lib}
+} -returnCodes error -match glob -result {bobnul: mismatch_library = '*garbled.lib': no delvto_mm of the lv pmos}
 
 # A copy of the core bench without its line of levels, so the levels of a
 # box point could not be set.

@@ -2,6 +2,9 @@
 # handcalc.tcl  az_core gains by hand from the operating point
 # ---------------------------------------------------------------------------
 
+lappend auto_path [file normalize [file join [file dirname [info script]] .. ..]]
+package require bobnul
+
 namespace eval handcalc {
     variable tolerance 0.30
     variable devices   {xm1 xm2 xm3 xm4 xm6 xm7 xm8 xm10}
@@ -103,20 +106,9 @@ proc handcalc::gains {op} {
 # ---------------------------------------------------------------------------
 
 # Pelgrom coefficients of the kit's mismatch library in V um, as
-# {nmos A pmos A}; a library without them fails.
+# {nmos A pmos A}, read by BOBNUL's offset model.
 proc handcalc::pelgrom {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set result [dict create]
-    foreach kind {nmos pmos} {
-        if {![regexp -line "^\\.param\\s+sg13g2_lv_${kind}_delvto_mm\\s*=\\s*(\\S+)" $text -> value]
-                || ![string is double -strict $value] || $value <= 0} {
-            error "handcalc: no delvto_mm of the lv $kind in $path"
-        }
-        dict set result $kind $value
-    }
-    return $result
+    bobnul::offset::pelgrom $path
 }
 
 # Gate area W x L x m in um^2 of one device of the netlist.

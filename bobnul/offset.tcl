@@ -1,0 +1,289 @@
+# ---------------------------------------------------------------------------
+# offset.tcl  residual offset, correctable range and phase-2 loop
+# ---------------------------------------------------------------------------
+
+namespace eval bobnul::offset {
+    namespace path ::bobnul
+
+    variable pi        3.14159265358979323846
+    variable boltzmann 1.380649e-23
+
+    # key, then dimension, lower and upper bound
+    variable keys {
+        sigma_m       {V     1e-6    0.1}
+        sigma_n       {V     1e-6    0.1}
+        pair_area_m   {m^2   1e-14   1e-8}
+        pair_area_n   {m^2   1e-14   1e-8}
+        load_area_m   {m^2   1e-14   1e-8}
+        load_area_n   {m^2   1e-14   1e-8}
+        aux_area_m    {m^2   1e-14   1e-8}
+        aux_area_n    {m^2   1e-14   1e-8}
+        gm_load_m     {A/V   1e-9    1e-2}
+        gm_load_n     {A/V   1e-9    1e-2}
+        vsys_m        {V     -0.1    0.1}
+        vsys_n        {V     -0.1    0.1}
+        q_inj         {C     0       1e-12}
+        q_mismatch    {1     0       1.0}
+        c_replica_m   {F     1e-18   1.0}
+        c_replica_n   {F     1e-18   1.0}
+        c_overlap     {F     0       1e-12}
+        v_clock       {V     0       5.0}
+        i_leak        {A     0       1e-9}
+        temp          {K     200     450}
+        window_low_m  {V     0       5.0}
+        window_high_m {V     0       5.0}
+        window_low_n  {V     0       5.0}
+        window_high_n {V     0       5.0}
+        vrefa         {V     0       5.0}
+        offset_limit  {V     1e-7    0.1}
+    }
+
+    # keys every offset prediction needs; the raw offset of each amplifier
+    # is sigma_X, or else the three areas and gm_load_X
+    variable needed {
+        vsys_m vsys_n q_inj q_mismatch c_replica_m c_replica_n c_overlap v_clock
+        i_leak temp window_low_m window_high_m window_low_n window_high_n vrefa
+        offset_limit
+    }
+    variable fourport {R1 R2 R3 G1 G2 G3 G4 G5 Cm Cn Csh fclk beta}
+
+    # the systematic offset taken on top of 6 sigma in the range rule
+    variable sigmas 6.0
+}
+
+# ---------------------------------------------------------------------------
+# Raw offset of each amplifier
+# ---------------------------------------------------------------------------
+
+# Pelgrom coefficients of the kit's low-voltage MOS in V um, from
+# sg13g2_moslv_mismatch.lib, where delvto_mm/sqrt(W L m) is the sigma of
+# one device's threshold, not of a pair.
+proc bobnul::offset::pelgrom {{path ""}} {
+    if {$path eq ""} {
+        if {![info exists ::env(PDK_ROOT)]} { refuse PDK_ROOT "" "not set, so the kit's mismatch library cannot be read" }
+        set path $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib
+    }
+    set text [read_text mismatch_library $path]
+    set result [dict create]
+    foreach kind {nmos pmos} {
+        if {![regexp -line "^\\.param\\s+sg13g2_lv_${kind}_delvto_mm\\s*=\\s*(\\S+)\\s*$" $text -> value]
+                || ![finite $value] || $value <= 0} {
+            refuse mismatch_library $path "no delvto_mm of the lv $kind"
+        }
+        dict set result $kind $value
+    }
+    return $result
+}
+
+# Input-referred raw sigma of amplifier m or n, in V: sigma_X as given, or
+# from the areas, each pair's difference sqrt(2) A/sqrt(W L m) referred to
+# the primary input, the load by gm_load/gm of the primary device and the
+# auxiliary pair by 1/alpha. Gives {total primary load auxiliary}.
+proc bobnul::offset::raw_sigma {values amplifier {coefficients {}}} {
+    variable keys
+    if {[dict exists $values sigma_$amplifier]} {
+        check_table $keys $values sigma_$amplifier
+        set sigma [dict get $values sigma_$amplifier]
+        return [dict create total $sigma primary {} load {} auxiliary {}]
+    }
+    set area_keys [list pair_area_$amplifier load_area_$amplifier aux_area_$amplifier gm_load_$amplifier]
+    foreach key $area_keys {
+        if {![dict exists $values $key]} {
+            refuse sigma_$amplifier "" "missing, and so is $key for the areas"
+        }
+    }
+    check_table $keys $values $area_keys
+    if {$coefficients eq ""} { set coefficients [pelgrom] }
+    set gains [bobnul::fourport::gains $values]
+    if {$amplifier eq "m"} {
+        set gm [dict get $values G1]
+        set alpha [dict get $gains alpha_m]
+    } else {
+        set gm [dict get $values G4]
+        set alpha [dict get $gains alpha_n]
+    }
+
+    # areas in um^2, as the coefficients are in V um
+    set pair [expr {sqrt(2.0) * [dict get $coefficients nmos] / sqrt(1e12 * [dict get $values pair_area_$amplifier])}]
+    set load [expr {sqrt(2.0) * [dict get $coefficients pmos] / sqrt(1e12 * [dict get $values load_area_$amplifier])
+        * [dict get $values gm_load_$amplifier] / $gm}]
+    set auxiliary [expr {sqrt(2.0) * [dict get $coefficients nmos] / sqrt(1e12 * [dict get $values aux_area_$amplifier]) / $alpha}]
+    dict create total [expr {sqrt($pair * $pair + $load * $load + $auxiliary * $auxiliary)}] \
+        primary $pair load $load auxiliary $auxiliary
+}
+
+# ---------------------------------------------------------------------------
+# Terms of the residual offset
+# ---------------------------------------------------------------------------
+
+# Each term as {name mean sigma}, in V at the input of the amplifier.
+# Equation (1) carries the raw offsets, and each hold term is referred
+# through the alpha of the amplifier whose auxiliary input it moves: an
+# error on Cm offsets the main amplifier, and an error on Cn offsets the
+# nulling amplifier, which then nulls the main one to it.
+proc bobnul::offset::terms {values {coefficients {}}} {
+    variable keys
+    variable needed
+    variable fourport
+    variable boltzmann
+    bobnul::fourport::check $values $fourport
+    check_table $keys $values $needed
+    set gains [bobnul::fourport::gains $values]
+    dict with gains {}
+    dict with values {}
+    set gain_aux ${A'_on}
+
+    set sigma_main    [dict get [raw_sigma $values m $coefficients] total]
+    set sigma_nulling [dict get [raw_sigma $values n $coefficients] total]
+    set ratio [expr {$alpha_m / $alpha_n}]
+
+    set terms {}
+    lappend terms [list main_raw \
+        [expr {$vsys_m * $ratio / $gain_aux}] [expr {$sigma_main * $ratio / $gain_aux}]]
+    lappend terms [list nulling_raw \
+        [expr {$vsys_n / $gain_aux}] [expr {$sigma_nulling / $gain_aux}]]
+
+    foreach amplifier {m n} hold [list $Cm $Cn] replica [list $c_replica_m $c_replica_n] \
+            alpha [list $alpha_m $alpha_n] {
+        set difference [expr {1.0 / $hold - 1.0 / $replica}]
+        lappend terms [list injection_$amplifier \
+            [expr {$q_inj * $difference / $alpha}] [expr {$q_inj * $q_mismatch / $hold / $alpha}]]
+        lappend terms [list feedthrough_$amplifier \
+            [expr {$c_overlap * $v_clock * $difference / $alpha}] 0.0]
+        lappend terms [list leakage_$amplifier \
+            [expr {$i_leak / (2.0 * $fclk * $hold) / $alpha}] 0.0]
+        lappend terms [list ktc_$amplifier \
+            0.0 [expr {sqrt($boltzmann * $temp * (1.0 / $hold + 1.0 / $replica)) / $alpha}]]
+    }
+    return $terms
+}
+
+# ---------------------------------------------------------------------------
+# Residual offset
+# ---------------------------------------------------------------------------
+
+# |mean| + 3 sigma of the terms, and each term's share of it: |mean| plus
+# 3 sigma_i^2/sigma, which add up to the figure when the means share a sign.
+# The binding term has the largest share; the first of equal shares wins.
+proc bobnul::offset::residual {terms limit} {
+    set mean 0.0
+    set variance 0.0
+    foreach term $terms {
+        lassign $term name term_mean term_sigma
+        set mean [expr {$mean + $term_mean}]
+        set variance [expr {$variance + $term_sigma * $term_sigma}]
+    }
+    set sigma [expr {sqrt($variance)}]
+    set figure [finite_result offset [expr {abs($mean) + 3.0 * $sigma}]]
+    set shares {}
+    set binding ""
+    set largest -1.0
+    foreach term $terms {
+        lassign $term name term_mean term_sigma
+        set share [expr {abs($term_mean) + ($sigma > 0 ? 3.0 * $term_sigma * $term_sigma / $sigma : 0.0)}]
+        lappend shares $name $share
+        if {$share > $largest} {
+            set largest $share
+            set binding $name
+        }
+    }
+    dict create mean $mean sigma $sigma figure $figure limit $limit \
+        margin [expr {$limit - $figure}] shares $shares binding $binding
+}
+
+# ---------------------------------------------------------------------------
+# Rules
+# ---------------------------------------------------------------------------
+
+# alpha (6 sigma + |V_sys|) against the distance from VREFA to the nearer
+# edge of the window, for one amplifier.
+proc bobnul::offset::range {values amplifier {coefficients {}}} {
+    variable keys
+    variable sigmas
+    check_table $keys $values [list vsys_$amplifier window_low_$amplifier window_high_$amplifier vrefa]
+    set gains [bobnul::fourport::gains $values]
+    set alpha [dict get $gains [expr {$amplifier eq "m" ? "alpha_m" : "alpha_n"}]]
+    set sigma [dict get [raw_sigma $values $amplifier $coefficients] total]
+    set low  [dict get $values window_low_$amplifier]
+    set high [dict get $values window_high_$amplifier]
+    set vrefa [dict get $values vrefa]
+    if {$low >= $high} {
+        refuse window_low_$amplifier $low "not below window_high_$amplifier ($high V)"
+    }
+    set distance [expr {min($vrefa - $low, $high - $vrefa)}]
+    set excursion [expr {$alpha * ($sigmas * $sigma + abs([dict get $values vsys_$amplifier]))}]
+    dict create excursion $excursion distance $distance margin [expr {$distance - $excursion}] \
+        pass [expr {$excursion <= $distance}] alpha $alpha sigma $sigma
+}
+
+# The phase-2 loop crosses unity near G4/(2 pi alpha_m Cm), which also
+# places its zero. It must stay below a third of the main GBW, or the loop
+# rings, and below a tenth of it, or the zero costs phase margin.
+proc bobnul::offset::loop {values} {
+    variable pi
+    bobnul::fourport::check $values {R1 R2 R3 G1 G2 G3 G4 G5 Cm Csh}
+    set gains [bobnul::fourport::gains $values]
+    set crossover [expr {[dict get $values G4] / (2.0 * $pi * [dict get $gains alpha_m] * [dict get $values Cm])}]
+    set gbw [dict get $gains GBW]
+    dict create crossover $crossover gbw $gbw \
+        ringing_limit [expr {$gbw / 3.0}] zero_limit [expr {$gbw / 10.0}] \
+        ringing_pass [expr {$crossover <= $gbw / 3.0}] zero_pass [expr {$crossover <= $gbw / 10.0}]
+}
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+proc bobnul::offset::predict {values {coefficients {}}} {
+    set terms [terms $values $coefficients]
+    set result [residual $terms [dict get $values offset_limit]]
+    dict set result terms $terms
+    dict set result range_m [range $values m $coefficients]
+    dict set result range_n [range $values n $coefficients]
+    dict set result loop [loop $values]
+
+    # the rule with the least margin, as a fraction of its limit
+    set rules [list \
+        offset [expr {[dict get $result margin] / [dict get $result limit]}] \
+        range_m [expr {[dict get $result range_m margin] / [dict get $result range_m distance]}] \
+        range_n [expr {[dict get $result range_n margin] / [dict get $result range_n distance]}] \
+        loop_ringing [expr {1.0 - [dict get $result loop crossover] / [dict get $result loop ringing_limit]}] \
+        loop_zero [expr {1.0 - [dict get $result loop crossover] / [dict get $result loop zero_limit]}]]
+    set least ""
+    foreach {rule margin} $rules {
+        if {$least eq "" || $margin < [dict get $rules $least]} { set least $rule }
+    }
+    dict set result rules $rules
+    dict set result binding_rule $least
+    return $result
+}
+
+proc bobnul::offset::report {result} {
+    set lines {}
+    lappend lines [format "%-14s %12s %12s %12s" term "mean (uV)" "sigma (uV)" "share (uV)"]
+    foreach term [dict get $result terms] {
+        lassign $term name mean sigma
+        lappend lines [format "%-14s %12.3f %12.3f %12.3f" $name [expr {1e6 * $mean}] \
+            [expr {1e6 * $sigma}] [expr {1e6 * [dict get $result shares $name]}]]
+    }
+    lappend lines [format "mean     = %.3f uV" [expr {1e6 * [dict get $result mean]}]]
+    lappend lines [format "sigma    = %.3f uV" [expr {1e6 * [dict get $result sigma]}]]
+    lappend lines [format "offset   = %.3f uV  |mean| + 3 sigma, limit %.1f uV, margin %.3f uV" \
+        [expr {1e6 * [dict get $result figure]}] [expr {1e6 * [dict get $result limit]}] \
+        [expr {1e6 * [dict get $result margin]}]]
+    lappend lines "binds    = [dict get $result binding]  largest share"
+    foreach amplifier {m n} {
+        set range [dict get $result range_$amplifier]
+        lappend lines [format "range_%s  = %.2f mV  alpha %.3f x (6 x %.3f mV + |V_sys|), against %.2f mV to the nearer window edge, %s" \
+            $amplifier [expr {1e3 * [dict get $range excursion]}] [dict get $range alpha] \
+            [expr {1e3 * [dict get $range sigma]}] [expr {1e3 * [dict get $range distance]}] \
+            [expr {[dict get $range pass] ? "met" : "MISSED"}]]
+    }
+    set loop [dict get $result loop]
+    lappend lines [format "loop     = %.4g Hz  G4/(2 pi alpha_m Cm), against GBW/3 = %.4g Hz (%s) and GBW/10 = %.4g Hz (%s)" \
+        [dict get $loop crossover] [dict get $loop ringing_limit] \
+        [expr {[dict get $loop ringing_pass] ? "met" : "MISSED"}] [dict get $loop zero_limit] \
+        [expr {[dict get $loop zero_pass] ? "met" : "MISSED"}]]
+    lappend lines "rule     = [dict get $result binding_rule]  least margin"
+    join $lines \n
+}
