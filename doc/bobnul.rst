@@ -120,6 +120,10 @@ The command is ``bin/bobnul``, run from anywhere. Its commands are listed in the
      - the output PSD of equation (11) and the low-frequency noise of equation (27) at each frequency, and the AZ and CDS foldover estimates, for model 1 to 4 of Table I or a parameter file
    * - ``chopper N [N ...]``
      - the chopper gain loss α and 1/α for each number of passed harmonics
+   * - ``predict offset FILE``
+     - the residual offset of section 8, term by term, with the correctable range and the phase-2 loop
+   * - ``predict startup FILE``
+     - the start-up error of section 9 for 16 release phases, the worst of them, and the time to settle
    * - ``help``, ``--help``
      - the usage, with every option's unit and default
 
@@ -219,13 +223,115 @@ The output PSD of model 1 with the input noise of equation (26) is plotted below
 
 .. image:: plots/noise_psd_model1.svg
 
-8. Chopper gain loss
-====================
+8. Offset model
+===============
+
+8.1 Terms
+---------
+
+``bobnul predict offset`` adds up the residual input offset of the amplifier in the unity-gain follower. Every term is given as a mean and a σ at the input, and the figure is |mean| + 3σ, which the offset row of the specification holds against 150 µV (``offset_limit``). The terms are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - mean
+     - σ
+   * - main_raw
+     - V_sys,m (α_m/α_n)/A'_on
+     - σ_m (α_m/α_n)/A'_on
+   * - nulling_raw
+     - V_sys,n/A'_on
+     - σ_n/A'_on
+   * - injection_X
+     - q (1/C_X - 1/C_replica,X)/α_X
+     - q δq/C_X/α_X
+   * - feedthrough_X
+     - C_ov V_clk (1/C_X - 1/C_replica,X)/α_X
+     - none
+   * - leakage_X
+     - I_leak/(2 f_clk C_X)/α_X
+     - none
+   * - ktc_X
+     - none
+     - √(kT (1/C_X + 1/C_replica,X))/α_X
+
+The first two terms are equation (1) of Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier with α_m and α_n kept apart, the systematic offsets giving the mean and the raw σ of each amplifier the spread. X is m for the main amplifier's hold capacitor Cm and n for the nulling amplifier's Cn. Each hold term is an error of a hold node and is referred to the input of the amplifier whose auxiliary input it moves, through that amplifier's α. An error on Cn offsets the nulling amplifier, which then nulls the main amplifier to it, so it reaches the input whole. The injected charge q is that of one hold switch; its replica on the other auxiliary gate cancels it except for the difference of the two capacitors, and δq (``q_mismatch``) is the σ of the difference of the two injected charges as a fraction of q. Clock feedthrough through the switch overlap C_ov is cancelled in the same way. Leakage is taken as one-sided droop over half a clock period, without cancellation. The kT/C noise is sampled on the hold capacitor and on its replica.
+
+Each term's share of the figure is its |mean| plus 3σ_i²/σ. The shares add up to the figure when the means share a sign, and the term with the largest share binds.
+
+8.2 Raw offset and range
+------------------------
+
+The raw σ of an amplifier is given as ``sigma_X``, or it is worked out from the areas: the primary pair, the load mirror referred to the primary input through gm_load/gm of the primary device, and the auxiliary pair referred through 1/α. Each pair's σ is √2 A_VT/√(W L m) with the Pelgrom coefficient A_VT of the kit. BOBNUL reads ``sg13g2_lv_nmos_delvto_mm`` and ``sg13g2_lv_pmos_delvto_mm`` from the kit's ``sg13g2_moslv_mismatch.lib`` under ``PDK_ROOT`` (3.9 mV·µm and 2.2 mV·µm). The kit's models use them as the σ of one device's threshold, delvto_mm/√(W L m), so a pair's difference has √2 times that. The current-factor mismatch is left out.
+
+The correctable range of each amplifier is α (6σ + |V_sys|), the largest step the hold node must take from VREFA, against the distance from VREFA to the nearer edge of that amplifier's window (``window_low_X``, ``window_high_X``).
+
+8.3 Phase-2 loop
+----------------
+
+In phase 2 the nulling amplifier drives Cm, and the loop crosses unity near G4/(2π α_m Cm), which also places the zero it adds to the main amplifier. The crossover must stay below a third of the main GBW, or the loop rings, and below a tenth of it, or the zero costs phase margin. GBW is that of the four-port model, G1 G3 R2/(2π Csh), so a Miller-compensated main amplifier is given with Csh = Cc G3 R2. The report names the rule with the least margin as a fraction of its limit.
+
+8.4 Baseline
+------------
+
+``doc/examples/baseline.txt`` holds the baseline: the main amplifier of the plan's operating point (G1 = 85 µS, α_m = 5, Cc = 4 pF), az_core at tt as the nulling amplifier (G4 = 24.3 µS, α_n = 5.26, A'_on = 235, its raw σ from its areas), 5 pF hold capacitors and a 20 kHz clock. ``bin/bobnul predict offset doc/examples/baseline.txt`` printed the following at commit e5b51cd.
+
+.. code-block:: text
+
+   term              mean (uV)   sigma (uV)   share (uV)
+   main_raw             12.151        6.076       20.301
+   nulling_raw           0.213        4.620        4.924
+   injection_m           0.004        0.400        0.039
+   feedthrough_m         0.010        0.000        0.010
+   leakage_m             0.200        0.000        0.200
+   ktc_m                 0.000        8.139       14.623
+   injection_n           0.004        0.380        0.036
+   feedthrough_n         0.009        0.000        0.009
+   leakage_n             0.190        0.000        0.190
+   ktc_n                 0.000        7.737       13.215
+   mean     = 12.781 uV
+   sigma    = 13.589 uV
+   offset   = 53.547 uV  |mean| + 3 sigma, limit 150.0 uV, margin 96.453 uV
+   binds    = main_raw  largest share
+   range_m  = 60.00 mV  alpha 5.000 x (6 x 1.500 mV + |V_sys|), against 65.00 mV to the nearer window edge, met
+   range_n  = 34.48 mV  alpha 5.260 x (6 x 1.084 mV + |V_sys|), against 75.00 mV to the nearer window edge, met
+   loop     = 1.547e+05 Hz  G4/(2 pi alpha_m Cm), against GBW/3 = 1.124e+06 Hz (met) and GBW/10 = 3.371e+05 Hz (met)
+   rule     = range_m  least margin
+
+The baseline keeps 96 µV of margin. The main amplifier's raw offset binds, and the kT/C of the two hold capacitors comes next. The main amplifier's range is the closest rule, 60 mV against 65 mV.
+
+8.5 What the model leaves out
+-----------------------------
+
+The model is static. It leaves out the ripple of the clock, the offset of a loop that has not settled, the current-factor mismatch of the devices, the dependence of the injected charge on the input level, and the leakage of the replica, which would cancel part of the droop. It takes the raw offsets of the two amplifiers as independent.
+
+9. Start-up model
+=================
+
+``bobnul predict startup`` follows the error of the follower from the release of power-down. Power-down resets every hold capacitor to VREFA, so each amplifier starts from its full raw offset, taken as |V_sys| + 6σ, the largest step that the range rule admits. The bias settles within ``t_bias``, the output then slews to the input level at ``slew_rate`` over ``slew_step``, and the clocked decay starts. In phase 1 the nulling amplifier settles onto Cn with τ1 = Cn/G5 towards its offset over 1 + A'_on, while Cm droops by the leakage. In phase 2 the main error decays with τ2 = α_m Cm/G4 towards the nulling amplifier's residual plus the finite-gain term of equation (1), while Cn droops. Phase 1 fills the first half of each clock period.
+
+The start-up figure is that of the specification, the mean of |error| over the clock period that ends 200 µs after release (``t_startup``), worked out on 512 points of the period. The release is tried at 16 phases of the clock period, and the worst is reported with the time for the error to fall below ``settle_level`` there. ``bin/bobnul predict startup doc/examples/baseline.txt`` printed the following at commit e5b51cd (the phase table is cut).
+
+.. code-block:: text
+
+   start    = 12 mV main, 6.555 mV nulling  |V_sys| + 6 sigma
+   tau1     = 1.082 us  Cn/G5
+   tau2     = 1.029 us  alpha_m Cm/G4
+   t_start  = 3 us  bias and slew
+   phase    startup (uV)
+   startup  = 76.6089 uV  worst release phase 0.5625 of the period, mean |error| over the period ending at 200 us
+   settle   = 48.93 us  to below 1000 uV at the worst release phase
+
+Both time constants are near 1 µs, so the error has long settled at 200 µs, and the figure is the residual of the 6σ start, 76.6 µV against 150 µV. The worst release puts phase 2 first, because the nulling amplifier has then not nulled itself before it drives Cm, and the error falls below 1 mV only in the second phase 2, 48.9 µs after release. The model leaves out the clock ripple, the bias and slew dynamics beyond their stated times, and any non-linear settling of the loops.
+
+10. Chopper gain loss
+=====================
 
 The chopper modulator is a square wave with the Fourier coefficients |C_k| = 2/(π k) for odd k and zero for even k, as given in Low Frequency Disturbances: Offset and Flicker Noise, section "Chopper modulation: analysis in the frequency domain". An amplifier whose bandwidth passes the harmonics up to N keeps the fraction α = Σ |C_k|² of its gain, summed over k = -N to N, and its input-referred broadband noise density rises by 1/α. At N = 1, α = 8/π² = 0.8106. N must be a positive integer, and an even N gives the α of N - 1. Up to N = 1000 the terms are summed, and above that the odd terms past N are taken from the asymptotic series of the trigamma function, with an error below 1e-20.
 
-9. Table II
-===========
+11. Table II
+============
 
 Table I and Table II are copied from the paper by ``make -C tests/fixtures`` into ``tests/fixtures/``. A blank unit cell of Table I takes the unit of the row above, except for β, which has no unit. Table II recomputed from Table I, as ``bin/bobnul table2`` printed it at commit c7c2124, is given in the following table.
 

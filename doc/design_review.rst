@@ -29,8 +29,8 @@ The findings of the BOBNUL Design Review, sections 2 to 4 (limits, errors and mo
      - a cut of W alone on an auxiliary pair already near the minimum width leaves the residual offset under the 150 µV row, so the planted fault survives
      - high
      - the patch cuts W/L in the schematic and the layout script together, to an α that BOBNUL predicts breaks the offset row
-     - ``bobnul predict offset`` on the faulted sizing, then ``signoff sim`` with 40 samples on the patched copy, both above 150 µV (``bobnul:unbuilt:fault_aux_pair_shrunk``)
-     - open
+     - ``bobnul predict offset`` gives the residual of any sizing, with α and the raw σ apart (``tests/offset.test``); the faulted sizing and its 40 samples wait for ctaz_amp (``bobnul:unbuilt:fault_aux_pair_shrunk``)
+     - open for the fault, the model part shown
    * - L3
      - a crossing miss listed under a key of the specification (``ctaz_amp:spec:gain``) is a pending row under which nothing fails, which signoff rejects
      - high
@@ -41,14 +41,14 @@ The findings of the BOBNUL Design Review, sections 2 to 4 (limits, errors and mo
      - the auxiliary pair corrects at most its tail current over G1 and the hold node can move little above VREFA, so at α = 20 the correctable range covers too few σ of raw offset
      - high
      - α = 5 (range 4 to 8), a moderate-inversion auxiliary pair, and the range rule α·(6σ + V_sys) ≤ the distance from VREFA to the nearer window edge, at both supply-low crossings
-     - a nulling run with a 6σ offset at ss -40 C 1.14 V that settles inside the offset row, and the range check of the offset model with a case just past the rule (``bobnul:unbuilt:offset_model``)
-     - open
+     - the range rule of ``bobnul predict offset`` with cases just inside and just past it (``offset-range-inside``, ``offset-range-past``), and az_core's own figure in ``doc/runs/az_core-core.rst``, section 7; the nulling run with a 6σ offset waits for ctaz_amp
+     - shown for the model, open for the nulling run
    * - L5
      - a cut of all four hold capacitors keeps the replica cancellation and moves the loop poles, so the fault fails by ringing, not by injection
      - medium
      - the fault cuts Cm and Cn only, keeps the replicas, and is sized from the uncancelled injection
-     - a one-seed sweep of the cut that prints the BOBNUL injection term beside the measured offset, then the fault entry (``bobnul:unbuilt:fault_hold_cap_cut``)
-     - open
+     - the injection term q (1/C - 1/C_replica)/α with a stated charge mismatch (``offset-hold-injection_m``); the one-seed sweep of the cut waits for ctaz_amp (``bobnul:unbuilt:fault_hold_cap_cut``)
+     - shown for the model, open for the sweep
    * - B1
      - A'_on of 200 is out of reach of a telescopic core at the planned α, so equation (1) gives a residual offset above the row
      - high
@@ -77,14 +77,14 @@ The findings of the BOBNUL Design Review, sections 2 to 4 (limits, errors and mo
      - the start-up comparison at 200 µs comes after the decay has ended, so a model wrong by 2× in τ or with the phases swapped still agrees
      - high
      - the predicted error is compared against time inside the decay within ±30 %, with one case at T/2 near 2τ
-     - the start-up model against the nulling waveform inside the decay, and a patch that doubles τ2 and makes the comparison fail (``bobnul:unbuilt:startup_model``)
-     - open
+     - ``startup-decay-inside`` three τ2 into the first phase 2, and the planted fault ``startup_tau2_doubled`` caught by signoff; the comparison with the nulling bench waveform waits for ctaz_amp
+     - shown for the model, open for the bench
    * - O2
      - as Cm is cut the unity crossing of the nulling loop approaches the main GBW, so the hold-capacitor fault breaks the row by instability while the injection stays small
      - medium
      - the replicas are kept, BOBNUL predicts which term crosses the row first, and a case where instability comes first is a listed miss whose patch names only what really breaks
-     - a sweep of Cm over 5, 2, 1, 0.5 and 0.2 pF at tt with the replicas kept and cut, printing the output step at the end of phase 2 and the peak-to-peak ringing
-     - open
+     - the loop rules of ``bobnul predict offset`` (crossover against GBW/3 and GBW/10, ``offset-loop-*``) beside the injection term, so the term that crosses first is named; the sweep of Cm waits for ctaz_amp
+     - shown for the model, open for the sweep
    * - O3
      - ``.ci/run`` ran ``make check``, which holds the sign-off, and then ``signoff run`` again
      - low
@@ -187,14 +187,14 @@ The findings of the BOBNUL Design Review, section 6 (second round, on the first 
      - a fast main core with a pair of about 3 µm² has a raw σ that drives the hold excursion past the window at ff 85 C 1.14 V
      - high
      - the main pair keeps W·L near 30 µm² with Cc near 4 pF, the range rule bounds α for each amplifier with its own σ, and the headroom table gives the output floor of each core
-     - the range check of the offset model with a case just past the rule, and a nulling run with a 6σ offset at ff 85 C 1.14 V (``bobnul:unbuilt:offset_model``)
-     - open until the range check of the offset model
+     - the range rule for each amplifier with its own α and σ (``offset-range-*``), and az_core's 50 mV against 60 mV; the nulling run with a 6σ offset at ff 85 C 1.14 V waits for ctaz_amp
+     - shown for the model, open for the nulling run
    * - R3-2
      - in phase 2 the nulling path adds a pole near zero frequency and a zero near G4/(2π α_m Cm), which cost phase margin and unity-gain frequency, so a main_amp that just meets 55° and 2 MHz fails the rows of the specification in phase 2
      - high
      - the own rows of main_amp hold 60° and 2.2 MHz, and BOBNUL keeps the zero below a tenth of the unity-gain frequency when it picks Cm
-     - the ac bench of ctaz_amp in phase 2 against the main bench, and the phase-2 margin in the hand calculation (``bobnul:unbuilt:ctaz_amp_benches``)
-     - open until the ctaz_amp ac bench
+     - the zero rule G4/(2π α_m Cm) below a tenth of the GBW (``offset-loop-zero-*``); the ac bench of ctaz_amp in phase 2 waits for it (``bobnul:unbuilt:ctaz_amp_benches``)
+     - shown for the model, open for the ac bench
 
 4. Listed rows
 ==============

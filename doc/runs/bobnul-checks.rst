@@ -143,3 +143,47 @@ The images x and -x have equal |T_x|² in equations (20) to (23), so a sum over 
 ==============
 
 ``tests/run.tcl`` runs each suite in its own tclsh and ends with the line ``N passed, N failed``. A suite fails as a whole, and no row of ``signoff/pending`` can excuse it, when it cannot run, exits with a nonzero status, has no tcltest totals line or more than one, has counts in that line that differ from the PASSED, FAILED and SKIPPED lines seen, has no test, or skips a test. A test name seen twice fails the run. A listed miss whose test was neither seen passing nor failing fails the full run, and is only reported when suites are named on the command line. ``tests/runner.test`` holds each of these cases on a small project of its own.
+
+7. Offset and start-up models
+=============================
+
+``tests/offset.test`` and ``tests/startup.test`` hold the models of the manual's sections 8 and 9 against values worked out by hand in their comments. The hand values are given in the following table. They pass in ``make test`` at commit e5b51cd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test
+     - case
+     - hand value
+   * - ``offset-equation-1``
+     - σ_m = σ_n = 1.5 mV, α_m = α_n, A'_on = 100
+     - σ = √2 × 1.5 mV/100 = 21.21 µV, |mean| + 3σ = 63.64 µV
+   * - ``offset-alpha-order``
+     - 1 mV with α_m = 5 and α_n = 4, then swapped
+     - 12.5 µV and 8.0 µV
+   * - ``offset-hold-*``
+     - 0.1 fC into 5 pF against 5.005 pF, α = 5, 20 kHz, 300 K
+     - injection 4.0 nV (σ 0.4 µV), feedthrough 9.6 nV, leakage 0.2 µV, kT/C 8.14 µV
+   * - ``offset-pelgrom-areas``
+     - az_core areas and gm at tt
+     - 0.436, 0.957, 0.262 and 1.084 mV
+   * - ``offset-range-inside``, ``-past``
+     - 5 × (6 × 1.5 mV + 3 mV) = 60 mV against 60.01 mV and 59.99 mV
+     - met, missed
+   * - ``offset-loop-*``
+     - crossover 0.1 % either side of GBW/3 and GBW/10
+     - met, missed
+   * - ``offset-binding-*``
+     - two terms in both orders
+     - the larger share binds
+   * - ``startup-decay-inside``
+     - 3τ2 into the first phase 2, τ2 = 1 µs
+     - 56.44 µV
+   * - ``startup-phase-2-after-1``
+     - 3τ2 into phase 2 after a phase 1
+     - 50.74 µV
+   * - ``startup-settle``
+     - below 0.1 mV
+     - 2.368 µs
+
+The planted fault ``tests/faults/startup_tau2_doubled.patch`` writes τ2 as 2 α_m Cm/G4. Its ``[[fault]]`` entry runs ``tclsh tests/run.tcl tests/startup.test`` on the patched copy, which must print ``failed: startup-decay-inside`` (228.6 µV against 56.44 µV), and ``signoff run signoff/ctaz_amp.toml --only faults`` passed it at commit e5b51cd. A copy with the two phases swapped (``position < 0.5 ? 2 : 1``), run once by hand at the same commit, failed ``startup-decay-inside``, ``startup-one-phase``, ``startup-phase-1-first``, ``startup-phase-2-after-1`` and ``startup-settle``.

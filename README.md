@@ -6,7 +6,7 @@ The first block is `ctaz_amp`, a CTAZ output amplifier for an image-sensor reado
 
 ## 1. What BOBNUL does today
 
-The BOBNUL command is `bin/bobnul`, run from the repository root. Today it reproduces the four-port model and the noise analysis of the Finvers paper and the chopper gain loss, and it sizes nothing yet. The commands that are built are given in the following table.
+The BOBNUL command is `bin/bobnul`, run from the repository root. Today it reproduces the four-port model and the noise analysis of the Finvers paper and the chopper gain loss, and predicts the residual offset and the start-up error of a CTAZ amplifier from its four-port parameters. It sizes nothing yet. The commands that are built are given in the following table.
 
 | command | result |
 |---|---|
@@ -14,22 +14,23 @@ The BOBNUL command is `bin/bobnul`, run from the repository root. Today it repro
 | `bin/bobnul fourport FILE` | gains, ratios, poles and zeros of one parameter file, one `key value` or `key = value` pair a line (model 1 of Table I is `doc/examples/model1.txt`) |
 | `bin/bobnul noise MODEL\|FILE --freq LIST [--sbb S] [--fk F] [--range N]` | output noise PSD of equation (11) and low-frequency noise of equation (27) at each frequency, and the AZ and CDS foldover estimates, for a model of Table I (1 to 4) or a parameter file |
 | `bin/bobnul chopper N ...` | chopper gain loss α and 1/α for each number of passed harmonics |
+| `bin/bobnul predict offset FILE` | residual offset, term by term, with the correctable range and the phase-2 loop (the baseline is `doc/examples/baseline.txt`) |
+| `bin/bobnul predict startup FILE` | start-up error from the release of power-down, at the worst release phase |
 | `bin/bobnul help`, `bin/bobnul --help` | usage, with the unit and default of every option |
 
 For example, `bin/bobnul noise 1 --freq 0.1,1,10` prints the output noise PSD of model 1 at three frequencies. The manual is `doc/bobnul.rst`.
 
 ## 2. Not built yet
 
-The sizing, the predictions and the models behind them are not built yet. They are given in the following table, and each is listed in `signoff/pending` under its `bobnul:unbuilt` key. Of the blocks, only `az_core` is drawn, and `ctaz_amp` is not built yet.
+The sizing, the noise prediction and the parameters measured on an extracted netlist are not built yet. They are given in the following table, and each is listed in `signoff/pending` under its `bobnul:unbuilt` key. Of the blocks, only `az_core` is drawn, and `ctaz_amp` is not built yet.
 
 | command or part | purpose | state |
 |---|---|---|
 | `bin/bobnul size` | sizing of `ctaz_amp`, committed as its sizing file | not built |
-| `bin/bobnul predict offset\|startup\|noise` | offset, start-up time and noise predicted from a sizing or from four-port parameters measured at pins | not built |
+| `bin/bobnul predict noise` | noise predicted from a sizing | not built |
+| four-port parameters from a netlist | A_on, A'_on, α, G5 and the noise fit measured at pins of an extracted netlist for `predict` | not built |
 | `bin/bobnul report` | the datasheet tables, each figure with the run that made it | not built |
 | `bin/bobnul kit` | gm/Id tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every corner | not built |
-| offset model | equation (1), injection, feedthrough, leakage, kT/C and the correctable range | not built |
-| start-up model | error against time from the release of power-down | not built |
 | CDS model | kT/C sizing of the sampling capacitors and the CDS noise transfer | not built |
 
 ## 3. Make commands
