@@ -198,9 +198,36 @@ test handcalc-deck-no-levels {a core bench without its .param line of levels} -b
 } -returnCodes error -result {handcalc: no line of levels in the core bench}
 
 test handcalc-deck-levels {the levels of a box point reach the deck} -body {
-    regexp -line {^\.param vout=0.685 vauxp=0.745 vauxn=0.805$} \
+    regexp -line {^\.param vout=0.685 vauxp=0.745 vauxn=0.805 vin=0.6$} \
         [handcalc::deck $root ff 85 1.14 {vout 0.685 vauxp 0.745 vauxn 0.805}]
 } -result 1
+
+# ---------------------------------------------------------------------------
+# Replica follower at the input level
+# ---------------------------------------------------------------------------
+
+test handcalc-split-netlist {the split copy feeds XMRF from a source at the input level} -body {
+    set handle [open [handcalc::split_netlist $root 0.62]]
+    set text [read $handle]
+    close $handle
+    list [regexp -line {^XMRF\s+VDD\s+RFG\s+TR\s} $text] [regexp -line {^VRFG\s+RFG\s+VSS\s+0.62$} $text] \
+         [regexp -line {^X\S+\s.*\sINN\s} $text]
+} -result {1 1 1}
+
+# The core bench moves INN to emulate the core's offset, which moves the
+# replica follower too. With XMRF held at the input level, the box at
+# ff 85 C 1.14 V must still hold A'on of 40 dB. The rows of the sign-off
+# cannot run this, because XMRF and XM2 share INN at the pins.
+foreach {name vin centre} {centre 0.6 0.745 high 0.62 0.755 low 0.58 0.735} {
+    test handcalc-split-box-$name "split follower, inputs at $vin V, box around $centre V at ff 85 C 1.14 V" -body {
+        set netlist [handcalc::split_netlist $root $vin]
+        set least 1e9
+        foreach column [handcalc::box $root ff 85 1.14 $centre $netlist $vin] {
+            set least [expr {min($least, [lindex $column 2])}]
+        }
+        expr {$least >= 40.0}
+    } -result 1
+}
 
 # ---------------------------------------------------------------------------
 # Schematic at tt

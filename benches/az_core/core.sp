@@ -3,14 +3,14 @@
 * ---------------------------------------------------------------------------
 * Levels
 * ---------------------------------------------------------------------------
-.param vout=0.745 vauxp=0.745 vauxn=0.745
+.param vout=0.745 vauxp=0.745 vauxn=0.745 vin=0.6
 
 * ---------------------------------------------------------------------------
 * Sources and load
 * ---------------------------------------------------------------------------
 Vdd   vdd  0    {vdd}
 Iib   vdd  ibias 1u
-Vinp  inp  0    dc 0.6  ac 1
+Vinp  inp  0    dc {vin} ac 1
 Vinac inac 0    dc 0    ac 0
 Vauxp auxp 0    dc {vauxp} ac 0
 Vauxn auxn 0    dc {vauxn}
@@ -19,7 +19,7 @@ Cout  out  0    5p
 * The servo moves INN by at most 50 mV so that OUT sits at {vout} at DC.
 * Its 1 GH into 1 F resonates near 5 uHz, five decades below the 1 Hz
 * read-out, where the 1 F holds INN at AC ground and the loop is open.
-Bsrv  srv  0    v = 0.6 + 0.05*tanh(2000*(v(out) - {vout}))
+Bsrv  srv  0    v = {vin} + 0.05*tanh(2000*(v(out) - {vout}))
 Lsrv  srv  inn  1G
 Csrv  inn  inac 1
 
@@ -33,7 +33,7 @@ set num_threads=1
 
 op
 let out_v   = v(out)
-let inn_mv  = (v(inn) - 0.6)*1e3
+let inn_mv  = (v(inn) - v(inp))*1e3
 let xr_v    = v(xdut.xr)
 let pr_v    = v(xdut.pr)
 let vbn_v   = v(xdut.vbn)

@@ -197,7 +197,7 @@ proc handcalc::compare {hand bench} {
 
 # Levels is a dict of vout, vauxp and vauxn; the bench's own line of
 # levels is replaced, and a bench without one fails.
-proc handcalc::deck {root corner temp vdd {levels {}}} {
+proc handcalc::deck {root corner temp vdd {levels {}} {netlist {}}} {
     variable devices
     variable pmos
     variable stack
@@ -207,15 +207,16 @@ proc handcalc::deck {root corner temp vdd {levels {}}} {
     if {![regexp {(?s)^[^\n]*\n(.*?)\n\.control} $bench -> circuit]} {
         error "handcalc: no circuit before .control in the core bench"
     }
-    set values [dict merge {vout 0.745 vauxp 0.745 vauxn 0.745} $levels]
-    set line [format ".param vout=%s vauxp=%s vauxn=%s" \
-        [dict get $values vout] [dict get $values vauxp] [dict get $values vauxn]]
-    if {![regsub -line {^\.param vout=\S+ vauxp=\S+ vauxn=\S+$} $circuit $line circuit]} {
+    set values [dict merge {vout 0.745 vauxp 0.745 vauxn 0.745 vin 0.6} $levels]
+    set line [format ".param vout=%s vauxp=%s vauxn=%s vin=%s" [dict get $values vout] \
+        [dict get $values vauxp] [dict get $values vauxn] [dict get $values vin]]
+    if {![regsub -line {^\.param vout=\S+ vauxp=\S+ vauxn=\S+ vin=\S+$} $circuit $line circuit]} {
         error "handcalc: no line of levels in the core bench"
     }
+    if {$netlist eq ""} { set netlist $root/design/az_core.spice }
     set lines [list "* handcalc $corner $temp C $vdd V" \
         ".lib $models/cornerMOSlv.lib mos_$corner" \
-        ".temp $temp" ".param vdd=$vdd" ".include $root/design/az_core.spice" \
+        ".temp $temp" ".param vdd=$vdd" ".include $netlist" \
         $circuit ".control" "set num_threads=1" "op" "echo handcalc-begin"]
     foreach dev $devices {
         set model [expr {$dev in $pmos ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
@@ -236,11 +237,11 @@ proc handcalc::deck {root corner temp vdd {levels {}}} {
     return [join $lines \n]\n
 }
 
-proc handcalc::run {root folder corner temp vdd {levels {}}} {
+proc handcalc::run {root folder corner temp vdd {levels {}} {netlist {}}} {
     file mkdir $folder
     file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
     set handle [open $folder/handcalc.sp w]
-    puts -nonewline $handle [deck $root $corner $temp $vdd $levels]
+    puts -nonewline $handle [deck $root $corner $temp $vdd $levels $netlist]
     close $handle
     set ::env(PDK) ihp-sg13g2
     set here [pwd]
@@ -258,7 +259,7 @@ proc handcalc::run {root folder corner temp vdd {levels {}}} {
 # Vds - Vdsat of every stack device at the centre and at the four corners
 # of the box of OUT and AUXN, AUXP at the centre. Gives a list of
 # {label margins-dict}, and fails when a device has no margin.
-proc handcalc::box {root corner temp vdd centre} {
+proc handcalc::box {root corner temp vdd centre {netlist {}} {vin 0.6}} {
     variable half
     variable stack
     set low  [format %.3f [expr {$centre - $half}]]
@@ -273,12 +274,13 @@ proc handcalc::box {root corner temp vdd centre} {
     set index 0
     foreach {label levels} $points {
         dict set levels vauxp $centre
+        dict set levels vin $vin
         set folder $root/build/handcalc/box/[incr index]
-        lassign [parse [run $root $folder $corner $temp $vdd $levels]] op bench margins
+        lassign [parse [run $root $folder $corner $temp $vdd $levels $netlist]] op bench margins
         foreach dev $stack {
             if {![dict exists $margins $dev]} { error "handcalc: no margin for $dev at $label" }
         }
-        lappend columns [list $label $margins]
+        lappend columns [list $label $margins [dict get $bench aux_gain_db]]
     }
     return $columns
 }
@@ -293,7 +295,29 @@ proc handcalc::box_table {columns} {
         }]
         lappend lines [format "%-6s %s" $dev [join $cells ""]]
     }
+    set gains [lmap column $columns { format %12.2f [lindex $column 2] }]
+    lappend lines [format "%-6s %s" "A'on" [join $gains ""]]
     join $lines \n
+}
+
+# A copy of the netlist in which the replica follower XMRF takes its gate
+# from a source at the input level instead of INN. The core bench emulates
+# the core's offset by moving INN, which also moves XMRF; in the amplifier
+# the offset sits inside the devices and XMRF stays at the input level.
+proc handcalc::split_netlist {root vin} {
+    set handle [open $root/design/az_core.spice]
+    set text [read $handle]
+    close $handle
+    if {![regsub -line {^XMRF(\s+)VDD(\s+)INN(\s+)TR(\s)} $text "XMRF\\1VDD\\2RFG\\3TR\\4" text]} {
+        error "handcalc: no follower XMRF on INN in the netlist"
+    }
+    regsub -line {^(\.ends az_core)$} $text "VRFG  RFG   VSS   $vin\n\\1" text
+    set path $root/build/handcalc/split/az_core.spice
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
 }
 
 # ---------------------------------------------------------------------------
@@ -301,23 +325,27 @@ proc handcalc::box_table {columns} {
 # ---------------------------------------------------------------------------
 
 # tclsh benches/az_core/handcalc.tcl [--corner tt] [--temp 27] [--vdd 1.2]
-#     [--box CENTRE]
+#     [--box CENTRE [--vin 0.6] [--split 1]]
 proc handcalc::main {argv} {
     set root [file normalize [file join [file dirname [info script]] ../..]]
-    set corner tt; set temp 27; set vdd 1.2; set centre ""
+    set corner tt; set temp 27; set vdd 1.2; set centre ""; set split 0; set vin 0.6
     foreach {key value} $argv {
         switch -- $key {
             --corner { set corner $value }
             --temp   { set temp   $value }
             --vdd    { set vdd    $value }
             --box    { set centre $value }
+            --vin    { set vin    $value }
+            --split  { set split  $value }
             default  { error "handcalc: unknown option $key" }
         }
     }
     if {$centre ne ""} {
         if {![string is double -strict $centre]} { error "handcalc: --box $centre is not a level" }
-        puts "Vds - Vdsat (mV) at $corner $temp C $vdd V, box of OUT/AUXN around $centre V"
-        puts [box_table [box $root $corner $temp $vdd $centre]]
+        set netlist ""
+        if {$split} { set netlist [split_netlist $root $vin] }
+        puts "Vds - Vdsat (mV) at $corner $temp C $vdd V, box of OUT/AUXN around $centre V, input at $vin V"
+        puts [box_table [box $root $corner $temp $vdd $centre $netlist $vin]]
         return 1
     }
     lassign [parse [run $root $root/build/handcalc/$corner $corner $temp $vdd]] op bench

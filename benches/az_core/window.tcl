@@ -16,9 +16,10 @@ namespace eval window {
     variable step    0.01
     variable half    0.06
 
-    # name, corner, then its temperature and supply; both are always
-    # given, because signoff sim otherwise adds the conditions of every
-    # crossing row to each call
+    # name, corner, then its temperature and supply, and the input level
+    # where it is not 0.6 V; temperature and supply are always given,
+    # because signoff sim otherwise adds the conditions of every crossing
+    # row to each call
     variable conditions {
         tt            tt       {temp 27  vdd 1.2}
         ss_hot        ss_hot   {temp 85  vdd 1.2}
@@ -29,6 +30,8 @@ namespace eval window {
         ss_cold_high  ss_hot   {temp -40 vdd 1.26}
         ff_hot_low    ff_cold  {temp 85  vdd 1.14}
         ff_hot_high   ff_cold  {temp 85  vdd 1.26}
+        ff_hot_low_vin_low   ff_cold  {temp 85  vdd 1.14 vin 0.58}
+        ff_hot_low_vin_high  ff_cold  {temp 85  vdd 1.14 vin 0.62}
     }
 }
 
@@ -165,14 +168,14 @@ proc window::main {arguments} {
     foreach argument $arguments {
         if {$argument eq "--schematic"} { lappend extra --schematic } else { lappend names $argument }
     }
-    puts [format "%-13s %6s %6s %7s %6s %8s  %s" condition lower upper centre peak peak_dB "box: vout/vauxn aux_gain_db"]
+    puts [format "%-20s %6s %6s %7s %6s %8s  %s" condition lower upper centre peak peak_dB "box: vout/vauxn aux_gain_db"]
     foreach {name corner crossing} $conditions {
         if {[llength $names] && $name ni $names} continue
         set result [condition $name $corner $crossing $extra]
         set corners [lmap entry [dict get $result box] {
             format "%s/%s %.2f" {*}$entry
         }]
-        puts [format "%-13s %6s %6s %7s %6s %8.2f  %s" $name [dict get $result lower] \
+        puts [format "%-20s %6s %6s %7s %6s %8.2f  %s" $name [dict get $result lower] \
             [dict get $result upper] [dict get $result centre] [dict get $result peak] \
             [dict get $result peak_db] [join $corners ", "]]
         flush stdout
