@@ -27,7 +27,7 @@ XMRF  VDD   INN   TR    VSS sg13_lv_nmos w=5u    l=16u ng=1 m=1
 XMRS  TR    IBIAS VSS   VSS sg13_lv_nmos w=2.75u l=4u  ng=1 m=1
 XMPS  VBN   PBG   VDD   VDD sg13_lv_pmos w=1u    l=4u  ng=1 m=1
 XMRC  VBN   VBN   RR    VSS sg13_lv_nmos w=4u    l=8u  ng=1 m=1
-XMRM  RR    VBN   TR    VSS sg13_lv_nmos w=0.6u  l=8u  ng=1 m=1
+XMRM  RR    VBN   TR    VSS sg13_lv_nmos w=0.55u l=8u  ng=1 m=1
 
 * ---------------------------------------------------------------------------
 * PMOS cascode bias, a replica of the load stack
