@@ -236,7 +236,7 @@ The checks of the equation core that the BOBNUL Design Review, section 5, found 
    * - E1
      - a cell of Table II recomputed from Table I differs from the printed cell
      - high
-     - none needed, the review found every cell right. The model-4 cell (33.4 kHz against a printed 3.3k) is recorded as a difference in the manual (BOBNUL tool, section 4).
+     - none needed, the review found every cell right. The model-4 cell (33.4 kHz against a printed 3.3k) is recorded as a difference in the BOBNUL manual, section 11, and its comparison is the listed miss ``table2-held_n-4``.
      - ``tests/table2.test`` on the copied tables, and the ``alpha_n_inverted`` fault caught by signoff
      - shown
    * - E2
@@ -263,3 +263,37 @@ The checks of the equation core that the BOBNUL Design Review, section 5, found 
      - none needed
      - the sizing module (``bobnul:unbuilt:size``)
      - open
+
+6. Review of the second version of az_core
+==========================================
+
+The second version of ``az_core`` (auxiliary drains at PL and PR, replica cascode bias) was reviewed once by a reviewer who had no part in it, with short ngspice runs on copies at the worst condition, ff 85 C 1.14 V. The findings are given in the following table in the same form. The reviewer also found right, with runs, the replica bias against IBIAS of ±20 % (least box 41.56 dB and 40.38 dB), its mismatch (40 seeds of the kit's ff mismatch corner, XR σ 4.3 mV, none below 40 dB), its start-up from a ramped supply and bias (one state only), the follower's load on INN (common-mode gain −0.8 dB), twelve conditions that the rows leave out (least 41.05 dB, fs 85 C 1.14 V), and the bench's read-out (the gain flat within 0.04 dB from 0.1 Hz to 100 Hz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 23 7 23 26 14
+
+   * - label
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - state
+   * - V2-1
+     - XR follows the input level at about 0.8 V/V, so the low edge of the window at ff 85 C 1.14 V rises with it. With the box fixed at 0.745 V the least figure was 40.02 dB at 0.61 V and 37.33 dB at 0.625 V, while the rows ran at 0.6 V only.
+     - high
+     - the core bench takes the input level ``{vin}``, and two box rows at ff 85 C 1.14 V hold the inputs 20 mV below and above 0.6 V (the step of the step bench), each centred on its own window. Beyond about ±20 mV the window becomes narrower than the box, and the plan gives no range of input level for the nulling amplifier (``bobnul:unbuilt:input_level_range``).
+     - ``core_aux_gain_box_ff_hot_low_vin_low`` and ``_vin_high`` in CI, and the window table of ``doc/runs/az_core-core.rst``, section 5
+     - mended for ±20 mV, open for the plan's range
+   * - V2-2
+     - the box rows are centred on each measured window, not on the VREFA the design will make. At ff 85 C 1.14 V the box holds for a centre of about 0.74 V to 0.76 V at nominal IBIAS and about 0.74 V to 0.745 V at 1.2 µA, and the plan's VREFA of 0.725 V there gives 37.89 dB.
+     - medium
+     - none in az_core. The VREFA reference of ctaz_amp must land within that tolerance, and the box rows then move to the level it generates (``bobnul:unbuilt:vrefa_tolerance``).
+     - box rows at the generated VREFA with IBIAS ±20 %, with the ctaz_amp schematic
+     - open
+   * - V2-3
+     - the core bench emulates the core's offset by moving INN, which also moves the replica follower XMRF, so the rows read up to 0.6 dB high. With XMRF held at the input level the least box figure at ff 85 C 1.14 V was 40.92 dB against the row's 41.51 dB, and 39.74 dB against 40.15 dB with the inputs at 0.62 V.
+     - medium
+     - a check of the hand calculation on a netlist copy with XMRF's gate on a source at the input level, at 0.58 V, 0.6 V and 0.62 V. The replica margin device XMRM was narrowed from 0.6 µm to 0.55 µm, which brings the case at 0.62 V to 40.18 dB (attempts in ``doc/runs/az_core-core.rst``, section 6).
+     - ``tests/handcalc.test`` (``handcalc-split-box-centre``, ``-high``, ``-low``), run by ``make test``
+     - mended

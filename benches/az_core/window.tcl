@@ -16,20 +16,19 @@ namespace eval window {
     variable step    0.01
     variable half    0.06
 
-    # name, corner, then its temperature and supply, and the input level
-    # where it is not 0.6 V; temperature and supply are always given,
-    # because signoff sim otherwise adds the conditions of every crossing
-    # row to each call
+    # name, corner, then its temperature, supply and input level; all three
+    # are always given, because signoff sim otherwise adds the conditions
+    # of every row that sets them to each call
     variable conditions {
-        tt            tt       {temp 27  vdd 1.2}
-        ss_hot        ss_hot   {temp 85  vdd 1.2}
-        ff_cold       ff_cold  {temp -40 vdd 1.2}
-        sf            sf       {temp 27  vdd 1.2}
-        fs            fs       {temp 27  vdd 1.2}
-        ss_cold_low   ss_hot   {temp -40 vdd 1.14}
-        ss_cold_high  ss_hot   {temp -40 vdd 1.26}
-        ff_hot_low    ff_cold  {temp 85  vdd 1.14}
-        ff_hot_high   ff_cold  {temp 85  vdd 1.26}
+        tt                   tt       {temp 27  vdd 1.2  vin 0.6}
+        ss_hot               ss_hot   {temp 85  vdd 1.2  vin 0.6}
+        ff_cold              ff_cold  {temp -40 vdd 1.2  vin 0.6}
+        sf                   sf       {temp 27  vdd 1.2  vin 0.6}
+        fs                   fs       {temp 27  vdd 1.2  vin 0.6}
+        ss_cold_low          ss_hot   {temp -40 vdd 1.14 vin 0.6}
+        ss_cold_high         ss_hot   {temp -40 vdd 1.26 vin 0.6}
+        ff_hot_low           ff_cold  {temp 85  vdd 1.14 vin 0.6}
+        ff_hot_high          ff_cold  {temp 85  vdd 1.26 vin 0.6}
         ff_hot_low_vin_low   ff_cold  {temp 85  vdd 1.14 vin 0.58}
         ff_hot_low_vin_high  ff_cold  {temp 85  vdd 1.14 vin 0.62}
     }

@@ -1,0 +1,51 @@
+* main.sp  main_amp open-loop gain, unity-gain frequency and phase margin
+
+* ---------------------------------------------------------------------------
+* Levels
+* ---------------------------------------------------------------------------
+.param vaux=0.745 vauxn=0.745 vin=0.6
+
+* ---------------------------------------------------------------------------
+* Sources and load
+* ---------------------------------------------------------------------------
+Vdd   vdd  0    {vdd}
+Iib   vdd  ibias 1u
+Vpd   pd   0    0
+Vinp  inp  0    dc {vin} ac 1
+Vinac inac 0    dc 0    ac 0
+Vauxp auxp 0    dc {vaux}
+Vauxn auxn 0    dc {vauxn}
+Cl    out  0    2p
+
+* A buffer closes the follower loop at DC through 1 GH into INN, and 1 F
+* holds INN at AC ground. The two resonate near 5 uHz, and OUT sees no
+* inductor, so the gain read at 1 Hz is the open-loop gain.
+Bsrv  srv  0    v = v(out)
+Lsrv  srv  inn  1G
+Csrv  inn  inac 1
+
+Xdut  vdd 0 inp inn auxp auxn out ibias pd main_amp
+
+* ---------------------------------------------------------------------------
+* Analyses
+* ---------------------------------------------------------------------------
+.control
+set num_threads=1
+
+op
+let idd_ua  = -i(vdd)*1e6
+let vos_mv  = (v(out) - v(inp))*1e3
+let o1_v    = v(xdut.o1)
+let xr_v    = v(xdut.xr)
+print idd_ua vos_mv o1_v xr_v
+
+ac dec 40 0.1 1e9
+meas ac gain_db find vdb(out) at=1
+meas ac ugf when vdb(out)=0
+let phase_out = cph(v(out))
+meas ac phase_ugf find phase_out when vdb(out)=0
+let gbw_mhz = ugf/1e6
+let pm_deg  = 180 + phase_ugf*180/pi
+print gbw_mhz pm_deg
+.endc
+.end
