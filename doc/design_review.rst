@@ -65,7 +65,7 @@ The findings of the BOBNUL Design Review, sections 2 to 4 (limits, errors and mo
      - at ff 85 C 1.14 V the auxiliary pair drains take most of the headroom on the cascode sources, so the first stage loses its gain
      - high
      - a headroom table at both supply-low crossings, a cascode bias that tracks the threshold, L ≥ 4 µm, and a VREFA generated in the block
-     - the core bench at ff 85 C 1.14 V (``core_aux_gain_ff_hot_low``) and its box row ``core_aux_gain_box_ff_hot_low`` (41.51 dB over 0.685 V to 0.805 V in the sign-off of commit a24afa7), with the window table in ``doc/runs/az_core-core.rst``, section 5. The ac bench with the real bias waits for ctaz_amp.
+     - the core bench at ff 85 C 1.14 V (``core_aux_gain_ff_hot_low``) and its box row ``core_aux_gain_box_ff_hot_low`` (41.12 dB over 0.685 V to 0.805 V in the sign-off of commit b0c7fa2), with the window table in ``doc/runs/az_core-core.rst``, section 5. The ac bench with the real bias waits for ctaz_amp.
      - mended for az_core, open for ctaz_amp
    * - B4
      - the first work item and the ctaz_amp layout item each held several flows and were far over three hours
@@ -157,25 +157,25 @@ The findings of the BOBNUL Design Review, section 6 (second round, on the first 
      - the core bench ties OUT to AUXN and so measures only phase 1 of the nulling amplifier, and with OUT set apart from the auxiliary level A'_on falls far below 40 dB at both supply-low crossings where the tied bench passes
      - high
      - the core bench sets OUT by a servo into INN and drives AUXP and AUXN from sources, and the box rows hold OUT and AUXN at the window centre ± 60 mV, AUXP at the centre, at every corner and crossing
-     - the nine box rows ``core_aux_gain_box_*`` after extraction, all met in the sign-off of commit a24afa7 (least 41.51 dB at ff 85 C 1.14 V), and ``tests/core_bench.test`` (``core_bench-levels``) on a stand-in
+     - the nine box rows ``core_aux_gain_box_*`` after extraction, met in the sign-off of commit b0c7fa2 at the nine conditions of the plan (least 41.12 dB at ff 85 C 1.14 V), and ``tests/core_bench.test`` (``core_bench-levels``) on a stand-in
      - mended
    * - R2-2
      - with the auxiliary drains at the NMOS cascode sources, the auxiliary pair and the NMOS cascode cannot both keep their saturation voltage over the hold range at ff 85 C 1.14 V, whatever the cascode bias
      - high
      - the auxiliary drains join the PMOS cascode sources, and VREFA follows the measured window centre
-     - the window at ff 85 C 1.14 V (0.67 V to 0.82 V, centre 0.745 V) and its box row (41.51 dB), ``doc/runs/az_core-core.rst``, sections 5 and 8, and the row of section 4 below. VREFA itself waits for ctaz_amp.
+     - the window at ff 85 C 1.14 V (0.67 V to 0.82 V, centre 0.745 V) and its box row (41.12 dB), ``doc/runs/az_core-core.rst``, sections 5 and 8, and the row of section 4 below. VREFA itself waits for ctaz_amp.
      - mended for az_core, open for the VREFA reference
    * - R2-3
      - the long-L core gives too little G1 for the GBW of the main amplifier, and a smaller Cc costs phase margin through the excess phase of the core itself
      - high
      - one topology sized twice, the long az_core for the nulling amplifier and a short main core in a new cell main_amp with its own gain, GBW and PM rows
-     - the main bench at every corner and crossing, and a hand calculation of GBW, the second pole and the zero (``bobnul:unbuilt:main_amp``)
-     - open until main_amp
+     - the main bench (``benches/main_amp/main.sp``) at every corner and crossing with AUXP at both ends of the hold range, all 27 rows met on the schematic (worst 81.60 dB, 4.32 MHz and 68.8°), and ``benches/main_amp/handcalc.tcl`` within 30 % at tt (``doc/runs/main_amp-main.rst``). The rows after extraction wait for the main_amp layout.
+     - mended on the schematic, open for the layout
    * - R2-4
      - the PMOS load mirror, the largest mismatch contributor, is a plain AB pair, the metal3 tracks load XL and XR unequally, and full-size dummies leave little of the cell as gate area
      - medium
      - a common-centroid load mirror, mirrored tracks under each pair, fingers for wide devices, and the shared procedures in a layout library
-     - the layout of commit a24afa7: ABBA rows for both pairs and the load mirror, fingered cascodes, ``layout/lib/``, and extracted wiring of 15.80 fF on XL and 14.94 fF on XR (5.8 % apart). ``check_layout.tcl`` on every pair comes with the main_amp layout (``bobnul:unbuilt:check_layout``).
+     - the layout of commit b0c7fa2: ABBA rows for both pairs and the load mirror, fingered cascodes, ``layout/lib/``, and extracted wiring of 15.80 fF on XL and 14.94 fF on XR (5.8 % apart). ``check_layout.tcl`` on every pair comes with the main_amp layout (``bobnul:unbuilt:check_layout``).
      - mended for az_core, open for ``check_layout.tcl``
    * - R2-5
      - VBN referred to the auxiliary tail leaves the auxiliary pair below its saturation voltage at every corner and puts the main cascode into triode at ss -40 C 1.14 V, and VBP leaves the PMOS cascode in triode at ff 85 C
@@ -187,8 +187,8 @@ The findings of the BOBNUL Design Review, section 6 (second round, on the first 
      - a fast main core with a pair of about 3 µm² has a raw σ that drives the hold excursion past the window at ff 85 C 1.14 V
      - high
      - the main pair keeps W·L near 30 µm² with Cc near 4 pF, the range rule bounds α for each amplifier with its own σ, and the headroom table gives the output floor of each core
-     - the range rule for each amplifier with its own α and σ (``offset-range-*``), and az_core's 50 mV against 60 mV; the nulling run with a 6σ offset at ff 85 C 1.14 V waits for ctaz_amp
-     - shown for the model, open for the nulling run
+     - the range rule of the offset model with cases just inside and past it (``offset-range-*``), and ``bobnul predict offset`` on the main core's own areas, α and gm at ss -40 C 1.14 V and ff 85 C 1.14 V: 30.2 mV and 29.2 mV against at least 200 mV (``doc/runs/main_amp-main.rst``, section 5). The nulling run with a 6σ offset waits for ctaz_amp.
+     - mended for the main core, open for the nulling run
    * - R3-2
      - in phase 2 the nulling path adds a pole near zero frequency and a zero near G4/(2π α_m Cm), which cost phase margin and unity-gain frequency, so a main_amp that just meets 55° and 2 MHz fails the rows of the specification in phase 2
      - high
@@ -215,7 +215,7 @@ An own row that is measured and unmet is listed in ``signoff/pending`` under its
      - at ff 85 C 1.14 V over the hold range of 0.64 V to 0.76 V, A'_on of the first version is 33.31 dB at 0.64 V against 40 dB
      - high
      - two sizing attempts did not move the floor on OUT. The second version moves the auxiliary drains to PL and PR (R2-2), and the row is replaced by ``core_aux_gain_box_ff_hot_low``.
-     - the box row in CI, met with 41.51 dB in the sign-off of commit a24afa7, and ``doc/runs/az_core-core.rst``, sections 5 and 8
+     - the box row in CI, met with 41.12 dB in the sign-off of commit b0c7fa2, and ``doc/runs/az_core-core.rst``, sections 5 and 8
      - mended, no longer listed
 
 5. Equation core
@@ -284,7 +284,7 @@ The second version of ``az_core`` (auxiliary drains at PL and PR, replica cascod
      - high
      - the core bench takes the input level ``{vin}``, and two box rows at ff 85 C 1.14 V hold the inputs 20 mV below and above 0.6 V (the step of the step bench), each centred on its own window. Beyond about ±20 mV the window becomes narrower than the box, and the plan gives no range of input level for the nulling amplifier (``bobnul:unbuilt:input_level_range``).
      - ``core_aux_gain_box_ff_hot_low_vin_low`` and ``_vin_high`` in CI, and the window table of ``doc/runs/az_core-core.rst``, section 5
-     - mended for ±20 mV, open for the plan's range
+     - mended at 0.58 V and at 0.62 V in the amplifier's form, the row of the bench form at 0.62 V listed (39.61 dB), open for the plan's range
    * - V2-2
      - the box rows are centred on each measured window, not on the VREFA the design will make. At ff 85 C 1.14 V the box holds for a centre of about 0.74 V to 0.76 V at nominal IBIAS and about 0.74 V to 0.745 V at 1.2 µA, and the plan's VREFA of 0.725 V there gives 37.89 dB.
      - medium
@@ -292,8 +292,8 @@ The second version of ``az_core`` (auxiliary drains at PL and PR, replica cascod
      - box rows at the generated VREFA with IBIAS ±20 %, with the ctaz_amp schematic
      - open
    * - V2-3
-     - the core bench emulates the core's offset by moving INN, which also moves the replica follower XMRF, so the rows read up to 0.6 dB high. With XMRF held at the input level the least box figure at ff 85 C 1.14 V was 40.92 dB against the row's 41.51 dB, and 39.74 dB against 40.15 dB with the inputs at 0.62 V.
+     - the core bench emulates the core's offset by moving INN, which also moves the replica follower XMRF, so a row can read high or low by about 0.5 dB. With XMRF held at the input level the least box figure at ff 85 C 1.14 V was 40.92 dB against the row's 41.51 dB, and 39.74 dB against 40.15 dB with the inputs at 0.62 V (XMRM at 0.6 µm).
      - medium
-     - a check of the hand calculation on a netlist copy with XMRF's gate on a source at the input level, at 0.58 V, 0.6 V and 0.62 V. The replica margin device XMRM was narrowed from 0.6 µm to 0.55 µm, which brings the case at 0.62 V to 40.18 dB (attempts in ``doc/runs/az_core-core.rst``, section 6).
-     - ``tests/handcalc.test`` (``handcalc-split-box-centre``, ``-high``, ``-low``), run by ``make test``
-     - mended
+     - a check of the hand calculation on a netlist copy with XMRF's gate on a source at the input level. The replica margin device XMRM was narrowed from 0.6 µm to 0.55 µm, which brings that form at 0.62 V to 40.18 dB, while the bench form of the row there falls to 39.60 dB; no width holds both (``doc/runs/az_core-core.rst``, section 6).
+     - ``tests/handcalc.test`` (``handcalc-split-box-centre``, ``-high``, ``-low``), run by ``make test``, and the listed row ``core_aux_gain_box_ff_hot_low_vin_high``
+     - mended in the amplifier's form, the bench form at 0.62 V listed

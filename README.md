@@ -2,7 +2,7 @@
 
 BOBNUL (Bias Offset and Bandwidth for NULling) is a Tcl sizing tool for continuous-time auto-zeroed (CTAZ) amplifiers. It is built to encode how the nulling loop, the hold capacitors and the clock set residual offset, noise shape and start-up time, which a time-invariant sizing flow cannot see. Its predictions will be held against blocks drawn on IHP SG13G2 at 1.2 V with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim`, simulated in ngspice 45 before and after extraction.
 
-The first block is `ctaz_amp`, a CTAZ output amplifier for an image-sensor readout chain, built after the amplifier of Fig. 1 of the Finvers paper (Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier). Both of its amplifiers use one four-port topology: an NMOS primary pair under telescopic NMOS cascodes, a wide-swing PMOS cascode mirror with a single-ended output, and an NMOS auxiliary pair whose drains join the sources of the PMOS cascodes. The long-channel `az_core` is the input stage of the nulling amplifier, and the main amplifier will use a short-channel core of the same topology inside `main_amp`. `az_core` is drawn, run through sign-off and characterised on its own first, because every offset figure of the project rests on its gain ratio α = A_on/A'_on. Its datasheet is `doc/datasheet.rst`.
+The first block is `ctaz_amp`, a CTAZ output amplifier for an image-sensor readout chain, built after the amplifier of Fig. 1 of the Finvers paper (Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier). Both of its amplifiers use one four-port topology: an NMOS primary pair under telescopic NMOS cascodes, a wide-swing PMOS cascode mirror with a single-ended output, and an NMOS auxiliary pair whose drains join the sources of the PMOS cascodes. The long-channel `az_core` is the input stage of the nulling amplifier, and the main amplifier will use a short-channel core of the same topology inside `main_amp`. `az_core` is drawn, run through sign-off and characterised on its own first, because every offset figure of the project rests on its gain ratio α = A_on/A'_on. The main amplifier `main_amp` follows as a cell of its own. Their datasheet is `doc/datasheet.rst`.
 
 ## 1. What BOBNUL does today
 
@@ -22,7 +22,7 @@ For example, `bin/bobnul noise 1 --freq 0.1,1,10` prints the output noise PSD of
 
 ## 2. Not built yet
 
-The sizing, the noise prediction and the parameters measured on an extracted netlist are not built yet. They are given in the following table, and each is listed in `signoff/pending` under its `bobnul:unbuilt` key. Of the blocks, only `az_core` is drawn, and `ctaz_amp` is not built yet.
+The sizing, the noise prediction and the parameters measured on an extracted netlist are not built yet. They are given in the following table, and each is listed in `signoff/pending` under its `bobnul:unbuilt` key. Of the blocks, `az_core` is drawn and signed off in its own rows, `main_amp` is built and held on the schematic while its layout is not drawn yet, and `ctaz_amp` is not built yet.
 
 | command or part | purpose | state |
 |---|---|---|
@@ -39,7 +39,7 @@ The make commands are given in the following table. All run from the repository 
 
 | command | result |
 |---|---|
-| `make` | builds every layout from its Magic script into `build/gds/` (now `az_core`) |
+| `make` | builds every layout from its Magic script into `build/gds/` (now `az_core`; `main_amp` has no layout yet) |
 | `make test` | the own tests alone, ending with a line `N passed, M failed` |
 | `make check` | the own tests, then `signoff run signoff/ctaz_amp.toml` exactly once |
 | `make plots` | redraws the noise PSD plot in `doc/plots/`, run by hand and committed |
