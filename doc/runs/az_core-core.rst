@@ -400,4 +400,4 @@ Neither widened the window, because the auxiliary pair needed XR above its input
 9. Run times
 ============
 
-The whole CI run at commit a24afa7 took 16 s on 8 cores (``ci: build, tests and sign-off took 16 s``). The sign-off groups took 6.2 s (drc), 1.0 s (lvs), 0.9 s (pex) and 9.3 s (spec, 45 core runs), as its ``report.json`` records them. The window search took about 11 minutes (71 levels and one box at each of nine conditions, one ``signoff sim`` call at a time).
+The whole CI run at commit bd8349c took 25 s on 8 cores (``ci: build, tests and sign-off took 25 s``, in a clean clone with an empty HOME). The sign-off groups took 5.5 s (drc), 0.8 s (lvs), 0.8 s (pex) and 10.8 s (spec, 53 core runs, 18 main runs and 5 power-down runs), as its ``report.json`` records them. The window search runs one ``signoff sim`` call at a time, 71 levels and one box for each of eleven conditions, about 75 s a condition on an otherwise idle machine.

@@ -92,4 +92,4 @@ The systematic offset is taken as 0.04 mV, the main bench's figure at tt. The ma
 6. Not done
 ===========
 
-The layout of ``main_amp`` is not drawn, so its rows are held on the schematic and listed in ``signoff/pending``. No mismatch run of the raw offset has been made, and the phase-2 loss of phase margin and bandwidth that the nulling loop adds waits for the ac bench of ``ctaz_amp``.
+The layout of ``main_amp`` is not drawn, so its rows are held on the schematic and listed in ``signoff/pending``. The 18 main runs and 5 power-down runs took part of the 10.8 s of the spec group in the CI run at commit bd8349c. No mismatch run of the raw offset has been made, and the phase-2 loss of phase margin and bandwidth that the nulling loop adds waits for the ac bench of ``ctaz_amp``.
