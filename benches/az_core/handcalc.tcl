@@ -4,6 +4,7 @@
 
 lappend auto_path [file normalize [file join [file dirname [info script]] .. ..]]
 package require bobnul
+source [file join [file dirname [info script]] .. lib handcheck.tcl]
 
 namespace eval handcalc {
     variable tolerance 0.30
@@ -163,17 +164,9 @@ proc handcalc::offset_lines {root op hand} {
 # Comparison
 # ---------------------------------------------------------------------------
 
-# Relative difference of the bench figure from the hand figure; both must be
-# positive, so a swapped sign or a missing figure never passes.
 proc handcalc::agrees {hand bench} {
     variable tolerance
-    foreach value [list $hand $bench] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "handcalc: cannot compare '$hand' with '$bench'"
-        }
-    }
-    set difference [expr {abs($bench - $hand) / $hand}]
-    return [list [expr {$difference <= $tolerance}] $difference]
+    handcheck::agrees handcalc $tolerance $hand $bench
 }
 
 proc handcalc::compare {hand bench} {
@@ -238,18 +231,7 @@ proc handcalc::deck {root corner temp vdd {levels {}} {netlist {}}} {
 }
 
 proc handcalc::run {root folder corner temp vdd {levels {}} {netlist {}}} {
-    file mkdir $folder
-    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
-    set handle [open $folder/handcalc.sp w]
-    puts -nonewline $handle [deck $root $corner $temp $vdd $levels $netlist]
-    close $handle
-    set ::env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b handcalc.sp 2>@1} output]
-    cd $here
-    if {$status} { error "handcalc: ngspice failed: [string range $output end-400 end]" }
-    return $output
+    handcheck::ngspice handcalc $folder [deck $root $corner $temp $vdd $levels $netlist]
 }
 
 # ---------------------------------------------------------------------------
@@ -359,12 +341,7 @@ proc handcalc::main {argv} {
         [dict get $hand rn] [dict get $hand rp] [dict get $hand rout]]
     puts [offset_lines $root $op $hand]
     lassign [compare $hand $bench] ok rows
-    puts [format "%-6s %12s %12s %10s" figure hand bench difference]
-    foreach row $rows {
-        lassign $row name handvalue benchvalue difference pass
-        puts [format "%-6s %12.4g %12.4g %9.1f%% %s" $name $handvalue $benchvalue \
-            [expr {100 * $difference}] [expr {$pass ? "agrees" : "DIFFERS"}]]
-    }
+    puts [handcheck::table $rows]
     return $ok
 }
 

@@ -2,6 +2,8 @@
 # handcalc.tcl  main_amp gain, GBW and phase margin by hand
 # ---------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] .. lib handcheck.tcl]
+
 namespace eval mainhand {
     variable tolerance 0.30
     variable pi        3.14159265358979323846
@@ -142,17 +144,9 @@ proc mainhand::capacitance {netlist models} {
 # Comparison
 # ---------------------------------------------------------------------------
 
-# Relative difference of the bench figure from the hand figure; both must
-# be positive.
 proc mainhand::agrees {hand bench} {
     variable tolerance
-    foreach value [list $hand $bench] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "mainhand: cannot compare '$hand' with '$bench'"
-        }
-    }
-    set difference [expr {abs($bench - $hand) / $hand}]
-    list [expr {$difference <= $tolerance}] $difference
+    handcheck::agrees mainhand $tolerance $hand $bench
 }
 
 proc mainhand::compare {hand bench} {
@@ -204,22 +198,11 @@ proc mainhand::deck {root corner temp vdd} {
         "let gbw_mhz = ugf/1e6" "let pm_deg = 180 + phase_ugf*180/pi" \
         "echo handcalc-begin" "echo gain_db = \$&gain_db" "echo gbw_mhz = \$&gbw_mhz" \
         "echo pm_deg = \$&pm_deg" "echo handcalc-end" ".endc" ".end"
-    join $lines \n
+    return [join $lines \n]\n
 }
 
 proc mainhand::run {root folder corner temp vdd} {
-    file mkdir $folder
-    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
-    set handle [open $folder/handcalc.sp w]
-    puts $handle [deck $root $corner $temp $vdd]
-    close $handle
-    set ::env(PDK) ihp-sg13g2
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b handcalc.sp 2>@1} output]
-    cd $here
-    if {$status} { error "mainhand: ngspice failed: [string range $output end-400 end]" }
-    return $output
+    handcheck::ngspice mainhand $folder [deck $root $corner $temp $vdd]
 }
 
 # ---------------------------------------------------------------------------
@@ -247,12 +230,7 @@ proc mainhand::main {argv} {
     puts [format "p2 = %.4g Hz  zero = %.4g Hz  XR pole = %.4g Hz  Rz = %.4g ohm" \
         [dict get $hand p2] [dict get $hand zero] [dict get $hand pc] [dict get $hand rz]]
     lassign [compare $hand $bench] ok rows
-    puts [format "%-6s %12s %12s %10s" figure hand bench difference]
-    foreach row $rows {
-        lassign $row name handvalue benchvalue difference pass
-        puts [format "%-6s %12.4g %12.4g %9.1f%% %s" $name $handvalue $benchvalue \
-            [expr {100 * $difference}] [expr {$pass ? "agrees" : "DIFFERS"}]]
-    }
+    puts [handcheck::table $rows]
     return $ok
 }
 
