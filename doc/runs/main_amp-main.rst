@@ -26,7 +26,7 @@ The figures of this report were made by the commands in the following table, fro
 2. Design
 =========
 
-The main core keeps the topology of ``az_core``, with the auxiliary drains at the PMOS cascode sources and replica cascode bias. Its primary pair is 20/1.5 µm with two units, 60 µm² a device, so its raw offset stays small, and G1 is 111 µS at tt. The cascodes are short and narrow (6/1.55 µm and 10/1 µm), so the pole at the NMOS cascode source XR sits at 181 MHz, 30 times GBW. The output stage is a PMOS common source of 14 µA into an NMOS mirror, and its gate O1 sets the first stage's output level at VDD less its Vsg, 0.62 V at ss -40 C 1.14 V and 0.79 V at ff 85 C 1.14 V. The replica margins, the output stage, the zero MOS and Cc trade the gain at ff 85 C 1.14 V, the binding figure, against GBW and phase margin at the other conditions.
+Before sizing, ``bin/bobnul predict offset doc/examples/baseline.txt`` gave the main amplifier's range rule as the rule with the least margin, 60 mV against 65 mV at α_m = 5 with a raw σ of 1.5 mV, so α_m was held near 5 (5.06 to 5.42 over the crossings). The main core keeps the topology of ``az_core``, with the auxiliary drains at the PMOS cascode sources and replica cascode bias. Its primary pair is 20/1.5 µm with two units, 60 µm² a device, so its raw offset stays small, and G1 is 111 µS at tt. The cascodes are short and narrow (6/1.55 µm and 10/1 µm), so the pole at the NMOS cascode source XR sits at 181 MHz, 30 times GBW. The output stage is a PMOS common source of 14 µA into an NMOS mirror, and its gate O1 sets the first stage's output level at VDD less its Vsg, 0.62 V at ss -40 C 1.14 V and 0.79 V at ff 85 C 1.14 V. The replica margins, the output stage, the zero MOS and Cc trade the gain at ff 85 C 1.14 V, the binding figure, against GBW and phase margin at the other conditions.
 
 3. Hand calculation
 ===================
