@@ -16,9 +16,11 @@ namespace eval bobnul::startup {
     variable needed   {t_bias slew_rate slew_step t_startup settle_level}
     variable fourport {R1 R2 R3 G1 G2 G3 G4 G5 Cm Cn Csh fclk beta}
 
-    # samples of each clock period, and release phases tried
+    # samples of each clock period, release phases tried, and the most
+    # clock periods a start may span, which bounds the work by count
     variable samples 512
     variable phases  16
+    variable periods 2000
 }
 
 # ---------------------------------------------------------------------------
@@ -31,9 +33,13 @@ proc bobnul::startup::setup {values {coefficients {}}} {
     variable keys
     variable needed
     variable fourport
+    variable periods
     bobnul::fourport::check $values $fourport
     check_table $keys $values $needed
     check_table $bobnul::offset::keys $values {vsys_m vsys_n i_leak}
+    if {[dict get $values t_startup] * [dict get $values fclk] > $periods} {
+        refuse t_startup [dict get $values t_startup] "longer than $periods clock periods"
+    }
     set gains [bobnul::fourport::gains $values]
     set sigmas $bobnul::offset::sigmas
     set main    [expr {abs([dict get $values vsys_m])

@@ -311,7 +311,7 @@ The model is static. It leaves out the ripple of the clock, the offset of a loop
 
 ``bobnul predict startup`` follows the error of the follower from the release of power-down. Power-down resets every hold capacitor to VREFA, so each amplifier starts from its full raw offset, taken as |V_sys| + 6σ, the largest step that the range rule admits. The bias settles within ``t_bias``, the output then slews to the input level at ``slew_rate`` over ``slew_step``, and the clocked decay starts. In phase 1 the nulling amplifier settles onto Cn with τ1 = Cn/G5 towards its offset over 1 + A'_on, while Cm droops by the leakage. In phase 2 the main error decays with τ2 = α_m Cm/G4 towards the nulling amplifier's residual plus the finite-gain term of equation (1), while Cn droops. Phase 1 fills the first half of each clock period.
 
-The start-up figure is that of the specification, the mean of |error| over the clock period that ends 200 µs after release (``t_startup``), worked out on 512 points of the period. The release is tried at 16 phases of the clock period, and the worst is reported with the time for the error to fall below ``settle_level`` there. ``bin/bobnul predict startup doc/examples/baseline.txt`` printed the following at commit e5b51cd (the phase table is cut).
+The start-up figure is that of the specification, the mean of |error| over the clock period that ends 200 µs after release (``t_startup``), worked out on 512 points of the period. The release is tried at 16 phases of the clock period, and the worst is reported with the time for the error to fall below ``settle_level`` there. A ``t_startup`` longer than 2000 clock periods is refused, which bounds the work of the settling search to about a million samples. ``bin/bobnul predict startup doc/examples/baseline.txt`` printed the following at commit e5b51cd (the phase table is cut).
 
 .. code-block:: text
 

@@ -107,6 +107,16 @@ test startup-short-window {a start-up time shorter than one clock period} -body 
     bobnul::startup::figure $model 0.5 40e-6
 } -returnCodes error -result {bobnul: t_startup = '40e-6': shorter than one clock period}
 
+# 2000 periods of 20 kHz are 100 ms; the settling search then takes about
+# a million samples, so a longer start is refused rather than run.
+test startup-periods-inside {a start of exactly 2000 clock periods is accepted} -body {
+    dict get [bobnul::startup::setup [dict replace $start t_startup 0.1] $kit] period
+} -result 5e-5
+
+test startup-periods-past {a start just past 2000 clock periods is refused} -body {
+    bobnul::startup::setup [dict replace $start t_startup 0.10001] $kit
+} -returnCodes error -result {bobnul: t_startup = '0.10001': longer than 2000 clock periods}
+
 test startup-missing-key {a start without slew_rate} -body {
     bobnul::startup::setup [dict remove $start slew_rate] $kit
 } -returnCodes error -result {bobnul: slew_rate = '': missing}
