@@ -75,6 +75,41 @@ test main-handcalc-gain-order {first and second stage swapped in size change the
 } -result 2.000
 
 # ---------------------------------------------------------------------------
+# Gain at fs, 85 C, 1.14 V
+# ---------------------------------------------------------------------------
+
+# Rn = 0.2438 + 0.3131 + 81.376 uS x 0.2438 x 0.3131 Mohm^2 = 6.770 Mohm,
+# Rp = 63.49 Mohm, R1 = 6.117 Mohm, first stage 71.333 uS x R1 = 436.4,
+# second stage 257.51 uS / (1.6317 + 4.1469) uS = 44.56, gain 19450
+# against the bench's 85.41 dB (18640), 4.3 % apart.
+test main-handcalc-model-fs-hot-low {gain from the recorded fs 85 C 1.14 V operating point} -body {
+    lassign [mainhand::parse [readcase main_op_fs_hot_low.txt]] op bench
+    set hand [mainhand::figures $op $cc]
+    lmap key {rn r1 first second gain} { format %.4g [dict get $hand $key] }
+} -result {6.77e+06 6.117e+06 436.4 44.56 1.945e+04}
+
+test main-handcalc-compare-fs-hot-low {recorded fs 85 C 1.14 V gain agrees with the model} -body {
+    lassign [mainhand::parse [readcase main_op_fs_hot_low.txt]] op bench
+    lassign [mainhand::compare [mainhand::figures $op $cc] $bench] ok rows
+    lindex [lsearch -index 0 -inline $rows gain] 4
+} -result 1
+
+# A bench gain 6.02 dB above the recorded one is twice the hand gain.
+test main-handcalc-gain-factor-two {a gain 2x off fails at fs 85 C 1.14 V} -body {
+    lassign [mainhand::parse [readcase main_op_fs_hot_low.txt]] op bench
+    dict set bench gain_db [expr {[dict get $bench gain_db] + 20.0 * log10(2.0)}]
+    lassign [mainhand::compare [mainhand::figures $op $cc] $bench] ok rows
+    list $ok [lindex [lsearch -index 0 -inline $rows gain] 4]
+} -result {0 0}
+
+test main-handcalc-gain-factor-half {a gain half the hand gain fails at fs 85 C 1.14 V} -body {
+    lassign [mainhand::parse [readcase main_op_fs_hot_low.txt]] op bench
+    dict set bench gain_db [expr {[dict get $bench gain_db] - 20.0 * log10(2.0)}]
+    lassign [mainhand::compare [mainhand::figures $op $cc] $bench] ok rows
+    list $ok [lindex [lsearch -index 0 -inline $rows gain] 4]
+} -result {0 0}
+
+# ---------------------------------------------------------------------------
 # Compensation capacitor
 # ---------------------------------------------------------------------------
 
@@ -115,6 +150,13 @@ test main-handcalc-schematic-tt {hand and bench agree within 30 % on the schemat
     lassign [mainhand::parse [mainhand::run $root $root/build/tests/mainhand tt 27 1.2]] op bench
     set cc [mainhand::capacitance $root/design/main_amp.spice $models]
     lindex [mainhand::compare [mainhand::figures $op $cc] $bench] 0
+} -result 1
+
+test main-handcalc-schematic-fs-hot-low {hand and bench gain agree within 30 % at fs 85 C 1.14 V} -body {
+    lassign [mainhand::parse [mainhand::run $root $root/build/tests/mainhand_fs fs 85 1.14]] op bench
+    set cc [mainhand::capacitance $root/design/main_amp.spice $models]
+    lassign [mainhand::compare [mainhand::figures $op $cc] $bench] ok rows
+    lindex [lsearch -index 0 -inline $rows gain] 4
 } -result 1
 
 cleanupTests

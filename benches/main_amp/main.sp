@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * Levels
 * ---------------------------------------------------------------------------
-.param vaux=0.745 vauxn=0.745 vin=0.6
+.param vaux=0.745 vauxn=0.745 vin=0.6 vshift=0
 
 * ---------------------------------------------------------------------------
 * Sources and load
@@ -19,8 +19,9 @@ Cl    out  0    2p
 
 * A buffer closes the follower loop at DC through 1 GH into INN, and 1 F
 * holds INN at AC ground. The two resonate near 5 uHz, and OUT sees no
-* inductor, so the gain read at 1 Hz is the open-loop gain.
-Bsrv  srv  0    v = v(out)
+* inductor, so the gain read at 1 Hz is the open-loop gain. The buffer
+* subtracts {vshift}, so OUT settles that far from INP.
+Bsrv  srv  0    v = v(out) - {vshift}
 Lsrv  srv  inn  1G
 Csrv  inn  inac 1
 
@@ -38,6 +39,16 @@ let vos_mv  = (v(out) - v(inp))*1e3
 let o1_v    = v(xdut.o1)
 let xr_v    = v(xdut.xr)
 print idd_ua vos_mv o1_v xr_v
+
+* saturation margins, Vds - Vdsat, of the stack and the output device
+let m2_mv  = (@n.xdut.xm2.nsg13_lv_nmos[vds]  - @n.xdut.xm2.nsg13_lv_nmos[vdss])*1e3
+let m8_mv  = (@n.xdut.xm8.nsg13_lv_pmos[vds]  - @n.xdut.xm8.nsg13_lv_pmos[vdss])*1e3
+let m5_mv  = (@n.xdut.xm5.nsg13_lv_nmos[vds]  - @n.xdut.xm5.nsg13_lv_nmos[vdss])*1e3
+let m6_mv  = (@n.xdut.xm6.nsg13_lv_nmos[vds]  - @n.xdut.xm6.nsg13_lv_nmos[vdss])*1e3
+let m9_mv  = (@n.xdut.xm9.nsg13_lv_pmos[vds]  - @n.xdut.xm9.nsg13_lv_pmos[vdss])*1e3
+let m10_mv = (@n.xdut.xm10.nsg13_lv_pmos[vds] - @n.xdut.xm10.nsg13_lv_pmos[vdss])*1e3
+let m11_mv = (@n.xdut.xm11.nsg13_lv_pmos[vds] - @n.xdut.xm11.nsg13_lv_pmos[vdss])*1e3
+print m2_mv m8_mv m5_mv m6_mv m9_mv m10_mv m11_mv
 
 ac dec 40 0.1 1e9
 meas ac gain_db find vdb(out) at=1
