@@ -1,5 +1,14 @@
 # BOBNUL
 
+On a fresh machine, from the repository root:
+
+```
+bash bin/baseline     # BOBNUL's offset and start-up predictions of the committed baseline block
+bash .ci/run          # the own tests and the one sign-off, as CI runs them
+```
+
+Each installs the Debian packages it needs when they are missing (Tcl for the first, Tcl, tcllib and make for the second). The second also needs the machine image's Magic, netgen, KLayout, ngspice 45, the IHP SG13G2 kit and the `signoff` command, and its last sign-off line is the verdict: only `SIGNOFF PASS` is signed off.
+
 BOBNUL (Bias Offset and Bandwidth for NULling) is a Tcl sizing tool for continuous-time auto-zeroed (CTAZ) amplifiers. It is built to encode how the nulling loop, the hold capacitors and the clock set residual offset, noise shape and start-up time, which a time-invariant sizing flow cannot see. Its predictions will be held against blocks drawn on IHP SG13G2 at 1.2 V with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim`, simulated in ngspice 45 before and after extraction.
 
 The first block is `ctaz_amp`, a CTAZ output amplifier for an image-sensor readout chain, built after the amplifier of Fig. 1 of the Finvers paper (Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier). Both of its amplifiers use one four-port topology: an NMOS primary pair under telescopic NMOS cascodes, a wide-swing PMOS cascode mirror with a single-ended output, and an NMOS auxiliary pair whose drains join the sources of the PMOS cascodes. The long-channel `az_core` is the input stage of the nulling amplifier, and the main amplifier will use a short-channel core of the same topology inside `main_amp`. `az_core` is drawn, run through sign-off and characterised on its own first, because every offset figure of the project rests on its gain ratio α = A_on/A'_on. The main amplifier `main_amp` follows as a cell of its own. Their datasheet is `doc/datasheet.rst`.
