@@ -16,14 +16,18 @@ XMPD  PBG   PBG   VDD   VDD sg13_lv_pmos w=2u    l=4u  ng=1 m=1
 * ---------------------------------------------------------------------------
 * NMOS cascode bias, a replica of the primary stack
 * ---------------------------------------------------------------------------
-* XMRF copies a primary device at its current density, so TR sits at the
-* primary tail level and follows the input level, process and temperature.
+* The follower halves XMRFP and XMRF copy one primary unit each, gates on
+* INP and INN, so TR sits at the primary tail level and follows the input
+* common mode, process and temperature, and both inputs carry the same
+* follower gate. They keep the primary unit's 2.5 um finger, for the same
+* reason as the cascode replica below.
 * XMRM, held in triode, adds the pair's margin, and XMRC, one 4 um finger
 * like those of the cascodes, puts VBN one cascode Vgs above that, so XR
 * stays just above the pair's saturation voltage. A 4 um finger has about
 * 30 mV more Vgs than a 16 um one here, so the replica must keep the
 * cascodes' finger width.
-XMRF  VDD   INN   TR    VSS sg13_lv_nmos w=5u    l=16u ng=1 m=1
+XMRFP VDD   INP   TR    VSS sg13_lv_nmos w=2.5u  l=16u ng=1 m=1
+XMRF  VDD   INN   TR    VSS sg13_lv_nmos w=2.5u  l=16u ng=1 m=1
 XMRS  TR    IBIAS VSS   VSS sg13_lv_nmos w=2.75u l=4u  ng=1 m=1
 XMPS  VBN   PBG   VDD   VDD sg13_lv_pmos w=1u    l=4u  ng=1 m=1
 XMRC  VBN   VBN   RR    VSS sg13_lv_nmos w=4u    l=8u  ng=1 m=1
@@ -43,8 +47,11 @@ XMPT  PQ    VBP   VDD   VDD sg13_lv_pmos w=1u    l=4u  ng=1 m=1
 * ---------------------------------------------------------------------------
 * The auxiliary drains join the PMOS cascode sources, so the auxiliary pair
 * has its own headroom and no longer shares XL and XR with the primary pair.
-XM1   XL    INP   TAILP VSS sg13_lv_nmos w=5u    l=16u ng=1 m=2
-XM2   XR    INN   TAILP VSS sg13_lv_nmos w=5u    l=16u ng=1 m=2
+* The primary pair is drawn as two rows of 2.5 um units, ABBA over BAAB, so
+* that its split gate tracks change order from one row to the next and INP
+* and INN see the same wiring.
+XM1   XL    INP   TAILP VSS sg13_lv_nmos w=2.5u  l=16u ng=1 m=4
+XM2   XR    INN   TAILP VSS sg13_lv_nmos w=2.5u  l=16u ng=1 m=4
 XM3   PL    AUXP  TAILA VSS sg13_lv_nmos w=0.5u  l=16u ng=1 m=2
 XM4   PR    AUXN  TAILA VSS sg13_lv_nmos w=0.5u  l=16u ng=1 m=2
 

@@ -16,11 +16,14 @@ dict set settings ground      VSS
 dict set settings supply      VDD
 
 # Device rows, bottom row first. A row "*" takes every unit of the area's
-# devices that no other row names, in schematic order.
+# devices that no other row names, in schematic order. The primary pair
+# takes two rows, ABBA over BAAB, because its gate tracks need two levels
+# in each channel and the library alternates which input lies lower.
 dict set settings nmos_rows {
-    {XMBC XMRF XMRS XMTA XMT XMB XMT XMTA XMRM XMRC XMBP}
+    {XMBC XMRS XMB XMTA XMRFP XMT XMT XMRF XMTA XMRM XMRC XMBP}
     {XM3  XM4  XM4  XM3}
     {XM1  XM2  XM2  XM1}
+    {XM2  XM1  XM1  XM2}
     {XM5  XM6}
 }
 dict set settings pmos_rows {
@@ -30,7 +33,7 @@ dict set settings pmos_rows {
 
 # spine order
 dict set settings centred_nets  {TAILP TAILA}
-dict set settings mirrored_nets {{XL XR} {YL OUT} {PL PR}}
+dict set settings mirrored_nets {{INP INN} {XL XR} {YL OUT} {PL PR}}
 dict set settings probed_nets   {XL XR YL PL PR VBN VBP TAILP TAILA TR RR PQ}
 
 # lengths in grid steps of 5 nm

@@ -6,7 +6,8 @@
 # the window in which aux_gain_db holds the limit, its centre, and then the
 # four corners of the box of OUT and AUXN around that centre with AUXP at
 # the centre. Runs are sequential, because every signoff sim call empties
-# the same run folder.
+# the same run folder. Copies of the tree may each run part of the list
+# with --write, and --merge joins their part files into one centres file.
 
 namespace eval window {
     variable config  signoff/ctaz_amp.toml
@@ -20,18 +21,46 @@ namespace eval window {
     # are always given, because signoff sim otherwise adds the conditions
     # of every row that sets them to each call
     variable conditions {
-        tt                   tt       {temp 27  vdd 1.2  vin 0.6}
-        ss_hot               ss_hot   {temp 85  vdd 1.2  vin 0.6}
-        ff_cold              ff_cold  {temp -40 vdd 1.2  vin 0.6}
-        sf                   sf       {temp 27  vdd 1.2  vin 0.6}
-        fs                   fs       {temp 27  vdd 1.2  vin 0.6}
-        ss_cold_low          ss_hot   {temp -40 vdd 1.14 vin 0.6}
-        ss_cold_high         ss_hot   {temp -40 vdd 1.26 vin 0.6}
-        ff_hot_low           ff_cold  {temp 85  vdd 1.14 vin 0.6}
-        ff_hot_high          ff_cold  {temp 85  vdd 1.26 vin 0.6}
-        ff_hot_low_vin_low   ff_cold  {temp 85  vdd 1.14 vin 0.58}
-        ff_hot_low_vin_high  ff_cold  {temp 85  vdd 1.14 vin 0.62}
+        tt                   tt          {temp 27  vdd 1.2  vin 0.6}
+        ss_hot               ss_hot      {temp 85  vdd 1.2  vin 0.6}
+        ff_cold              ff_cold     {temp -40 vdd 1.2  vin 0.6}
+        sf                   sf          {temp 27  vdd 1.2  vin 0.6}
+        fs                   fs          {temp 27  vdd 1.2  vin 0.6}
+        tt_cold_low          tt          {temp -40 vdd 1.14 vin 0.6}
+        tt_cold_high         tt          {temp -40 vdd 1.26 vin 0.6}
+        tt_hot_low           tt          {temp 85  vdd 1.14 vin 0.6}
+        tt_hot_high          tt          {temp 85  vdd 1.26 vin 0.6}
+        ss_cold_low          ss_hot      {temp -40 vdd 1.14 vin 0.6}
+        ss_cold_high         ss_hot      {temp -40 vdd 1.26 vin 0.6}
+        ss_hot_low           ss_hot      {temp 85  vdd 1.14 vin 0.6}
+        ss_hot_high          ss_hot      {temp 85  vdd 1.26 vin 0.6}
+        ff_cold_low          ff_cold     {temp -40 vdd 1.14 vin 0.6}
+        ff_cold_high         ff_cold     {temp -40 vdd 1.26 vin 0.6}
+        ff_hot_low           ff_cold     {temp 85  vdd 1.14 vin 0.6}
+        ff_hot_high          ff_cold     {temp 85  vdd 1.26 vin 0.6}
+        sf_cold_low          sf          {temp -40 vdd 1.14 vin 0.6}
+        sf_cold_high         sf          {temp -40 vdd 1.26 vin 0.6}
+        sf_hot_low           sf          {temp 85  vdd 1.14 vin 0.6}
+        sf_hot_high          sf          {temp 85  vdd 1.26 vin 0.6}
+        fs_cold_low          fs          {temp -40 vdd 1.14 vin 0.6}
+        fs_cold_high         fs          {temp -40 vdd 1.26 vin 0.6}
+        fs_hot_low           fs          {temp 85  vdd 1.14 vin 0.6}
+        fs_hot_high          fs          {temp 85  vdd 1.26 vin 0.6}
+        ss_cap_bcs           ss_cap_bcs  {temp 27  vdd 1.2  vin 0.6}
+        ff_cap_wcs           ff_cap_wcs  {temp 27  vdd 1.2  vin 0.6}
+        tt_hot_low_vin_low   tt          {temp 85  vdd 1.14 vin 0.58}
+        tt_hot_low_vin_high  tt          {temp 85  vdd 1.14 vin 0.62}
+        ss_hot_low_vin_low   ss_hot      {temp 85  vdd 1.14 vin 0.58}
+        ss_hot_low_vin_high  ss_hot      {temp 85  vdd 1.14 vin 0.62}
+        ff_hot_low_vin_low   ff_cold     {temp 85  vdd 1.14 vin 0.58}
+        ff_hot_low_vin_high  ff_cold     {temp 85  vdd 1.14 vin 0.62}
+        sf_hot_low_vin_low   sf          {temp 85  vdd 1.14 vin 0.58}
+        sf_hot_low_vin_high  sf          {temp 85  vdd 1.14 vin 0.62}
+        fs_hot_low_vin_low   fs          {temp 85  vdd 1.14 vin 0.58}
+        fs_hot_low_vin_high  fs          {temp 85  vdd 1.14 vin 0.62}
     }
+
+    variable columns {condition corner temp vdd vin lower upper centre box_min_db}
 }
 
 # ---------------------------------------------------------------------------
@@ -156,18 +185,177 @@ proc window::condition {name corner crossing extra} {
 }
 
 # ---------------------------------------------------------------------------
+# Centres file
+# ---------------------------------------------------------------------------
+
+proc window::names {} {
+    variable conditions
+    lmap {name corner crossing} $conditions { set name }
+}
+
+proc window::crossing {name} {
+    variable conditions
+    set index [lsearch -exact [names] $name]
+    if {$index < 0} { error "window: no condition $name" }
+    lrange $conditions [expr {3 * $index + 1}] [expr {3 * $index + 2}]
+}
+
+proc window::figure {text} {
+    expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}
+}
+
+# One line of the centres file. A condition without a window has a dash
+# for its levels and its box figure.
+proc window::centre_line {result} {
+    set name [dict get $result name]
+    lassign [crossing $name] corner crossing
+    set levels [list [dict get $result lower] [dict get $result upper] [dict get $result centre]]
+    if {$levels eq {{} {} {}}} {
+        set fields {- - - -}
+    } else {
+        set box [dict get $result box]
+        if {[llength $box] != 4} { error "window: $name has [llength $box] box figures, not 4" }
+        set gains [lmap entry $box { lindex $entry 2 }]
+        foreach value [concat $levels $gains] {
+            if {![figure $value]} { error "window: $name has the figure '$value'" }
+        }
+        set fields [list {*}$levels [format %.2f [tcl::mathfunc::min {*}$gains]]]
+    }
+    format "%-20s %-11s %-5s %-5s %-5s %-6s %-6s %-7s %s" $name $corner \
+        [dict get $crossing temp] [dict get $crossing vdd] [dict get $crossing vin] {*}$fields
+}
+
+proc window::header {} {
+    variable columns
+    format "# %-18s %-11s %-5s %-5s %-5s %-6s %-6s %-7s %s" {*}$columns
+}
+
+# A centres or part file gives {commands lines}: the commands that its
+# head names and a dict of condition name to line. Every line must be a
+# known condition at its own corner, temperature, supply and input level,
+# given once, with numbers or four dashes.
+proc window::read_centres {text source} {
+    variable columns
+    set commands {}
+    set lines [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^#\s+(tclsh \S*window\.tcl\s.*)$} $line -> command]} {
+            lappend commands [string trim $command]
+            continue
+        }
+        set body [string trim [regsub {#.*$} $line ""]]
+        if {$body eq ""} continue
+        set where "window: $source line $number"
+        set fields [regexp -all -inline {\S+} $body]
+        if {[llength $fields] != [llength $columns]} {
+            error "$where: [llength $fields] columns, not [llength $columns]: $line"
+        }
+        lassign $fields name corner temp vdd vin
+        if {[catch {crossing $name} found]} { error "$where: unknown condition '$name'" }
+        lassign $found own_corner crossing
+        if {[list $corner $temp $vdd $vin] ne [list $own_corner {*}[dict values $crossing]]} {
+            error "$where: $name is not at its corner, temperature, supply and input level: $line"
+        }
+        set window [lrange $fields 5 end]
+        if {$window ne {- - - -}} {
+            foreach value $window {
+                if {![figure $value]} { error "$where: '$value' is not a number: $line" }
+            }
+        }
+        if {[dict exists $lines $name]} { error "$where: $name given twice" }
+        dict set lines $name [format "%-20s %-11s %-5s %-5s %-5s %-6s %-6s %-7s %s" {*}$fields]
+    }
+    if {![dict size $lines]} { error "window: $source holds no condition" }
+    list $commands $lines
+}
+
+proc window::file_text {filename commands lines} {
+    set text "# [string repeat - 75]\n"
+    append text "# [file tail $filename]  window centres and boxes of az_core\n"
+    append text "# [string repeat - 75]\n\n"
+    append text "# Generated by benches/az_core/window.tcl, not edited by hand, with\n"
+    foreach command $commands {
+        append text "#   $command\n"
+    }
+    append text "\n[header]\n"
+    foreach line $lines {
+        append text $line\n
+    }
+    return $text
+}
+
+proc window::write_file {filename text} {
+    file mkdir [file dirname $filename]
+    set handle [open $filename.new w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $filename.new $filename
+}
+
+# Parts are read whole before anything is written, and together they must
+# hold every condition exactly once.
+proc window::merge {target parts command} {
+    variable conditions
+    set commands {}
+    set lines [dict create]
+    foreach part $parts {
+        if {![file exists $part]} { error "window: no part file $part" }
+        set handle [open $part]
+        lassign [read_centres [read $handle] $part] part_commands part_lines
+        close $handle
+        if {![llength $part_commands]} { error "window: $part names no command" }
+        lappend commands {*}$part_commands
+        dict for {name line} $part_lines {
+            if {[dict exists $lines $name]} { error "window: $name is in more than one part" }
+            dict set lines $name $line
+        }
+    }
+    set missing [lmap name [names] {
+        if {[dict exists $lines $name]} continue
+        set name
+    }]
+    if {[llength $missing]} { error "window: the parts lack [join $missing {, }]" }
+    set ordered [lmap name [names] { dict get $lines $name }]
+    write_file $target [file_text $target [concat $commands [list $command]] $ordered]
+}
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
-# tclsh benches/az_core/window.tcl [--schematic] [NAME ...]
+# tclsh benches/az_core/window.tcl [--schematic] [--write FILE] [NAME ...]
+# tclsh benches/az_core/window.tcl --merge FILE PART ...
 proc window::main {arguments} {
     variable conditions
+    set command [join [concat tclsh benches/az_core/window.tcl $arguments]]
+    if {[lindex $arguments 0] eq "--merge"} {
+        if {[llength $arguments] < 3} { error "window: --merge needs a file and at least one part" }
+        merge [lindex $arguments 1] [lrange $arguments 2 end] $command
+        return
+    }
+
     set extra {}
     set names {}
-    foreach argument $arguments {
-        if {$argument eq "--schematic"} { lappend extra --schematic } else { lappend names $argument }
+    set target ""
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set argument [lindex $arguments $index]
+        switch -- $argument {
+            --schematic { lappend extra --schematic }
+            --write {
+                set target [lindex $arguments [incr index]]
+                if {$target eq ""} { error "window: --write needs a file" }
+            }
+            default {
+                if {$argument ni [names]} { error "window: no condition $argument" }
+                lappend names $argument
+            }
+        }
     }
+
     puts [format "%-20s %6s %6s %7s %6s %8s  %s" condition lower upper centre peak peak_dB "box: vout/vauxn aux_gain_db"]
+    set lines {}
     foreach {name corner crossing} $conditions {
         if {[llength $names] && $name ni $names} continue
         set result [condition $name $corner $crossing $extra]
@@ -178,6 +366,10 @@ proc window::main {arguments} {
             [dict get $result upper] [dict get $result centre] [dict get $result peak] \
             [dict get $result peak_db] [join $corners ", "]]
         flush stdout
+        lappend lines [centre_line $result]
+    }
+    if {$target ne ""} {
+        write_file $target [file_text $target [list $command] $lines]
     }
 }
 

@@ -46,7 +46,7 @@ The figures of this report were made by the commands in the following table, fro
 
 The second version moves the drains of the auxiliary pair XM3, XM4 from the NMOS cascode sources XL, XR to the PMOS cascode sources PL, PR. The auxiliary current is summed near VDD, where the pair keeps 0.33 V to 0.43 V above its saturation voltage over the box at ff 85 C 1.14 V (section 6), and XL, XR carry the primary current alone. The sign of the correction is kept, because a rise of AUXP draws more current from PL, which lowers YL and raises OUT, as a rise of INP does.
 
-The NMOS cascode gate VBN comes from a replica of the primary stack. The follower XMRF, a primary device at the primary current density with its gate on INN, sets TR at the primary tail level. The triode device XMRM adds the pair's margin at RR, and the diode XMRC, one 4 µm finger like those of the cascodes, sets VBN one cascode Vgs above RR. XR therefore follows the primary tail over input level, process and temperature. The PMOS cascode gate VBP comes from the triode device XMPT, which sets the load's source-drain voltage at PQ, and the diode XMPW, one finger of the PMOS cascode. The cascode replicas keep the fingers' width, because in this kit's models a narrow finger needs more Vgs than a wide one at the same current density, and a replica of another width would move XR by that difference.
+The NMOS cascode gate VBN comes from a replica of the primary stack. The follower halves XMRFP and XMRF, each one primary unit with its gate on INP and INN respectively, set TR at the primary tail level (section 10). The triode device XMRM adds the pair's margin at RR, and the diode XMRC, one 4 µm finger like those of the cascodes, sets VBN one cascode Vgs above RR. XR therefore follows the primary tail over input level, process and temperature. The PMOS cascode gate VBP comes from the triode device XMPT, which sets the load's source-drain voltage at PQ, and the diode XMPW, one finger of the PMOS cascode. The cascode replicas keep the fingers' width, because in this kit's models a narrow finger needs more Vgs than a wide one at the same current density, and a replica of another width would move XR by that difference.
 
 The sizes are given in the datasheet, section 1.3.
 
@@ -401,3 +401,178 @@ Neither widened the window, because the auxiliary pair needed XR above its input
 ============
 
 The whole CI run at commit bd8349c took 25 s on 8 cores (``ci: build, tests and sign-off took 25 s``, in a clean clone with an empty HOME). The sign-off groups took 5.5 s (drc), 0.8 s (lvs), 0.8 s (pex) and 10.8 s (spec, 53 core runs, 18 main runs and 5 power-down runs), as its ``report.json`` records them. The window search runs one ``signoff sim`` call at a time, 71 levels and one box for each of eleven conditions, about 75 s a condition on an otherwise idle machine.
+
+10. Box at ff 85 C 1.14 V with the inputs at 0.62 V
+=====================================================
+
+With the follower XMRF on INN, the box row ``core_aux_gain_box_ff_hot_low_vin_high`` (box centre 0.755 V) gave 39.60 dB on the schematic and 39.61 dB extracted. The row is now met with 40.88 dB extracted. The follower is split into two halves of one primary unit each, XMRFP on INP and XMRF on INN, both with their sources on TR, so that VBN follows the input common mode and each input carries 40 µm² of follower gate. The primary pair is drawn as four 2.5 µm units a side (``w=2.5u l=16u m=4``, the same total width and length as before), in two rows for the matched input wiring of section 11, and the follower halves keep that finger width. The runs of this section were made on copies of the tree at commit 93658d8 with the changes of sections 10 and 11, which were not yet committed, using the commands in the following table (``C`` is the box centre).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - command
+   * - box at the condition
+     - ``signoff sim signoff/ctaz_amp.toml core [--schematic] --corner ff_cold --at temp=85 --at vdd=1.14 --at vin=0.62 --at vout=C-0.06,C+0.06 --at vauxn=C-0.06,C+0.06 --at vauxp=C``
+   * - every row of the core bench
+     - ``signoff sim signoff/ctaz_amp.toml core [--schematic]``
+   * - box in the split form of the hand calculation
+     - ``tclsh benches/az_core/handcalc.tcl --corner ff --temp 85 --vdd 1.14 --box C --vin VIN [--split 1]`` (schematic)
+
+Each lever was tried on its own copy of the netlist. The least of the four box figures at 0.755 V on the schematic is given for each attempt in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - least box figure (dB)
+   * - 0
+     - none, XMRF ``w=5u`` on INN
+     - 39.60
+   * - 1
+     - follower split into XMRFP on INP and XMRF on INN, ``w=2.5u l=16u`` each
+     - 40.14
+   * - 2
+     - attempt 1 with the margin device XMRM at ``w=0.50u``, ``0.52u``, ``0.53u``, ``0.54u``, ``0.56u``, ``0.57u``
+     - 39.92, 40.13, 40.19, 40.21, 39.99, 39.84
+   * - 3
+     - attempt 1 with the PMOS replica XMPT at ``w=0.9u``, ``1.1u``, ``1.2u``, at ``l=3.5u``, ``4.5u``, and XMPW at ``w=3u``, ``5u``, ``6u``, at ``l=2.5u``
+     - 40.00, 39.99, 39.73, 39.83, 39.92, 40.11, 40.13, 40.09, 40.12
+   * - 4
+     - attempt 1 with XMRM at ``w=0.52u`` and XMPT at ``w=0.9u``, the best pair of a grid over both
+     - 40.31
+   * - 5
+     - attempt 4 with the box centre at 0.750 V and 0.760 V
+     - 39.39, 39.73
+   * - 6
+     - attempt 1 with the primary pair as ``w=2.5u m=4`` on each side, XMRM and XMPT as before
+     - 40.87
+
+Attempts 2 to 5 move XR or PR along the stack, and the margin gained at one edge of the box is lost at the other, so none reaches 40.2 dB with a useful margin. A follower half of 2.5 µm beside primary units of 5 µm needs more Vgs than the primary device at the same current density, which sets TR and with it XR low. With primary units of the follower's finger width the replica tracks the pair again, and attempt 6 gains 0.73 dB over attempt 1 with XMRM and XMPT unchanged. It is the change adopted. The box figures of the row on the extracted netlist, before and after, are given in the following table (OUT/AUXN in volts, AUXP at 0.755 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - OUT/AUXN
+     - before (dB)
+     - after (dB)
+   * - 0.695/0.695
+     - 39.61
+     - 41.62
+   * - 0.815/0.695
+     - 40.95
+     - 40.88
+   * - 0.695/0.815
+     - 43.11
+     - 44.09
+   * - 0.815/0.815
+     - 41.72
+     - 42.00
+
+On the extracted netlist the least box figure at this condition is 39.97 dB with the centre at 0.745 V, 40.85 dB at 0.750 V, 40.88 dB at 0.755 V and 40.28 dB at 0.760 V. Every row of the core bench holds on the extracted netlist. The least figures of the box rows are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - least figure (dB)
+   * - ``core_aux_gain_box_tt``
+     - 46.68
+   * - ``core_aux_gain_box_ss_hot``
+     - 44.49
+   * - ``core_aux_gain_box_ff_cold``
+     - 48.62
+   * - ``core_aux_gain_box_sf``
+     - 46.58
+   * - ``core_aux_gain_box_fs``
+     - 46.61
+   * - ``core_aux_gain_box_ss_cold_low``
+     - 46.48
+   * - ``core_aux_gain_box_ss_cold_high``
+     - 48.19
+   * - ``core_aux_gain_box_ff_hot_low``
+     - 42.13
+   * - ``core_aux_gain_box_ff_hot_high``
+     - 45.87
+   * - ``core_aux_gain_box_ff_hot_low_vin_low``
+     - 42.81
+   * - ``core_aux_gain_box_ff_hot_low_vin_high``
+     - 40.88
+
+The core bench moves INN to emulate the core's offset, and now moves one follower half with it. The split form of the hand calculation holds XMRF, the half on INN, at the input level, while XMRFP is on INP and stays there. On the schematic the least box figure in the bench form and in the split form is 42.81 dB and 42.51 dB with the inputs at 0.58 V (centre 0.740 V), 42.13 dB and 41.82 dB at 0.60 V (0.745 V), and 40.87 dB and 40.59 dB at 0.62 V (0.755 V).
+
+11. Input loads
+===============
+
+INP and INN are a mirrored pair of the layout, like the drain nets, so each gate track of INP is the mirror image of one of INN. The follower halves sit at mirrored places in the bottom row, beside the two XMT units, and their gate tracks share one level of that channel. The primary pair is drawn in two rows, ABBA over BAAB. Its gate tracks cannot share a level, because the outer units of a row reach past the inner ones, so each row's INP and INN tracks take two levels, and the layout library gives the lower level to INP in one row and to INN in the other. Both inputs then see the same neighbours above and below. The cell grew from 6391 µm² to 7372 µm² with the second row of the pair and the longer bottom row.
+
+The wiring capacitance of each input is the sum of every extracted capacitor on that net, the 18.32 fF between INP and INN counting for both. It is given in the following table, before and after. The device gates are not part of these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - before (fF)
+     - after (fF)
+   * - INP
+     - 30.09
+     - 68.92
+   * - INN
+     - 48.22
+     - 68.76
+   * - difference
+     - 60.27 %
+     - 0.23 %
+
+The figures after the change were made with ``make build/gds/az_core.gds``, ``signoff extract signoff/ctaz_amp.toml az_core`` and ``tclsh benches/az_core/net_caps.tcl``, which reads ``build/extracted/az_core.spice`` and fails when the two nets differ by more than 10 % of the smaller. The sum was compared once with ngspice: a deck holding only the capacitor lines of the extracted netlist, with one input driven by 1 V AC and every other net held at AC ground by a 0 V source, run with ``ngspice -b``, gave an input current of 2π f C V with C of 68.92 fF (INP) and 68.76 fF (INN) at 1 MHz, equal to the sums. The before figures come from the same commands on the layout of commit 93658d8, where the script reports 30.09 fF and 48.22 fF and fails.
+
+``signoff run signoff/ctaz_amp.toml --only drc,lvs,pex`` passed drc, lvs and pex (``SIGNOFF PARTIAL``, since the other groups were not run), with ``az_core.area_um2=7371.8``. Its notes say that ``main_amp`` and ``ctaz_amp`` are not laid out and so not checked, that density rules run only on cells with ``density = true``, that antenna rules are not run, and that wire resistance is extracted only where ``parasitics = "rc"``.
+
+12. Window centres at every condition
+=====================================
+
+The window search was run on the extracted netlist, on copies of the tree at commit 93658d8 with the changes of sections 10 and 11, at every condition of the specification's corners and crossings: the five corners, the 20 crossings of the MOS corners with −40 C and 85 C and with 1.14 V and 1.26 V, the two crossings of the passives, and the inputs at 0.58 V and 0.62 V at the five crossings at 85 C and 1.14 V, 37 conditions in all. A crossing runs at the corner of its MOS process (ss_hot for ss, ff_cold for ff) with the temperature and supply given. Four copies of the tree each ran a part of the list with ``tclsh benches/az_core/window.tcl --write build/window/partN.txt NAME ...``, and ``tclsh benches/az_core/window.tcl --merge benches/az_core/centres.txt build/window/part1.txt ... build/window/part4.txt`` joined them into ``benches/az_core/centres.txt``, whose head lists the exact commands. The results are given in the following table, the box figure being the least of its four corners.
+
+.. csv-table::
+   :header: condition, corner, temperature (C), VDD (V), inputs (V), window (V), centre (V), box (dB)
+
+   tt, tt, 27, 1.2, 0.6, 0.570 to 0.920, 0.745, 46.72
+   ss_hot, ss_hot, 85, 1.2, 0.6, 0.620 to 0.880, 0.750, 44.59
+   ff_cold, ff_cold, -40, 1.2, 0.6, 0.520 to 0.970, 0.745, 48.65
+   sf, sf, 27, 1.2, 0.6, 0.560 to 0.920, 0.740, 46.67
+   fs, fs, 27, 1.2, 0.6, 0.580 to 0.920, 0.750, 46.63
+   tt_cold_low, tt, -40, 1.14, 0.6, 0.500 to 0.910, 0.705, 47.16
+   tt_cold_high, tt, -40, 1.26, 0.6, 0.500 to 1.030, 0.765, 48.89
+   tt_hot_low, tt, 85, 1.14, 0.6, 0.640 to 0.820, 0.730, 42.85
+   tt_hot_high, tt, 85, 1.26, 0.6, 0.640 to 0.940, 0.790, 45.94
+   ss_cold_low, ss_hot, -40, 1.14, 0.6, 0.480 to 0.910, 0.695, 46.48
+   ss_cold_high, ss_hot, -40, 1.26, 0.6, 0.480 to 1.030, 0.755, 48.22
+   ss_hot_low, ss_hot, 85, 1.14, 0.6, 0.620 to 0.820, 0.720, 43.01
+   ss_hot_high, ss_hot, 85, 1.26, 0.6, 0.620 to 0.940, 0.780, 45.72
+   ff_cold_low, ff_cold, -40, 1.14, 0.6, 0.520 to 0.910, 0.715, 47.71
+   ff_cold_high, ff_cold, -40, 1.26, 0.6, 0.520 to 1.030, 0.775, 49.44
+   ff_hot_low, ff_cold, 85, 1.14, 0.6, 0.660 to 0.820, 0.740, 42.16
+   ff_hot_high, ff_cold, 85, 1.26, 0.6, 0.670 to 0.950, 0.810, 45.97
+   sf_cold_low, sf, -40, 1.14, 0.6, 0.490 to 0.910, 0.700, 46.92
+   sf_cold_high, sf, -40, 1.26, 0.6, 0.490 to 1.030, 0.760, 48.60
+   sf_hot_low, sf, 85, 1.14, 0.6, 0.630 to 0.820, 0.725, 43.25
+   sf_hot_high, sf, 85, 1.26, 0.6, 0.640 to 0.950, 0.795, 45.88
+   fs_cold_low, fs, -40, 1.14, 0.6, 0.500 to 0.910, 0.705, 47.30
+   fs_cold_high, fs, -40, 1.26, 0.6, 0.510 to 1.030, 0.770, 49.04
+   fs_hot_low, fs, 85, 1.14, 0.6, 0.650 to 0.820, 0.735, 42.28
+   fs_hot_high, fs, 85, 1.26, 0.6, 0.650 to 0.940, 0.795, 45.78
+   ss_cap_bcs, ss_cap_bcs, 27, 1.2, 0.6, 0.550 to 0.920, 0.735, 46.32
+   ff_cap_wcs, ff_cap_wcs, 27, 1.2, 0.6, 0.590 to 0.920, 0.755, 47.06
+   tt_hot_low_vin_low, tt, 85, 1.14, 0.58, 0.620 to 0.820, 0.720, 43.62
+   tt_hot_low_vin_high, tt, 85, 1.14, 0.62, 0.660 to 0.820, 0.740, 41.94
+   ss_hot_low_vin_low, ss_hot, 85, 1.14, 0.58, 0.600 to 0.820, 0.710, 43.67
+   ss_hot_low_vin_high, ss_hot, 85, 1.14, 0.62, 0.640 to 0.820, 0.730, 42.25
+   ff_hot_low_vin_low, ff_cold, 85, 1.14, 0.58, 0.650 to 0.820, 0.735, 43.16
+   ff_hot_low_vin_high, ff_cold, 85, 1.14, 0.62, 0.680 to 0.820, 0.750, 40.85
+   sf_hot_low_vin_low, sf, 85, 1.14, 0.58, 0.620 to 0.820, 0.720, 43.75
+   sf_hot_low_vin_high, sf, 85, 1.14, 0.62, 0.650 to 0.820, 0.735, 42.45
+   fs_hot_low_vin_low, fs, 85, 1.14, 0.58, 0.630 to 0.820, 0.725, 43.16
+   fs_hot_low_vin_high, fs, 85, 1.14, 0.62, 0.670 to 0.820, 0.745, 41.23
+
+Every condition has a window, and every box holds 40 dB. The least box figure is 40.85 dB, at ff 85 C 1.14 V with the inputs at 0.62 V, where the search now puts the centre at 0.750 V. At 85 C and 1.14 V the upper edge is 0.82 V at every MOS corner and input level, while the lower edge moves from 0.600 V (ss, inputs at 0.58 V) to 0.680 V (ff, inputs at 0.62 V), so the centres there span 0.710 V to 0.750 V. Over all conditions the centres run from 0.695 V (ss −40 C 1.14 V) to 0.810 V (ff 85 C 1.26 V).
