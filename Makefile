@@ -10,7 +10,7 @@ CELLS    := az_core
 
 export PDK_ROOT
 
-.PHONY: all test check plots examples clean
+.PHONY: all test check plots examples rows clean
 
 # ---------------------------------------------------------------------------
 # Layouts
@@ -34,7 +34,7 @@ check: all test
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------------------
-# Generated documents, run by hand and committed
+# Generated documents and rows, run by hand and committed
 # ---------------------------------------------------------------------------
 
 plots:
@@ -42,6 +42,9 @@ plots:
 
 examples:
 	tclsh doc/examples/table1_model.tcl 1
+
+rows:
+	tclsh signoff/rows.tcl benches/az_core/centres.txt signoff/ctaz_amp.rows.toml
 
 clean:
 	rm -rf build
