@@ -282,10 +282,11 @@ proc handcalc::box_table {columns} {
     join $lines \n
 }
 
-# A copy of the netlist in which the replica follower XMRF takes its gate
+# A copy of the netlist in which the follower half XMRF takes its gate
 # from a source at the input level instead of INN. The core bench emulates
-# the core's offset by moving INN, which also moves XMRF; in the amplifier
-# the offset sits inside the devices and XMRF stays at the input level.
+# the core's offset by moving INN, which also moves that half; in the
+# amplifier the offset sits inside the devices and both halves stay at the
+# input level. XMRFP on INP is left as it is.
 proc handcalc::split_netlist {root vin} {
     set handle [open $root/design/az_core.spice]
     set text [read $handle]

@@ -205,7 +205,7 @@ The window search sets one level on OUT, AUXP and AUXN together, in 10 mV steps 
      - 39.60 to 43.11
      - 39.61
 
-Each box row of ``signoff/ctaz_amp.toml`` (``core_aux_gain_box_NAME``) holds one line of this table at 40 dB. Ten are met in CI, and the row with the inputs at 0.62 V misses by 0.39 dB and is listed in ``signoff/pending`` (section 6). The low edge of the window follows the input level, because XR follows the primary tail. The first version's rows over the hold range, ``core_aux_gain_hold``, ``core_aux_gain_ss_cold_hold`` and ``core_aux_gain_ff_hot_hold``, are replaced by these. With AUXN 60 mV from AUXP the servo moves INN by 12 mV at most, about 60 mV/α, and OUT stays within 0.13 mV of ``{vout}`` in every run of the sign-off.
+At commit 026c315 each box row (``core_aux_gain_box_NAME``) held one line of this table at 40 dB. Ten were met in CI, and the row with the inputs at 0.62 V missed by 0.39 dB and was listed in ``signoff/pending`` (section 6) until the change of section 10. The rows are now generated for 37 conditions from the centres of section 12. The low edge of the window follows the input level, because XR follows the primary tail. The first version's rows over the hold range, ``core_aux_gain_hold``, ``core_aux_gain_ss_cold_hold`` and ``core_aux_gain_ff_hot_hold``, are replaced by these. With AUXN 60 mV from AUXP the servo moves INN by 12 mV at most, about 60 mV/α, and OUT stays within 0.13 mV of ``{vout}`` in every run of the sign-off.
 
 6. Margins at the worst condition
 =================================
@@ -339,7 +339,7 @@ The margin device XMRM sets the pair's margin against the cascode's, and at 0.62
      - 40.15
      - 39.74
 
-No width holds both, so the committed width holds the form that matches the amplifier, and the sign-off row of the bench form stays listed with 39.60 dB. Wider cascodes at L = 12 µm and a wider XMPT (1.2 µm) were also tried at 0.6 µm and gave 38.03 dB and 39.44 dB in the split form.
+No width holds both, so the width of 0.55 µm held the form that matches the amplifier, and the sign-off row of the bench form was listed with 39.60 dB until the follower was split (section 10). Wider cascodes at L = 12 µm and a wider XMPT (1.2 µm) were also tried at 0.6 µm and gave 38.03 dB and 39.44 dB in the split form.
 
 7. Offset range
 ===============

@@ -5,33 +5,112 @@ main_amp main bench and hand check
 1. Runs
 =======
 
-The figures of this report were made by the commands in the following table, from the repository root with ``PDK_ROOT=/opt/pdk``, at commit b0c7fa2, all on the schematic because the layout of ``main_amp`` is not drawn yet.
+The figures of this report were made by the commands in the following table, from the repository root with ``PDK_ROOT=/opt/pdk``, all on the schematic because the layout of ``main_amp`` is not drawn yet.
 
 .. list-table::
    :header-rows: 1
 
    * - run
      - command
-   * - main rows
-     - ``signoff sim signoff/ctaz_amp.toml main --schematic``
+     - commit
+   * - main rows at every condition
+     - ``make check`` (one ``signoff run signoff/ctaz_amp.toml``), reported in ``doc/runs/crossings.rst``
+     - 056c976
+   * - repair steps
+     - ``signoff sim signoff/ctaz_amp.toml main --schematic --corner C --at temp=T --at vdd=V --at vin=0.6 --at vauxn=c --at vaux=c-0.06,c+0.06 --at vshift=0,-0.25,V-0.95`` at each of the 37 conditions of section 3, on copies with the netlist of each step
+     - 93658d8 with each step's netlist
+   * - hand calculation
+     - ``tclsh benches/main_amp/handcalc.tcl``, and the same with ``--corner ss --temp -40 --vdd 1.14``, ``--corner ff --temp 85 --vdd 1.14`` and ``--corner fs --temp 85 --vdd 1.14``
+     - 2f861fa
    * - power-down current
      - ``signoff sim signoff/ctaz_amp.toml main_pd --schematic``
-   * - hand calculation
-     - ``tclsh benches/main_amp/handcalc.tcl``, and the same with ``--corner ss --temp -40 --vdd 1.14`` and ``--corner ff --temp 85 --vdd 1.14``
-   * - window of AUXP
-     - ``signoff sim signoff/ctaz_amp.toml main --schematic --corner ss_hot --at temp=-40 --at vdd=1.14 --at vauxn=0.695 --at vaux=...`` over the centre ± 200 mV in 10 mV steps, and the same at ``ff_cold``, 85 C, 1.14 V around 0.745 V
+     - 2f861fa
    * - correctable range
      - ``bin/bobnul predict offset doc/examples/main_amp_ss_cold_low.txt`` and ``doc/examples/main_amp_ff_hot_low.txt``
+     - 2f861fa
 
 2. Design
 =========
 
-Before sizing, ``bin/bobnul predict offset doc/examples/baseline.txt`` gave the main amplifier's range rule as the rule with the least margin, 60 mV against 65 mV at α_m = 5 with a raw σ of 1.5 mV, so α_m was held near 5 (5.06 to 5.42 over the crossings). The main core keeps the topology of ``az_core``, with the auxiliary drains at the PMOS cascode sources and replica cascode bias. Its primary pair is 20/1.5 µm with two units, 60 µm² a device, so its raw offset stays small, and G1 is 111 µS at tt. The cascodes are short and narrow (6/1.55 µm and 10/1 µm), so the pole at the NMOS cascode source XR sits at 181 MHz, 30 times GBW. The output stage is a PMOS common source of 14 µA into an NMOS mirror, and its gate O1 sets the first stage's output level at VDD less its Vsg, 0.62 V at ss -40 C 1.14 V and 0.79 V at ff 85 C 1.14 V. The replica margins, the output stage, the zero MOS and Cc trade the gain at ff 85 C 1.14 V, the binding figure, against GBW and phase margin at the other conditions.
+The main core keeps the topology of ``az_core``, with the auxiliary drains at the PMOS cascode sources and replica cascode bias. The primary pair is 10/3 µm with two units, 60 µm² a device, so its raw offset stays small, and G1 is 84 µS at tt. The pair sits in moderate inversion, so its Vgs keeps the primary tail low enough for both NMOS devices of the stack at 85 C and 1.14 V (section 3). The NMOS cascodes are 12/1.55 µm and the PMOS cascodes 20/1 µm. The auxiliary pair is 1/3 µm, which holds α_m at 4.4 to 4.6. The output stage is a PMOS common source of 14 µA into an NMOS mirror, and its gate O1 sets the first stage's output level at VDD less its Vsg, from 0.62 V at ss -40 C 1.14 V to 0.90 V at ff 85 C 1.26 V. The bench prints Vds - Vdsat of the primary device XM2, the load XM8, both cascodes of each side and the output device XM11 (``m2_mv`` to ``m11_mv``), with Vdsat as the kit's PSP model gives it (``vdss``, about 0.125 V at 85 C even for a device that carries no current).
 
-3. Hand calculation
+3. Repair at 85 C and 1.14 V
+============================
+
+At 85 C and 1.14 V the first stage must fit Vds of XM2, XM6, XM10 and XM8 between the primary tail and VDD, while O1 is fixed by the output device. In the version of commit b0c7fa2 at fs 85 C 1.14 V the tail sat at 0.451 V (Vgs of the fast 20/1.5 µm pair only 0.149 V), which left 0.689 V for four saturation voltages that add up to 0.605 V. The PMOS side held 111 mV of that margin (Vsd of the load 0.207 V, 53 mV above its Vdsat), while XM6 was 46 mV into triode and the gain was 75.2 dB. The window that the stack leaves for O1 was then 0.76 V to 0.77 V at every MOS corner, while O1 moves by 100 mV with the PMOS corner (0.685 V at ss, 0.784 V at ff), so no choice of the output device alone could place it.
+
+The repair was made in steps, each held at all 37 conditions of the crossings report (the 5 corners, the 22 crossings and the inputs at 0.58 V and 0.62 V at the five crossings at 85 C and 1.14 V) with AUXP at both ends of the hold range and OUT at the input level, 0.35 V and VDD - 0.35 V. AUXN sat at the window centre of ``az_core`` where it was known at commit 93658d8 and at VDD - 0.45 V elsewhere, because the centres of every condition were found later. The steps are given in the following table, each keeping the ones above it unless it says rejected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - change
+     - least gain (dB)
+     - least swing gain (dB)
+     - least GBW (MHz)
+     - least PM (°)
+   * - as built
+     - commit 93658d8
+     - 72.18 (fs 85 C 1.14 V, inputs 0.62 V)
+     - 73.76 (fs 85 C 1.14 V)
+     - 4.21
+     - 62.5
+   * - A, rejected
+     - NMOS cascodes 24/1.55 µm with the replica diode XMRC 3.6/1.55 µm
+     - 65.29
+     - 66.21
+     - 4.34
+     - 61.2
+   * - B, rejected
+     - output device XM11 39/1.28 µm, the same W/L at twice the length
+     - 55.36
+     - 57.65
+     - 3.73
+     - 44.5
+   * - C
+     - primary pair 10/3 µm and the replica follower XMRF 10/3 µm
+     - 80.67 (fs 85 C 1.14 V, inputs 0.62 V)
+     - 79.57 (ff 85 C 1.14 V)
+     - 3.15
+     - 67.7
+   * - D
+     - PMOS cascodes 20/1 µm and their replica XMPW 2.2/1 µm
+     - 80.92
+     - 80.48
+     - 3.16
+     - 67.6
+   * - E
+     - PMOS load drop cut by the triode replica XMPT at 1.5/8 µm
+     - 80.87
+     - 80.74
+     - 3.15
+     - 67.3
+   * - F
+     - NMOS cascodes 12/1.55 µm, XMRC 1.8/1.55 µm and the margin device XMRM 0.9/4 µm
+     - 83.12 (fs 85 C 1.14 V, inputs 0.62 V)
+     - 83.35 (ff 85 C 1.14 V)
+     - 3.22
+     - 66.8
+   * - G
+     - replica tail XMRS 1.8/4 µm and XMRF 4/3 µm, which saves 1.1 µA
+     - 82.97
+     - 83.59
+     - 3.22
+     - 66.8
+   * - H, committed
+     - auxiliary pair 1/3 µm, α_m from 3.8 to 4.5
+     - 83.22 (fs 85 C 1.14 V, inputs 0.62 V)
+     - 83.80 (fs 85 C 1.14 V)
+     - 3.24
+     - 66.7
+
+Step A widened the NMOS cascodes, but the triode margin device XMRM then saw less gate drive as VBN fell and raised XR by about 70 mV, so XM6 lost what its lower Vdsat gained. Step B lengthened XM11 for output resistance, but the longer PMOS has a higher threshold and O1 fell by about 100 mV. Step C moved the pair from weak into moderate inversion with its area kept, which raised Vgs2 and lowered the tail from 0.451 V to 0.390 V at fs 85 C 1.14 V, and was the step that mended the gain. Steps D and E cut the saturation voltage of the PMOS cascode and the drop across the load to the margins the other side needs (XM8 17 mV to 30 mV above its Vdsat at 85 C), and step F returned the excess to the NMOS cascode. The least GBW fell from 4.21 MHz to 3.24 MHz over the steps, because G1 fell from 111 µS to 84 µS at tt with Cc kept, and it still holds 2.2 MHz with 1 MHz to spare. The supply current is 32.2 µA at tt and at most 33.3 µA at any condition, IBIAS included.
+
+4. Hand calculation
 ===================
 
-The figures are worked out from the operating point of the schematic. The first stage is that of ``az_core``, NMOS cascode XM6 over XM2 against PMOS cascode XM10 over XM8 and XM4. The second stage is gm11/(gds11 + gds12). GBW is G1/(2π Cc), the second pole gm11/(2π C_L) with C_L = 2 pF, the zero of Cc and the triode MOS 1/(2π Cc (1/gm11 - R_z)), and the pole of XR gm6/(2π C_XR) with the PSP capacitances of XM6's source and XM2's drain. The phase margin is 90° less the phases of the second pole and of the XR pole at GBW, plus that of the left-half-plane zero. The hand figures are held against the bench in the following table, and ``tests/main_handcalc.test`` holds them within 30 % at tt.
+The figures are worked out from the operating point of the schematic. The first stage is that of ``az_core``, NMOS cascode XM6 over XM2 against PMOS cascode XM10 over XM8 and XM4. The second stage is gm11/(gds11 + gds12). GBW is G1/(2π Cc), the second pole gm11/(2π C_L) with C_L = 2 pF, the zero of Cc and the triode MOS 1/(2π Cc (1/gm11 - R_z)), and the pole of XR gm6/(2π C_XR) with the PSP capacitances of XM6's source and XM2's drain. The phase margin is 90° less the phases of the second pole and of the XR pole at GBW, plus that of the left-half-plane zero. The hand figures are held against the bench in the following table, with the auxiliary inputs at 0.745 V and OUT at the input level. ``tests/main_handcalc.test`` holds them within 30 % at tt, and the gain within 30 % at fs 85 C 1.14 V, both on a recorded operating point and on a fresh run, and fails a bench gain twice or half the hand gain.
 
 .. list-table::
    :header-rows: 1
@@ -41,29 +120,33 @@ The figures are worked out from the operating point of the schematic. The first 
      - GBW (MHz), hand / bench
      - PM (°), hand / bench
    * - tt
-     - 25920 / 24390 (5.9 %)
-     - 6.09 / 5.59 (8.2 %)
-     - 95.1 / 80.1 (15.8 %)
+     - 30790 / 29660 (3.7 %)
+     - 4.61 / 4.34 (5.9 %)
+     - 94.4 / 81.2 (13.9 %)
    * - ss -40 C, 1.14 V
-     - 33310 / 31710 (4.8 %)
-     - 7.62 / 6.76 (11.3 %)
-     - 87.2 / 71.9 (17.6 %)
+     - 36110 / 35050 (2.9 %)
+     - 5.69 / 5.22 (8.2 %)
+     - 88.1 / 74.5 (15.5 %)
    * - ff 85 C, 1.14 V
-     - 13540 / 12510 (7.6 %)
-     - 5.18 / 4.97 (3.9 %)
-     - 102.4 / 87.4 (14.7 %)
+     - 20700 / 19540 (5.6 %)
+     - 3.93 / 3.82 (2.8 %)
+     - 100.3 / 87.4 (12.9 %)
+   * - fs 85 C, 1.14 V
+     - 19450 / 18640 (4.1 %)
+     - 3.90 / 3.56 (8.8 %)
+     - 86.9 / 75.5 (13.1 %)
 
-At tt the first stage gives 562 (55.0 dB) and the second 46.1 (33.3 dB). The second pole is at 23.8 MHz, the zero at -15.5 MHz (left half, R_z = 6.86 kΩ against 1/gm11 = 3.34 kΩ), and the XR pole at 181 MHz. The hand phase margin is about 15° high at every condition; the calculation leaves out the pole of O1 and the gate capacitance of XM11. Cc is 2.911 pF from the kit's area capacitance of 1.5 fF/µm² and edge capacitance of 40 aF/µm.
+At tt the first stage gives 668 (56.5 dB) and the second 46.1 (33.3 dB). The second pole is at 23.8 MHz, the zero at -15.5 MHz (left half, R_z = 6.86 kΩ against 1/gm11 = 3.34 kΩ), and the XR pole at 219 MHz. At fs 85 C 1.14 V the first stage gives 436 (52.8 dB) and the second 44.6 (33.0 dB). The hand phase margin is about 13° to 16° high at every condition, because the calculation leaves out the pole of O1 and the gate capacitance of XM11. Cc is 2.911 pF from the kit's area capacitance of 1.5 fF/µm² and edge capacitance of 40 aF/µm.
 
-4. Figures over the conditions
+5. Figures over the conditions
 ==============================
 
-The least gain, GBW and phase margin of the two AUXP levels at each condition are given in the datasheet, section 2.4. The worst are 81.60 dB at ff 85 C 1.14 V, 4.32 MHz at ss_hot and 68.8° at fs. At sf, where GBW is highest, the left-half-plane zero adds most phase, and the phase margin reaches 98.9°. The supply current is 32.0 µA to 32.9 µA with IBIAS included, and 0.47 nA to 11.5 nA with PD asserted and IBIAS off.
+The least gain, GBW and phase margin of the two AUXP levels, and the least gain with OUT at 0.35 V and at VDD - 0.35 V, at each of the 37 conditions are given in ``doc/runs/crossings.rst`` and in the datasheet, section 2.4. Every row is met at every condition. The least gain is 83.19 dB (fs 85 C 1.14 V, inputs at 0.62 V, AUXP at 0.805 V), the least swing gain 83.77 dB (fs 85 C 1.14 V, OUT at 0.35 V), the least GBW 3.24 MHz (ss 85 C 1.14 V, inputs at 0.58 V) and the least phase margin 66.7° (fs -40 C 1.14 V), in the sign-off run of commit 056c976, with AUXN at the window centres of ``benches/az_core/centres.txt``. These agree within 0.05 dB, 0.01 MHz and 0.1° with the last repair step of section 3, whose AUXN levels were partly estimated. The supply current with PD asserted and IBIAS off is 0.45 nA to 11.4 nA over the CI corners and the two passives crossings.
 
-5. Correctable range
+6. Correctable range
 ====================
 
-AUXP moves the main output by α_m times less than INP, so the main amplifier holds its gain over a wide range of AUXP. A sweep of AUXP held 80 dB over the whole sweep of ± 200 mV around the centre at ss -40 C 1.14 V and at ff 85 C 1.14 V, so the distance to the nearer edge of the main window is at least 200 mV at both. ``bobnul predict offset`` on the two example files, which carry the main core's own areas, α and gm at each crossing with the nulling core's, gave the results in the following table.
+AUXP moves the main output by α_m times less than INP. ``bobnul predict offset`` on the two example files, which carry the main core's own areas, α and gm at each crossing with the nulling core's, gave the results in the following table. The distance to the main window is still the one of the sweep of AUXP in which only the primary gain was watched (at least 200 mV). The steering limit of the auxiliary pair, I_tail,aux/G1, is 28 mV at tt with the repaired G1 (2.4 µA over 84 µS), and becomes a rule of its own in BOBNUL with the repairs of the models.
 
 .. list-table::
    :header-rows: 1
@@ -73,23 +156,18 @@ AUXP moves the main output by α_m times less than INP, so the main amplifier ho
      - raw σ (mV)
      - α (6σ + V_sys) (mV)
      - distance (mV)
-     - margin (mV)
    * - ss -40 C, 1.14 V
-     - 5.42
-     - 0.92
-     - 30.2
+     - 4.63
+     - 0.94
+     - 26.3
      - at least 200
-     - at least 170
    * - ff 85 C, 1.14 V
-     - 5.06
-     - 0.95
-     - 29.2
+     - 4.38
+     - 0.98
+     - 25.8
      - at least 200
-     - at least 171
 
-The systematic offset is taken as 0.04 mV, the main bench's figure at tt. The main core keeps the range rule with a wide margin, so α_m of about 5 is not bound by it, and the rule binds the nulling core instead (34.4 mV against 75 mV at ff 85 C 1.14 V).
-
-6. Not done
+7. Not done
 ===========
 
-The layout of ``main_amp`` is not drawn, so its rows are held on the schematic and listed in ``signoff/pending``. The 18 main runs and 5 power-down runs took part of the 10.8 s of the spec group in the CI run at commit bd8349c. No mismatch run of the raw offset has been made, and the phase-2 loss of phase margin and bandwidth that the nulling loop adds waits for the ac bench of ``ctaz_amp``.
+The layout of ``main_amp`` is not drawn, so its rows are held on the schematic and listed in ``signoff/pending``. The main bench reads the saturation margins by device name (``@n.xdut.xm6...``), which only the schematic has, so the bench must read them in another way before it can run on an extracted netlist. No mismatch run of the raw offset of the repaired sizing has been made, the sweep of the auxiliary input for the steering limit has not been repeated on it, and the phase-2 loss of phase margin and bandwidth that the nulling loop adds waits for the ac bench of ``ctaz_amp``.

@@ -31,7 +31,7 @@ For example, `bin/bobnul noise 1 --freq 0.1,1,10` prints the output noise PSD of
 
 ## 2. Not built yet
 
-The sizing, the noise prediction and the parameters measured on an extracted netlist are not built yet. They are given in the following table, and each is listed in `signoff/pending` under its `bobnul:unbuilt` key. Of the blocks, `az_core` is drawn and signed off in its own rows, `main_amp` is built and held on the schematic while its layout is not drawn yet, and `ctaz_amp` is not built yet.
+The sizing, the noise prediction and the parameters measured on an extracted netlist are not built yet. They are given in the following table, and each is listed in `signoff/pending` under its `bobnul:unbuilt` key. Of the blocks, `az_core` is drawn and meets its own rows after extraction at every corner and crossing, `main_amp` is built and meets its rows on the schematic while its layout is not drawn yet, and `ctaz_amp` is not built yet, so the sign-off as a whole stays open (`SIGNOFF OPEN`).
 
 | command or part | purpose | state |
 |---|---|---|
@@ -52,6 +52,7 @@ The make commands are given in the following table. All run from the repository 
 | `make test` | the own tests alone, ending with a line `N passed, M failed` |
 | `make check` | the own tests, then `signoff run signoff/ctaz_amp.toml` exactly once |
 | `make plots` | redraws the noise PSD plot in `doc/plots/`, run by hand and committed |
+| `make rows` | rewrites the own rows of both cells at every corner and crossing, `signoff/ctaz_amp.rows.toml`, from the window centres in `benches/az_core/centres.txt`, run by hand and committed |
 | `make examples` | rewrites the example parameter file `doc/examples/model1.txt` from the copy of Table I, run by hand and committed |
 
 A failing case listed in `signoff/pending` under `bobnul:miss:NAME` is reported by `make test` as a listed miss and does not fail the run. `.ci/run` installs what is missing, calls `make check` and prints `signoff/pending`.
