@@ -1,6 +1,6 @@
-=================================
+==================================
 main_amp main bench and hand check
-=================================
+==================================
 
 1. Runs
 =======
