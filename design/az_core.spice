@@ -21,17 +21,17 @@ XMPD  PBG   PBG   VDD   VDD sg13_lv_pmos w=2u    l=4u  ng=1 m=1
 * common mode, process and temperature, and both inputs carry the same
 * follower gate. They keep the primary unit's 2.5 um finger, for the same
 * reason as the cascode replica below.
-* XMRM, held in triode, adds the pair's margin, and XMRC, one 4 um finger
-* like those of the cascodes, puts VBN one cascode Vgs above that, so XR
-* stays just above the pair's saturation voltage. A 4 um finger has about
+* XMRM, held in triode, adds the pair's margin, and XMRC, two 4 um fingers
+* at the cascodes' current density, puts VBN one cascode Vgs above that, so
+* XR stays just above the pair's saturation voltage. A 4 um finger has about
 * 30 mV more Vgs than a 16 um one here, so the replica must keep the
 * cascodes' finger width.
 XMRFP VDD   INP   TR    VSS sg13_lv_nmos w=2.5u  l=16u ng=1 m=1
 XMRF  VDD   INN   TR    VSS sg13_lv_nmos w=2.5u  l=16u ng=1 m=1
 XMRS  TR    IBIAS VSS   VSS sg13_lv_nmos w=2.75u l=4u  ng=1 m=1
 XMPS  VBN   PBG   VDD   VDD sg13_lv_pmos w=1u    l=4u  ng=1 m=1
-XMRC  VBN   VBN   RR    VSS sg13_lv_nmos w=4u    l=8u  ng=1 m=1
-XMRM  RR    VBN   TR    VSS sg13_lv_nmos w=0.55u l=8u  ng=1 m=1
+XMRC  VBN   VBN   RR    VSS sg13_lv_nmos w=8u    l=8u  ng=2 m=1
+XMRM  RR    VBN   TR    VSS sg13_lv_nmos w=0.65u l=8u  ng=1 m=1
 
 * ---------------------------------------------------------------------------
 * PMOS cascode bias, a replica of the load stack
@@ -58,8 +58,10 @@ XM4   PR    AUXN  TAILA VSS sg13_lv_nmos w=0.5u  l=16u ng=1 m=2
 * ---------------------------------------------------------------------------
 * Cascodes and load
 * ---------------------------------------------------------------------------
-XM5   YL    VBN   XL    VSS sg13_lv_nmos w=16u   l=8u  ng=4 m=1
-XM6   OUT   VBN   XR    VSS sg13_lv_nmos w=16u   l=8u  ng=4 m=1
+* The NMOS cascodes are eight fingers wide so that their Vdsat leaves the
+* box of the hold range room at ff 85 C 1.14 V with IBIAS 20 % high.
+XM5   YL    VBN   XL    VSS sg13_lv_nmos w=32u   l=8u  ng=8 m=1
+XM6   OUT   VBN   XR    VSS sg13_lv_nmos w=32u   l=8u  ng=8 m=1
 XM7   PL    YL    VDD   VDD sg13_lv_pmos w=8u    l=2u  ng=2 m=2
 XM8   PR    YL    VDD   VDD sg13_lv_pmos w=8u    l=2u  ng=2 m=2
 XM9   YL    VBP   PL    VDD sg13_lv_pmos w=16u   l=2u  ng=4 m=1

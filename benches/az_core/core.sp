@@ -4,12 +4,13 @@
 * Levels
 * ---------------------------------------------------------------------------
 .param vout=0.745 vauxp=0.745 vauxn=0.745 vin=0.6
+.param iref=1u
 
 * ---------------------------------------------------------------------------
 * Sources and load
 * ---------------------------------------------------------------------------
 Vdd   vdd  0    {vdd}
-Iib   vdd  ibias 1u
+Iib   vdd  ibias {iref}
 Vinp  inp  0    dc {vin} ac 1
 Vinac inac 0    dc 0    ac 0
 Vauxp auxp 0    dc {vauxp} ac 0

@@ -159,8 +159,11 @@ proc window::window {gains} {
     list $lower $upper [format %.3f [expr {($lower + $upper) / 2.0}]] $peak
 }
 
+# IBIAS is given at its nominal 1 uA, because rows at IBIAS +-20 % set
+# iref and signoff sim would otherwise add their levels to every call.
 proc window::condition {name corner crossing extra} {
     variable half
+    set crossing [dict merge $crossing {iref 1u}]
     set gains [dict create]
     foreach level [levels] {
         set at [dict merge $crossing [dict create vout $level vauxp $level vauxn $level]]
