@@ -532,47 +532,96 @@ The figures after the change were made with ``make build/gds/az_core.gds``, ``si
 12. Window centres at every condition
 =====================================
 
-The window search was run on the extracted netlist, on copies of the tree at commit 93658d8 with the changes of sections 10 and 11, at every condition of the specification's corners and crossings: the five corners, the 20 crossings of the MOS corners with −40 C and 85 C and with 1.14 V and 1.26 V, the two crossings of the passives, and the inputs at 0.58 V and 0.62 V at the five crossings at 85 C and 1.14 V, 37 conditions in all. A crossing runs at the corner of its MOS process (ss_hot for ss, ff_cold for ff) with the temperature and supply given. Four copies of the tree each ran a part of the list with ``tclsh benches/az_core/window.tcl --write build/window/partN.txt NAME ...``, and ``tclsh benches/az_core/window.tcl --merge benches/az_core/centres.txt build/window/part1.txt ... build/window/part4.txt`` joined them into ``benches/az_core/centres.txt``, whose head lists the exact commands. The results are given in the following table, the box figure being the least of its four corners.
+The window search was run on the extracted netlist, at the sizing of commit 43388a9 (the cascodes of section 13), at every condition of the specification's corners and crossings: the five corners, the 20 crossings of the MOS corners with −40 C and 85 C and with 1.14 V and 1.26 V, the two crossings of the passives, and the inputs at 0.58 V and 0.62 V at the five crossings at 85 C and 1.14 V, 37 conditions in all. A crossing runs at the corner of its MOS process (ss_hot for ss, ff_cold for ff) with the temperature and supply given. Nine copies of the tree each ran a part of the list with ``tclsh benches/az_core/window.tcl --write build/window/partN.txt NAME ...``, and ``tclsh benches/az_core/window.tcl --merge benches/az_core/centres.txt build/window/part1.txt ... build/window/part9.txt`` joined them into ``benches/az_core/centres.txt``, whose head lists the exact commands. The results are given in the following table, the box figure being the least of its four corners.
 
 .. csv-table::
    :header: condition, corner, temperature (C), VDD (V), inputs (V), window (V), centre (V), box (dB)
 
-   tt, tt, 27, 1.2, 0.6, 0.570 to 0.920, 0.745, 46.72
-   ss_hot, ss_hot, 85, 1.2, 0.6, 0.620 to 0.880, 0.750, 44.59
-   ff_cold, ff_cold, -40, 1.2, 0.6, 0.520 to 0.970, 0.745, 48.65
-   sf, sf, 27, 1.2, 0.6, 0.560 to 0.920, 0.740, 46.67
-   fs, fs, 27, 1.2, 0.6, 0.580 to 0.920, 0.750, 46.63
-   tt_cold_low, tt, -40, 1.14, 0.6, 0.500 to 0.910, 0.705, 47.16
-   tt_cold_high, tt, -40, 1.26, 0.6, 0.500 to 1.030, 0.765, 48.89
-   tt_hot_low, tt, 85, 1.14, 0.6, 0.640 to 0.820, 0.730, 42.85
-   tt_hot_high, tt, 85, 1.26, 0.6, 0.640 to 0.940, 0.790, 45.94
-   ss_cold_low, ss_hot, -40, 1.14, 0.6, 0.480 to 0.910, 0.695, 46.48
-   ss_cold_high, ss_hot, -40, 1.26, 0.6, 0.480 to 1.030, 0.755, 48.22
-   ss_hot_low, ss_hot, 85, 1.14, 0.6, 0.620 to 0.820, 0.720, 43.01
-   ss_hot_high, ss_hot, 85, 1.26, 0.6, 0.620 to 0.940, 0.780, 45.72
-   ff_cold_low, ff_cold, -40, 1.14, 0.6, 0.520 to 0.910, 0.715, 47.71
-   ff_cold_high, ff_cold, -40, 1.26, 0.6, 0.520 to 1.030, 0.775, 49.44
-   ff_hot_low, ff_cold, 85, 1.14, 0.6, 0.660 to 0.820, 0.740, 42.16
-   ff_hot_high, ff_cold, 85, 1.26, 0.6, 0.670 to 0.950, 0.810, 45.97
-   sf_cold_low, sf, -40, 1.14, 0.6, 0.490 to 0.910, 0.700, 46.92
-   sf_cold_high, sf, -40, 1.26, 0.6, 0.490 to 1.030, 0.760, 48.60
-   sf_hot_low, sf, 85, 1.14, 0.6, 0.630 to 0.820, 0.725, 43.25
-   sf_hot_high, sf, 85, 1.26, 0.6, 0.640 to 0.950, 0.795, 45.88
-   fs_cold_low, fs, -40, 1.14, 0.6, 0.500 to 0.910, 0.705, 47.30
-   fs_cold_high, fs, -40, 1.26, 0.6, 0.510 to 1.030, 0.770, 49.04
-   fs_hot_low, fs, 85, 1.14, 0.6, 0.650 to 0.820, 0.735, 42.28
-   fs_hot_high, fs, 85, 1.26, 0.6, 0.650 to 0.940, 0.795, 45.78
-   ss_cap_bcs, ss_cap_bcs, 27, 1.2, 0.6, 0.550 to 0.920, 0.735, 46.32
-   ff_cap_wcs, ff_cap_wcs, 27, 1.2, 0.6, 0.590 to 0.920, 0.755, 47.06
-   tt_hot_low_vin_low, tt, 85, 1.14, 0.58, 0.620 to 0.820, 0.720, 43.62
-   tt_hot_low_vin_high, tt, 85, 1.14, 0.62, 0.660 to 0.820, 0.740, 41.94
-   ss_hot_low_vin_low, ss_hot, 85, 1.14, 0.58, 0.600 to 0.820, 0.710, 43.67
-   ss_hot_low_vin_high, ss_hot, 85, 1.14, 0.62, 0.640 to 0.820, 0.730, 42.25
-   ff_hot_low_vin_low, ff_cold, 85, 1.14, 0.58, 0.650 to 0.820, 0.735, 43.16
-   ff_hot_low_vin_high, ff_cold, 85, 1.14, 0.62, 0.680 to 0.820, 0.750, 40.85
-   sf_hot_low_vin_low, sf, 85, 1.14, 0.58, 0.620 to 0.820, 0.720, 43.75
-   sf_hot_low_vin_high, sf, 85, 1.14, 0.62, 0.650 to 0.820, 0.735, 42.45
-   fs_hot_low_vin_low, fs, 85, 1.14, 0.58, 0.630 to 0.820, 0.725, 43.16
-   fs_hot_low_vin_high, fs, 85, 1.14, 0.62, 0.670 to 0.820, 0.745, 41.23
+   tt, tt, 27, 1.2, 0.6, 0.560 to 0.920, 0.740, 47.03
+   ss_hot, ss_hot, 85, 1.2, 0.6, 0.610 to 0.880, 0.745, 44.87
+   ff_cold, ff_cold, -40, 1.2, 0.6, 0.510 to 0.970, 0.740, 49.02
+   sf, sf, 27, 1.2, 0.6, 0.560 to 0.930, 0.745, 46.77
+   fs, fs, 27, 1.2, 0.6, 0.570 to 0.920, 0.745, 47.13
+   tt_cold_low, tt, -40, 1.14, 0.6, 0.490 to 0.910, 0.700, 47.50
+   tt_cold_high, tt, -40, 1.26, 0.6, 0.500 to 1.030, 0.765, 49.12
+   tt_hot_low, tt, 85, 1.14, 0.6, 0.630 to 0.820, 0.725, 43.48
+   tt_hot_high, tt, 85, 1.26, 0.6, 0.640 to 0.940, 0.790, 46.16
+   ss_cold_low, ss_hot, -40, 1.14, 0.6, 0.470 to 0.910, 0.690, 46.72
+   ss_cold_high, ss_hot, -40, 1.26, 0.6, 0.480 to 1.030, 0.755, 48.37
+   ss_hot_low, ss_hot, 85, 1.14, 0.6, 0.610 to 0.820, 0.715, 43.46
+   ss_hot_high, ss_hot, 85, 1.26, 0.6, 0.620 to 0.940, 0.780, 45.84
+   ff_cold_low, ff_cold, -40, 1.14, 0.6, 0.510 to 0.910, 0.710, 48.15
+   ff_cold_high, ff_cold, -40, 1.26, 0.6, 0.520 to 1.030, 0.775, 49.77
+   ff_hot_low, ff_cold, 85, 1.14, 0.6, 0.660 to 0.820, 0.740, 42.95
+   ff_hot_high, ff_cold, 85, 1.26, 0.6, 0.660 to 0.950, 0.805, 46.35
+   sf_cold_low, sf, -40, 1.14, 0.6, 0.490 to 0.910, 0.700, 47.11
+   sf_cold_high, sf, -40, 1.26, 0.6, 0.490 to 1.030, 0.760, 48.76
+   sf_hot_low, sf, 85, 1.14, 0.6, 0.630 to 0.820, 0.725, 43.46
+   sf_hot_high, sf, 85, 1.26, 0.6, 0.630 to 0.950, 0.790, 46.03
+   fs_cold_low, fs, -40, 1.14, 0.6, 0.500 to 0.910, 0.705, 47.74
+   fs_cold_high, fs, -40, 1.26, 0.6, 0.500 to 1.030, 0.765, 49.42
+   fs_hot_low, fs, 85, 1.14, 0.6, 0.640 to 0.820, 0.730, 43.13
+   fs_hot_high, fs, 85, 1.26, 0.6, 0.640 to 0.940, 0.790, 46.22
+   ss_cap_bcs, ss_cap_bcs, 27, 1.2, 0.6, 0.540 to 0.920, 0.730, 46.52
+   ff_cap_wcs, ff_cap_wcs, 27, 1.2, 0.6, 0.590 to 0.920, 0.755, 47.43
+   tt_hot_low_vin_low, tt, 85, 1.14, 0.58, 0.620 to 0.820, 0.720, 43.97
+   tt_hot_low_vin_high, tt, 85, 1.14, 0.62, 0.650 to 0.820, 0.735, 42.65
+   ss_hot_low_vin_low, ss_hot, 85, 1.14, 0.58, 0.590 to 0.820, 0.705, 44.05
+   ss_hot_low_vin_high, ss_hot, 85, 1.14, 0.62, 0.630 to 0.820, 0.725, 42.78
+   ff_hot_low_vin_low, ff_cold, 85, 1.14, 0.58, 0.640 to 0.830, 0.735, 43.56
+   ff_hot_low_vin_high, ff_cold, 85, 1.14, 0.62, 0.670 to 0.820, 0.745, 41.80
+   sf_hot_low_vin_low, sf, 85, 1.14, 0.58, 0.610 to 0.820, 0.715, 44.12
+   sf_hot_low_vin_high, sf, 85, 1.14, 0.62, 0.640 to 0.820, 0.730, 42.96
+   fs_hot_low_vin_low, fs, 85, 1.14, 0.58, 0.620 to 0.820, 0.720, 43.92
+   fs_hot_low_vin_high, fs, 85, 1.14, 0.62, 0.660 to 0.820, 0.740, 42.17
 
-Every condition has a window, and every box holds 40 dB. The least box figure is 40.85 dB, at ff 85 C 1.14 V with the inputs at 0.62 V, where the search now puts the centre at 0.750 V. At 85 C and 1.14 V the upper edge is 0.82 V at every MOS corner and input level, while the lower edge moves from 0.600 V (ss, inputs at 0.58 V) to 0.680 V (ff, inputs at 0.62 V), so the centres there span 0.710 V to 0.750 V. Over all conditions the centres run from 0.695 V (ss −40 C 1.14 V) to 0.810 V (ff 85 C 1.26 V).
+13. Box with IBIAS ±20 %
+========================
+
+The VREFA reference of ``ctaz_amp`` must hold the box of ±60 mV inside the window with IBIAS 20 % either side of 1 µA. With the cascodes of section 10 (four 4 µm fingers) the box at ff 85 C 1.14 V with the inputs at 0.62 V held 40.84 dB at 1 µA but missed 40 dB at 1.2 µA for every centre, at best 39.83 dB at 0.750 V, with OUT at 0.81 V and AUXN at 0.69 V. At 1.2 µA every current of the stack rises, PR falls by about 11 mV, and the top edge of the window with it. The levers were tried on the schematic with the core bench, which now takes IBIAS as ``{iref}``, by ``signoff sim signoff/ctaz_amp.toml core --schematic --corner C --at temp=85 --at vdd=1.14 --at vin=0.62 --at vout=X-0.06,X+0.06 --at vauxn=X-0.06,X+0.06 --at vauxp=X --at iref=0.8u,1u,1.2u`` for centres X 5 mV apart, at ff (corner ff_cold) and fs, on copies of commit b9ac671 with each netlist. The least box figure at the best centre of each IBIAS set is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - ff, inputs 0.62 V (dB), centre, 1 µA / 1.2 µA
+     - fs, inputs 0.62 V (dB), centre, 1 µA / 1.2 µA
+   * - 0
+     - as at commit b9ac671
+     - 0.750 V, 40.84 / 39.83
+     - 0.740 V, 41.23 / 40.42
+   * - 1
+     - NMOS cascodes XM5 and XM6 at eight 4 µm fingers (32/8 µm), the replica diode XMRC at two fingers (8/8 µm)
+     - 0.750 V, 40.61 / 40.19
+     - 0.740 V, 41.45 / 41.09
+   * - 2
+     - attempt 1 with the margin device XMRM at 0.5 µm
+     - 0.755 V, 39.99 / 39.40
+     - 0.745 V, 40.84 / 40.30
+   * - 3
+     - attempt 1 with XMRM at 0.6 µm
+     - 0.745 V, 40.92 / 40.66
+     - 0.740 V, 42.44 / 41.04
+   * - 4
+     - attempt 1 with XMRM at 0.65 µm, adopted
+     - 0.745 V, 41.80 / 40.80 (41.76 at 0.8 µA)
+     - 0.740 V, 42.17 / 40.81 (42.87 at 0.8 µA)
+   * - 5
+     - attempt 1 with XMRM at 0.7 µm
+     - 0.745 V, 41.99 / 40.56
+     - 0.740 V, 41.80 / 40.51
+
+The wider cascodes have a lower saturation voltage, which lowers the bottom edge of the window, and XMRM at 0.65 µm moves XR up by as much as the lower Vgs of the wider cascodes took away from it. The cascode row of the layout is twice as long, and the cell grew from 7372 µm² to 10048 µm². DRC, LVS and extraction pass, and the extracted wiring of INP and INN is 68.89 fF and 69.24 fF (0.50 % apart), from ``signoff run signoff/ctaz_amp.toml --only drc,lvs,pex``, ``signoff extract signoff/ctaz_amp.toml az_core`` and ``tclsh benches/az_core/net_caps.tcl``. The window centres of section 12 were found again at this sizing.
+
+On the extracted netlist in the sign-off of commit 43388a9, the box at ff 85 C 1.14 V with the inputs at 0.62 V holds 41.80 dB at 1 µA, and the own rows at IBIAS of 0.8 µA and 1.2 µA with the box at the nominal centre hold 40.80 dB there and 40.81 dB at fs with the inputs at 0.62 V. ``signoff sim signoff/ctaz_amp.toml core --corner ff_cold --at temp=85 --at vdd=1.14 --at vin=0.62 --at vout=X-0.06,X+0.06 --at vauxn=X-0.06,X+0.06 --at vauxp=X --at iref=0.8u,1u,1.2u`` at that commit gave the least box figure over the centre X in the following table, so the VREFA reference must land between 0.740 V and 0.750 V there.
+
+.. csv-table::
+   :header: centre (V), 0.8 µA (dB), 1 µA (dB), 1.2 µA (dB)
+
+   0.735, 39.98, 40.02, 39.89
+   0.740, 40.90, 40.94, 40.82
+   0.745, 41.76, 41.80, 40.80
+   0.750, 42.53, 41.81, 40.12
+   0.755, 42.62, 41.26, 39.35
+   0.760, 42.20, 40.62, 38.51

@@ -15,7 +15,7 @@ The figures of this report were made by the commands in the following table, fro
      - commit
    * - main rows at every condition
      - ``make check`` (one ``signoff run signoff/ctaz_amp.toml``), reported in ``doc/runs/crossings.rst``
-     - 056c976
+     - 43388a9
    * - repair steps
      - ``signoff sim signoff/ctaz_amp.toml main --schematic --corner C --at temp=T --at vdd=V --at vin=0.6 --at vauxn=c --at vaux=c-0.06,c+0.06 --at vshift=0,-0.25,V-0.95`` at each of the 37 conditions of section 3, on copies with the netlist of each step
      - 93658d8 with each step's netlist
@@ -105,7 +105,7 @@ The repair was made in steps, each held at all 37 conditions of the crossings re
      - 3.24
      - 66.7
 
-Step A widened the NMOS cascodes, but the triode margin device XMRM then saw less gate drive as VBN fell and raised XR by about 70 mV, so XM6 lost what its lower Vdsat gained. Step B lengthened XM11 for output resistance, but the longer PMOS has a higher threshold and O1 fell by about 100 mV. Step C moved the pair from weak into moderate inversion with its area kept, which raised Vgs2 and lowered the tail from 0.451 V to 0.390 V at fs 85 C 1.14 V, and was the step that mended the gain. Steps D and E cut the saturation voltage of the PMOS cascode and the drop across the load to the margins the other side needs (XM8 17 mV to 30 mV above its Vdsat at 85 C), and step F returned the excess to the NMOS cascode. The least GBW fell from 4.21 MHz to 3.24 MHz over the steps, because G1 fell from 111 µS to 84 µS at tt with Cc kept, and it still holds 2.2 MHz with 1 MHz to spare. The supply current is 32.2 µA at tt and at most 33.3 µA at any condition, IBIAS included.
+Step A widened the NMOS cascodes, but the triode margin device XMRM then saw less gate drive as VBN fell and raised XR by about 70 mV, so XM6 lost what its lower Vdsat gained. Step B lengthened XM11 for output resistance, but the longer PMOS has a higher threshold and O1 fell by about 100 mV. Step C moved the pair from weak into moderate inversion with its area kept, which raised Vgs2 and lowered the tail from 0.451 V to 0.390 V at fs 85 C 1.14 V, and was the step that mended the gain. Steps D and E cut the saturation voltage of the PMOS cascode and the drop across the load to the margins the other side needs (XM8 17 mV to 30 mV above its Vdsat at 85 C), and step F returned the excess to the NMOS cascode. The least GBW fell from 4.21 MHz to 3.24 MHz over the steps, because G1 fell from 111 µS to 84 µS at tt with Cc kept, and it still holds 2.2 MHz with 1 MHz to spare. The supply current with OUT at the input level is 31.0 µA to 31.2 µA at tt and at most 31.7 µA at any condition, and at most 33.3 µA with OUT at either end of its range, IBIAS included.
 
 4. Hand calculation
 ===================
@@ -141,12 +141,12 @@ At tt the first stage gives 668 (56.5 dB) and the second 46.1 (33.3 dB). The sec
 5. Figures over the conditions
 ==============================
 
-The least gain, GBW and phase margin of the two AUXP levels, and the least gain with OUT at 0.35 V and at VDD - 0.35 V, at each of the 37 conditions are given in ``doc/runs/crossings.rst`` and in the datasheet, section 2.4. Every row is met at every condition. The least gain is 83.19 dB (fs 85 C 1.14 V, inputs at 0.62 V, AUXP at 0.805 V), the least swing gain 83.77 dB (fs 85 C 1.14 V, OUT at 0.35 V), the least GBW 3.24 MHz (ss 85 C 1.14 V, inputs at 0.58 V) and the least phase margin 66.7° (fs -40 C 1.14 V), in the sign-off run of commit 056c976, with AUXN at the window centres of ``benches/az_core/centres.txt``. These agree within 0.05 dB, 0.01 MHz and 0.1° with the last repair step of section 3, whose AUXN levels were partly estimated. The supply current with PD asserted and IBIAS off is 0.45 nA to 11.4 nA over the CI corners and the two passives crossings.
+The least gain, GBW and phase margin of the two AUXP levels, and the least gain with OUT at 0.35 V and at VDD - 0.35 V, at each of the 37 conditions are given in ``doc/runs/crossings.rst`` and in the datasheet, section 2.4. Every row is met at every condition. The least gain is 83.20 dB (fs 85 C 1.14 V, inputs at 0.62 V, AUXP at 0.80 V), the least swing gain 83.78 dB (fs 85 C 1.14 V, OUT at 0.35 V), the least GBW 3.24 MHz (ss 85 C 1.14 V, inputs at 0.58 V) and the least phase margin 66.7° (fs -40 C 1.14 V), in the sign-off run of commit 43388a9, with AUXN at the window centres of ``benches/az_core/centres.txt``. These agree within 0.05 dB, 0.01 MHz and 0.1° with the last repair step of section 3, whose AUXN levels were partly estimated. With IBIAS at 0.8 µA and 1.2 µA, own rows hold the gain at fs 85 C 1.14 V with the inputs at 0.62 V (least 81.41 dB, at 1.2 µA) and the GBW at ss 85 C 1.14 V with the inputs at 0.58 V (least 2.75 MHz, at 0.8 µA). The supply current with PD asserted and IBIAS off is 0.45 nA to 11.4 nA over the CI corners and the two passives crossings.
 
 6. Correctable range
 ====================
 
-AUXP moves the main output by α_m times less than INP. ``bobnul predict offset`` on the two example files, which carry the main core's own areas, α and gm at each crossing with the nulling core's, gave the results in the following table. The distance to the main window is still the one of the sweep of AUXP in which only the primary gain was watched (at least 200 mV). The steering limit of the auxiliary pair, I_tail,aux/G1, is 28 mV at tt with the repaired G1 (2.4 µA over 84 µS), and becomes a rule of its own in BOBNUL with the repairs of the models.
+AUXP moves the main output by α_m times less than INP. ``bobnul predict offset`` on the two example files, which carry the main core's own areas, α and gm at each crossing with the nulling core's, gave the results in the following table. The distance to the main window is still the one of the sweep of AUXP in which only the primary gain was watched (at least 200 mV). The steering limit of the auxiliary pair, I_tail,aux/G1, is 30.2 mV at tt with the repaired sizing (2.55 µA over 84.3 µS). A DC sweep of AUXP on the main bench, made in the independent review of the repaired cells (``doc/design_review.rst``, section 8, finding V3-4, with decks of the review that are not committed), found the correction to stop growing at -31.0 mV and +34.6 mV at tt, -23.5 mV and +27.0 mV at ss -40 C 1.14 V and -37.7 mV and +40.5 mV at ff 85 C 1.14 V at the primary input, against α_m·6σ of about 6 mV referred to the input. The limit becomes a rule of its own in BOBNUL with the repairs of the models.
 
 .. list-table::
    :header-rows: 1
@@ -170,4 +170,4 @@ AUXP moves the main output by α_m times less than INP. ``bobnul predict offset`
 7. Not done
 ===========
 
-The layout of ``main_amp`` is not drawn, so its rows are held on the schematic and listed in ``signoff/pending``. The main bench reads the saturation margins by device name (``@n.xdut.xm6...``), which only the schematic has, so the bench must read them in another way before it can run on an extracted netlist. No mismatch run of the raw offset of the repaired sizing has been made, the sweep of the auxiliary input for the steering limit has not been repeated on it, and the phase-2 loss of phase margin and bandwidth that the nulling loop adds waits for the ac bench of ``ctaz_amp``.
+The layout of ``main_amp`` is not drawn, so its rows are held on the schematic and listed in ``signoff/pending``. The main bench reads the saturation margins by device name (``@n.xdut.xm6...``), which only the schematic has, so the bench must read them in another way before it can run on an extracted netlist. No bench of the project runs the raw offset over mismatch. The review of ``doc/design_review.rst``, section 8, ran 40 mismatch samples of the repaired sizing with decks of its own: σ of 1.04 mV at tt against 0.96 mV from the Pelgrom coefficients and the drawn areas, 1.02 mV at ss -40 C 1.14 V and 1.07 mV at ff 85 C 1.14 V. The main rows load OUT with 2 pF only, while the inputs of the nulling core and the switches add about 0.9 pF in the block, and the review found the least phase margin and GBW 3° and 0.6 MHz lower with that load and Cm of 2 pF in phase 2 (finding V3-2). That loss and the phase-2 peaking are held by the ac bench of ``ctaz_amp``.
