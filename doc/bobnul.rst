@@ -275,7 +275,7 @@ In phase 2 the nulling amplifier drives Cm, and the loop crosses unity near G4/(
 8.4 Baseline
 ------------
 
-``doc/examples/baseline.txt`` holds the baseline: the main amplifier of the plan's operating point (G1 = 85 µS, α_m = 5, Cc = 4 pF), az_core at tt as the nulling amplifier (G4 = 24.3 µS, α_n = 5.26, A'_on = 235, its raw σ from its areas), 5 pF hold capacitors and a 20 kHz clock. ``bin/bobnul predict offset doc/examples/baseline.txt`` printed the following at commit e5b51cd.
+``doc/examples/baseline.txt`` holds the baseline: the main amplifier at the operating point of the BOBNUL Architecture, section 3.4 (G1 = 85 µS, α_m = 5, Cc = 4 pF), az_core at tt as the nulling amplifier (G4 = 24.3 µS, α_n = 5.26, A'_on = 235, its raw σ from its areas), 5 pF hold capacitors and a 20 kHz clock. ``bin/bobnul predict offset doc/examples/baseline.txt`` printed the following at commit e5b51cd.
 
 .. code-block:: text
 
