@@ -111,6 +111,14 @@ test window-line {a condition's line carries its crossing, window and least box 
     window::centre_line $result
 } -result $centre_line
 
+test window-line-least-first {the least box figure is found in the first place as in the second} -body {
+    window::centre_line [dict replace $result box [lreverse [dict get $result box]]]
+} -result $centre_line
+
+test window-line-least-order {a lower figure moved to the first place is the one written} -body {
+    window::centre_line [dict replace $result box {{0.695 0.695 40.501} {0.815 0.695 40.877} {0.695 0.815 44.091} {0.815 0.815 41.995}}]
+} -result [string map {40.88 40.50} $centre_line]
+
 test window-line-none {a condition without a window writes dashes} -body {
     window::centre_line [dict create name ss_cap_bcs lower {} upper {} centre {} peak 0.700 peak_db 38.2 box {}]
 } -result {ss_cap_bcs           ss_cap_bcs  27    1.2   0.6   -      -      -       -}

@@ -27,7 +27,7 @@ The figures of this report were made by the commands in the following table, fro
      - 2f861fa
    * - correctable range
      - ``bin/bobnul predict offset doc/examples/main_amp_ss_cold_low.txt`` and ``doc/examples/main_amp_ff_hot_low.txt``
-     - 2f861fa
+     - db1b7c9
 
 2. Design
 =========
