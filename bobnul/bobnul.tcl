@@ -6,11 +6,16 @@ package require Tcl 8.6
 
 namespace eval bobnul {
     variable version 0.1
+
+    # the text of each key as the parameter file gave it
+    variable given [dict create]
 }
 
 # Every refused input ends here, so a message always names the key and
-# the value that was given.
+# the value as it was given, not as it was read.
 proc bobnul::refuse {key value reason} {
+    variable given
+    if {$value ne "" && [dict exists $given $key]} { set value [dict get $given $key] }
     return -code error -errorcode [list BOBNUL INPUT $key] \
         "bobnul: $key = '$value': $reason"
 }

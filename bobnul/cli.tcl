@@ -32,8 +32,10 @@ proc bobnul::cli::usage_text {} {
         "  noise MODEL|FILE --freq F   output noise PSD, equation (11), and equation (27),"
         "                              for model 1 to 4 of Table I or a parameter file"
         "  chopper N [N ...]           chopper gain loss for N passed harmonics"
-        "  predict offset FILE         residual offset, correctable range and phase-2 loop"
+        "  predict offset FILE         residual offset, hold range, steering and phase-2 loop;"
+        "                              exit 3 when a rule is missed"
         "  predict startup FILE        start-up error against time from power-down release"
+        "  size                        not built yet, exits 1"
         "  help, --help                this text"
         ""
         "noise options"
@@ -61,6 +63,7 @@ proc bobnul::cli::usage_text {} {
         }
     }
     lappend lines "  sigma_X, or else pair_area_X, load_area_X, aux_area_X and gm_load_X" \
+        "  steer_X, or else i_aux_X (the limit is then i_aux_m/G1 or i_aux_n/G4)" \
         "" \
         "prefixes f p n u \u00b5 m k Meg G T; a bare M or m is refused, because SPICE" \
         "reads it as milli and SI as mega (write 20Meg, 20MOhm or 20e6)"
@@ -91,6 +94,7 @@ proc bobnul::cli::read_parameters {filename {table ""}} {
         }
         dict set texts $key $text
     }
+    set bobnul::given $texts
     return [read_table $table $texts]
 }
 
@@ -192,15 +196,26 @@ proc bobnul::cli::noise {arguments} {
 # predict offset|startup FILE, with the four-port keys and those of both
 # models in one file
 proc bobnul::cli::predict {arguments} {
-    if {[llength $arguments] != 2} { usage }
+    if {[llength $arguments] == 0} { refuse model "" "missing, must be offset or startup" }
     lassign $arguments model filename
     if {$model ni {offset startup}} { refuse model $model "must be offset or startup" }
+    if {[llength $arguments] != 2} { usage }
     set table [dict merge $bobnul::fourport::keys $bobnul::offset::keys $bobnul::startup::keys]
     set values [read_parameters $filename $table]
     if {$model eq "offset"} {
-        return [bobnul::offset::report [bobnul::offset::predict $values]]
+        set result [bobnul::offset::predict $values]
+        set text [bobnul::offset::report $result]
+        if {[llength [dict get $result missed]]} {
+            return -code error -errorcode {BOBNUL MISSED} $text
+        }
+        return $text
     }
     bobnul::startup::report [bobnul::startup::predict $values]
+}
+
+proc bobnul::cli::size {arguments} {
+    return -code error -errorcode {BOBNUL UNBUILT size} \
+        "bobnul: size: not built yet, so no sizing is written"
 }
 
 proc bobnul::cli::chopper {arguments} {
@@ -216,6 +231,7 @@ proc bobnul::cli::chopper {arguments} {
 # refused input writes nothing on standard output. An error that is not
 # the tool's own still gives a message that names the command.
 proc bobnul::cli::main {arguments} {
+    set bobnul::given [dict create]
     set command [lindex $arguments 0]
     set status [catch {
         switch -- $command {
@@ -225,6 +241,7 @@ proc bobnul::cli::main {arguments} {
             noise    { noise    [lrange $arguments 1 end] }
             chopper  { chopper  [lrange $arguments 1 end] }
             predict  { predict  [lrange $arguments 1 end] }
+            size     { size     [lrange $arguments 1 end] }
             default  { usage }
         }
     } output options]
@@ -232,6 +249,9 @@ proc bobnul::cli::main {arguments} {
         return [list 0 $output]
     }
     set code [dict get $options -errorcode]
+    if {$code eq {BOBNUL MISSED}} {
+        return [list 3 $output]
+    }
     if {[lindex $code 0] eq "BOBNUL"} {
         return [list 1 $output]
     }

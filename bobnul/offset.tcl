@@ -30,25 +30,31 @@ namespace eval bobnul::offset {
         v_clock       {V     0       5.0}
         i_leak        {A     0       1e-9}
         temp          {K     200     450}
-        window_low_m  {V     0       5.0}
-        window_high_m {V     0       5.0}
         window_low_n  {V     0       5.0}
         window_high_n {V     0       5.0}
+        box_half      {V     1e-3    1.0}
         vrefa         {V     0       5.0}
+        i_aux_m       {A     1e-9    1e-2}
+        i_aux_n       {A     1e-9    1e-2}
+        steer_m       {V     1e-4    1.0}
+        steer_n       {V     1e-4    1.0}
         offset_limit  {V     1e-7    0.1}
     }
 
     # keys every offset prediction needs; the raw offset of each amplifier
-    # is sigma_X, or else the three areas and gm_load_X
+    # is sigma_X, or else the three areas and gm_load_X, and its steering
+    # limit is steer_X, or else i_aux_X over the primary gm
     variable needed {
         vsys_m vsys_n q_inj q_mismatch c_replica_m c_replica_n c_overlap v_clock
-        i_leak temp window_low_m window_high_m window_low_n window_high_n vrefa
-        offset_limit
+        i_leak temp window_low_n window_high_n box_half vrefa offset_limit
     }
     variable fourport {R1 R2 R3 G1 G2 G3 G4 G5 Cm Cn Csh fclk beta}
 
-    # the systematic offset taken on top of 6 sigma in the range rule
+    # the systematic offset taken on top of 6 sigma in the range rules
     variable sigmas 6.0
+
+    # rules held in volts, in the order that breaks a tie of margins
+    variable voltage_rules {offset range_m range_n steer_m steer_n}
 }
 
 # ---------------------------------------------------------------------------
@@ -149,7 +155,8 @@ proc bobnul::offset::terms {values {coefficients {}}} {
         lappend terms [list injection_$amplifier \
             [expr {$q_inj * $difference / $alpha}] [expr {$q_inj * $q_mismatch / $hold / $alpha}]]
         lappend terms [list feedthrough_$amplifier \
-            [expr {$c_overlap * $v_clock * $difference / $alpha}] 0.0]
+            [expr {$c_overlap * $v_clock * $difference / $alpha}] \
+            [expr {$c_overlap * $v_clock * $q_mismatch / $hold / $alpha}]]
         lappend terms [list leakage_$amplifier \
             [expr {$i_leak / (2.0 * $fclk * $hold) / $alpha}] 0.0]
         lappend terms [list ktc_$amplifier \
@@ -192,28 +199,107 @@ proc bobnul::offset::residual {terms limit} {
 }
 
 # ---------------------------------------------------------------------------
+# Samples
+# ---------------------------------------------------------------------------
+
+# Park-Miller generator, so that a seed draws the same samples on every
+# host and Tcl version.
+proc bobnul::offset::uniform {stateName} {
+    upvar 1 $stateName state
+    set state [expr {(16807 * $state) % 2147483647}]
+    expr {double($state) / 2147483647.0}
+}
+
+# COUNT samples of the terms, each a dict of name and value, mean plus
+# sigma times a normal draw (Box-Muller). The draws of a sample come in the
+# order of the terms, so a term added at the end leaves the others alone.
+proc bobnul::offset::draw {terms seed count} {
+    variable pi
+    if {![string is integer -strict $seed] || $seed < 1 || $seed > 2147483646} {
+        refuse seed $seed "must be a whole number from 1 to 2147483646"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        refuse samples $count "must be a whole number from 1"
+    }
+    set state $seed
+    set samples {}
+    for {set index 0} {$index < $count} {incr index} {
+        set sample [dict create]
+        foreach term $terms {
+            lassign $term name mean sigma
+            set radius [expr {sqrt(-2.0 * log([uniform state]))}]
+            set normal [expr {$radius * cos(2.0 * $pi * [uniform state])}]
+            dict set sample $name [expr {$mean + $sigma * $normal}]
+        }
+        lappend samples $sample
+    }
+    return $samples
+}
+
+# ---------------------------------------------------------------------------
 # Rules
 # ---------------------------------------------------------------------------
 
+# The hold range of either amplifier: its hold node is driven by the
+# nulling core's output, so it is the box of az_core around VREFA, cut by
+# the window in which az_core holds its gain. Gives the distance from VREFA
+# to the nearer edge, negative when VREFA lies outside the window.
+proc bobnul::offset::hold_range {values} {
+    variable keys
+    check_table $keys $values {window_low_n window_high_n box_half vrefa}
+    dict with values {}
+    if {$window_low_n >= $window_high_n} {
+        refuse window_low_n $window_low_n "not below window_high_n ($window_high_n V)"
+    }
+    dict create low [expr {max($window_low_n, $vrefa - $box_half)}] \
+        high [expr {min($window_high_n, $vrefa + $box_half)}] \
+        distance [expr {min($box_half, $vrefa - $window_low_n, $window_high_n - $vrefa)}]
+}
+
 # alpha (6 sigma + |V_sys|) against the distance from VREFA to the nearer
-# edge of the window, for one amplifier.
+# edge of the hold range. VREFA outside the window, or on its edge, misses.
 proc bobnul::offset::range {values amplifier {coefficients {}}} {
     variable keys
     variable sigmas
-    check_table $keys $values [list vsys_$amplifier window_low_$amplifier window_high_$amplifier vrefa]
+    check_table $keys $values [list vsys_$amplifier]
     set gains [bobnul::fourport::gains $values]
     set alpha [dict get $gains [expr {$amplifier eq "m" ? "alpha_m" : "alpha_n"}]]
     set sigma [dict get [raw_sigma $values $amplifier $coefficients] total]
-    set low  [dict get $values window_low_$amplifier]
-    set high [dict get $values window_high_$amplifier]
-    set vrefa [dict get $values vrefa]
-    if {$low >= $high} {
-        refuse window_low_$amplifier $low "not below window_high_$amplifier ($high V)"
-    }
-    set distance [expr {min($vrefa - $low, $high - $vrefa)}]
+    set distance [dict get [hold_range $values] distance]
     set excursion [expr {$alpha * ($sigmas * $sigma + abs([dict get $values vsys_$amplifier]))}]
     dict create excursion $excursion distance $distance margin [expr {$distance - $excursion}] \
-        pass [expr {$excursion <= $distance}] alpha $alpha sigma $sigma
+        pass [expr {$distance > 0.0 && $excursion <= $distance}] alpha $alpha sigma $sigma
+}
+
+# The auxiliary pair is fully steered at a primary-input offset of about
+# its tail current over the primary gm, or at a measured limit. 6 sigma +
+# |V_sys| must stay within half of it.
+proc bobnul::offset::steering {values amplifier {coefficients {}}} {
+    variable keys
+    variable sigmas
+    set gm [expr {$amplifier eq "m" ? "G1" : "G4"}]
+    set given [dict exists $values steer_$amplifier]
+    set current [dict exists $values i_aux_$amplifier]
+    if {$given && $current} {
+        refuse steer_$amplifier [dict get $values steer_$amplifier] "given with i_aux_$amplifier, give one of the two"
+    }
+    if {$given} {
+        check_table $keys $values [list steer_$amplifier]
+        set limit [dict get $values steer_$amplifier]
+        set source measured
+    } elseif {$current} {
+        check_table $keys $values [list i_aux_$amplifier]
+        bobnul::fourport::check $values [list $gm]
+        set limit [expr {[dict get $values i_aux_$amplifier] / [dict get $values $gm]}]
+        set source "i_aux_$amplifier/$gm"
+    } else {
+        refuse steer_$amplifier "" "missing, and so is i_aux_$amplifier"
+    }
+    check_table $keys $values [list vsys_$amplifier]
+    set sigma [dict get [raw_sigma $values $amplifier $coefficients] total]
+    set needed [expr {$sigmas * $sigma + abs([dict get $values vsys_$amplifier])}]
+    dict create needed $needed limit $limit half [expr {0.5 * $limit}] source $source \
+        margin [expr {0.5 * $limit - $needed}] pass [expr {$needed <= 0.5 * $limit}]
 }
 
 # The phase-2 loop crosses unity near G4/(2 pi alpha_m Cm), which also
@@ -230,32 +316,61 @@ proc bobnul::offset::loop {values} {
         ringing_pass [expr {$crossover <= $gbw / 3.0}] zero_pass [expr {$crossover <= $gbw / 10.0}]
 }
 
+# The rule to name: a missed rule before any met one, and among rules of
+# one kind the least margin in volts, the first of equal margins. The loop
+# rules are in hertz and are named only when missed, ringing first.
+proc bobnul::offset::least {margins passes} {
+    set candidates {}
+    foreach {rule margin} $margins {
+        if {![dict get $passes $rule]} { lappend candidates $rule }
+    }
+    if {$candidates eq ""} { set candidates [dict keys $margins] }
+    set chosen ""
+    foreach rule $candidates {
+        if {$chosen eq "" || [dict get $margins $rule] < [dict get $margins $chosen]} {
+            set chosen $rule
+        }
+    }
+    if {$chosen ne "" && ![dict get $passes $chosen]} { return $chosen }
+    foreach rule {loop_ringing loop_zero} {
+        if {[dict exists $passes $rule] && ![dict get $passes $rule]} { return $rule }
+    }
+    return $chosen
+}
+
 # ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
 
 proc bobnul::offset::predict {values {coefficients {}}} {
+    variable voltage_rules
     set terms [terms $values $coefficients]
     set result [residual $terms [dict get $values offset_limit]]
     dict set result terms $terms
-    dict set result range_m [range $values m $coefficients]
-    dict set result range_n [range $values n $coefficients]
+    foreach amplifier {m n} {
+        dict set result range_$amplifier [range $values $amplifier $coefficients]
+        dict set result steer_$amplifier [steering $values $amplifier $coefficients]
+    }
+    dict set result hold [hold_range $values]
     dict set result loop [loop $values]
 
-    # the rule with the least margin, as a fraction of its limit
-    set rules [list \
-        offset [expr {[dict get $result margin] / [dict get $result limit]}] \
-        range_m [expr {[dict get $result range_m margin] / [dict get $result range_m distance]}] \
-        range_n [expr {[dict get $result range_n margin] / [dict get $result range_n distance]}] \
-        loop_ringing [expr {1.0 - [dict get $result loop crossover] / [dict get $result loop ringing_limit]}] \
-        loop_zero [expr {1.0 - [dict get $result loop crossover] / [dict get $result loop zero_limit]}]]
-    set least ""
-    foreach {rule margin} $rules {
-        if {$least eq "" || $margin < [dict get $rules $least]} { set least $rule }
+    set margins [dict create offset [dict get $result margin]]
+    set passes [dict create offset [expr {[dict get $result margin] >= 0.0}]]
+    foreach rule [lrange $voltage_rules 1 end] {
+        dict set margins $rule [dict get $result $rule margin]
+        dict set passes $rule [dict get $result $rule pass]
     }
-    dict set result rules $rules
-    dict set result binding_rule $least
+    dict set passes loop_ringing [dict get $result loop ringing_pass]
+    dict set passes loop_zero [dict get $result loop zero_pass]
+    dict set result margins $margins
+    dict set result passes $passes
+    dict set result missed [lmap {rule pass} $passes { expr {$pass ? [continue] : $rule} }]
+    dict set result binding_rule [least $margins $passes]
     return $result
+}
+
+proc bobnul::offset::verdict {pass} {
+    expr {$pass ? "met" : "MISSED"}
 }
 
 proc bobnul::offset::report {result} {
@@ -268,22 +383,42 @@ proc bobnul::offset::report {result} {
     }
     lappend lines [format "mean     = %.3f uV" [expr {1e6 * [dict get $result mean]}]]
     lappend lines [format "sigma    = %.3f uV" [expr {1e6 * [dict get $result sigma]}]]
-    lappend lines [format "offset   = %.3f uV  |mean| + 3 sigma, limit %.1f uV, margin %.3f uV" \
+    lappend lines [format "offset   = %.3f uV  |mean| + 3 sigma, limit %.1f uV, margin %.3f uV, %s" \
         [expr {1e6 * [dict get $result figure]}] [expr {1e6 * [dict get $result limit]}] \
-        [expr {1e6 * [dict get $result margin]}]]
+        [expr {1e6 * [dict get $result margin]}] [verdict [dict get $result passes offset]]]
     lappend lines "binds    = [dict get $result binding]  largest share"
+    set hold [dict get $result hold]
+    if {[dict get $hold distance] > 0.0} {
+        lappend lines [format "hold     = %.4f V to %.4f V  box of az_core around VREFA inside its window, %.2f mV from VREFA to the nearer edge" \
+            [dict get $hold low] [dict get $hold high] [expr {1e3 * [dict get $hold distance]}]]
+    } else {
+        lappend lines [format "hold     = none  VREFA lies outside the window of az_core or on its edge, %.2f mV from the nearer edge" \
+            [expr {1e3 * [dict get $hold distance]}]]
+    }
     foreach amplifier {m n} {
         set range [dict get $result range_$amplifier]
-        lappend lines [format "range_%s  = %.2f mV  alpha %.3f x (6 x %.3f mV + |V_sys|), against %.2f mV to the nearer window edge, %s" \
+        lappend lines [format "range_%s  = %.2f mV  alpha %.3f x (6 x %.3f mV + |V_sys|), against %.2f mV, margin %.2f mV, %s" \
             $amplifier [expr {1e3 * [dict get $range excursion]}] [dict get $range alpha] \
             [expr {1e3 * [dict get $range sigma]}] [expr {1e3 * [dict get $range distance]}] \
-            [expr {[dict get $range pass] ? "met" : "MISSED"}]]
+            [expr {1e3 * [dict get $range margin]}] [verdict [dict get $range pass]]]
+    }
+    foreach amplifier {m n} {
+        set steer [dict get $result steer_$amplifier]
+        lappend lines [format "steer_%s  = %.3f mV  6 sigma + |V_sys|, against half of %.3f mV (%s), margin %.3f mV, %s" \
+            $amplifier [expr {1e3 * [dict get $steer needed]}] [expr {1e3 * [dict get $steer limit]}] \
+            [dict get $steer source] [expr {1e3 * [dict get $steer margin]}] [verdict [dict get $steer pass]]]
     }
     set loop [dict get $result loop]
     lappend lines [format "loop     = %.4g Hz  G4/(2 pi alpha_m Cm), against GBW/3 = %.4g Hz (%s) and GBW/10 = %.4g Hz (%s)" \
-        [dict get $loop crossover] [dict get $loop ringing_limit] \
-        [expr {[dict get $loop ringing_pass] ? "met" : "MISSED"}] [dict get $loop zero_limit] \
-        [expr {[dict get $loop zero_pass] ? "met" : "MISSED"}]]
-    lappend lines "rule     = [dict get $result binding_rule]  least margin"
+        [dict get $loop crossover] [dict get $loop ringing_limit] [verdict [dict get $loop ringing_pass]] \
+        [dict get $loop zero_limit] [verdict [dict get $loop zero_pass]]]
+    set missed [dict get $result missed]
+    lappend lines "missed   = [expr {$missed eq "" ? "none" : [join $missed " "]}]"
+    set rule [dict get $result binding_rule]
+    if {[dict exists $result margins $rule]} {
+        lappend lines [format "rule     = %s  least margin, %.4f mV" $rule [expr {1e3 * [dict get $result margins $rule]}]]
+    } else {
+        lappend lines "rule     = $rule  missed loop rule"
+    }
     join $lines \n
 }

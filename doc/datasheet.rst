@@ -161,7 +161,7 @@ The figures were measured with the core bench (``benches/az_core/core.sp``) on t
    ss_cap_bcs, 62.30, 47.46, 5.52, 0.440, 8.83
    ff_cap_wcs, 62.64, 48.48, 5.10, 0.487, 9.18
 
-The supply current includes the 1 µA of IBIAS. The row ``core_aux_gain`` requires A'_on of at least 40 dB at every corner, and the worst corner (ss_hot) has 6.0 dB of margin. α lies between 5.10 and 5.52, inside the range of 4 to 8.
+The supply current includes the 1 µA of IBIAS. The row ``core_aux_gain`` requires A'_on of at least 40 dB at every corner and is met, with 6.0 dB of margin at the worst corner (ss_hot), within the checks that the sign-off makes (section 3). α lies between 5.10 and 5.52, inside the range of 4 to 8.
 
 1.5 Window and box
 ------------------
@@ -209,7 +209,7 @@ In the nulling amplifier OUT and the auxiliary inputs sit anywhere in the hold r
    fs_hot_low_vin_low, 0.620 to 0.820, 0.720, 43.92
    fs_hot_low_vin_high, 0.660 to 0.820, 0.740, 42.17
 
-Every box row is met. The least figure, 41.80 dB, is at ff 85 C 1.14 V with the inputs at 0.62 V, where the window is 0.67 V to 0.82 V. With IBIAS at 0.8 µA and 1.2 µA and the box at the nominal centre, the own rows at ff and fs 85 C 1.14 V with the inputs at 0.62 V hold 40.80 dB and 40.81 dB. The centres run from 0.690 V (ss -40 C 1.14 V) to 0.805 V (ff 85 C 1.26 V), and the VREFA reference of ``ctaz_amp`` must follow them. At 85 C and 1.14 V the top edge of every window is 0.82 V, set by the PMOS side, while the bottom edge moves with the NMOS corner and the input level. The figures of every row at every condition, with the levels at which each least figure occurs, are in ``doc/runs/crossings.rst``.
+Every box row is met, within the checks that the sign-off makes (section 3). The least figure, 41.80 dB, is at ff 85 C 1.14 V with the inputs at 0.62 V, where the window is 0.67 V to 0.82 V. With IBIAS at 0.8 µA and 1.2 µA and the box at the nominal centre, the two own rows ``core_aux_gain_box_ibias_*`` at ff and fs 85 C 1.14 V with the inputs at 0.62 V hold 40.80 dB and 40.81 dB, so all 39 box rows are met. The box rows are centred on the measured window centres, not on a generated VREFA. The earlier VREFA of 0.725 V of the BOBNUL Architecture gave 37.9 dB at ff 85 C 1.14 V on the second version of the cell (BOBNUL Design Review, finding R4-4), a miss of the 40 dB row, and the VREFA reference is listed in ``signoff/pending`` under ``bobnul:unbuilt:vrefa_tolerance``. The centres run from 0.690 V (ss -40 C 1.14 V) to 0.805 V (ff 85 C 1.26 V), and the VREFA reference of ``ctaz_amp`` must follow them. At 85 C and 1.14 V the top edge of every window is 0.82 V, set by the PMOS side, while the bottom edge moves with the NMOS corner and the input level. The figures of every row at every condition, with the levels at which each least figure occurs, are given in Crossings of az_core and main_amp, section 2.
 
 1.6 Offset range
 ----------------
@@ -219,7 +219,7 @@ The raw input offset of the core, from the kit's Pelgrom coefficients (3.9 mV·�
 1.7 Layout
 ----------
 
-The layout has an area of 10048 µm² (``az_core.area_um2``), with 501 fF of extracted wiring capacitance (``az_core.wiring_fF``), in the sign-off of commit 43388a9. The first version was 10581 µm², the second 6391 µm², 7372 µm² with the inputs matched and 10048 µm² with the NMOS cascodes at eight fingers. The primary pair is drawn as two common-centroid rows, ABBA over BAAB, and the auxiliary pair and the PMOS load mirror are each one ABBA row, each with a dummy at both ends, and every other row has end dummies too. The NMOS cascodes are drawn with eight fingers of 4 µm, the PMOS cascodes with four and the load units with two. The tracks under each pair are mirrored, the gate tracks of INP and INN included, and the two follower halves sit at mirrored places beside the primary tail units. The extracted wiring of INP and INN is 68.89 fF and 69.24 fF (0.50 % apart, against 30.09 fF and 48.22 fF before the gate tracks were mirrored), from ``signoff extract signoff/ctaz_amp.toml az_core`` and ``tclsh benches/az_core/net_caps.tcl`` at the layout of commit 43388a9; about 18 fF of each is the coupling between the two inputs. The NMOS devices are inside one closed ptap ring tied to VSS and the PMOS devices inside one closed ntap ring tied to VDD. Metal5 and TopMetal1 are left free for the MIM capacitors of ``ctaz_amp``. DRC and LVS are clean in that sign-off. Its notes say what it left out: antenna rules are not run, density rules run only on cells marked for them, and the extraction is capacitance-only; no row of the cell has mismatch samples.
+The layout has an area of 10048 µm² (``az_core.area_um2``), with 501 fF of extracted wiring capacitance (``az_core.wiring_fF``), in the sign-off of commit 43388a9. The first version was 10581 µm², the second 6391 µm², 7372 µm² with the inputs matched and 10048 µm² with the NMOS cascodes at eight fingers. The primary pair is drawn as two common-centroid rows, ABBA over BAAB, and the auxiliary pair and the PMOS load mirror are each one ABBA row, each with a dummy at both ends, and every other row has end dummies too. The NMOS cascodes are drawn with eight fingers of 4 µm, the PMOS cascodes with four and the load units with two. The tracks under each pair are mirrored, the gate tracks of INP and INN included, and the two follower halves sit at mirrored places beside the primary tail units. The extracted wiring of INP and INN is 68.89 fF and 69.24 fF (0.50 % apart, against 30.09 fF and 48.22 fF before the gate tracks were mirrored), from ``signoff extract signoff/ctaz_amp.toml az_core`` and ``tclsh benches/az_core/net_caps.tcl`` at the layout of commit 43388a9; about 18 fF of each is the coupling between the two inputs. The NMOS devices are inside one closed ptap ring tied to VSS and the PMOS devices inside one closed ntap ring tied to VDD. Metal5 and TopMetal1 are left free for the MIM capacitors of ``ctaz_amp``. DRC and LVS are clean in that sign-off, within the checks that it makes. Antenna rules are not run, density rules are not run on the cell, and the extraction holds capacitance only (section 3).
 
 2. main_amp
 ===========
@@ -370,4 +370,36 @@ The figures were measured with the main bench (``benches/main_amp/main.sp``) on 
    fs_hot_low_vin_low, 85.32, 3.48, 75.5, not held
    fs_hot_low_vin_high, 83.20, 3.51, 75.4, not held
 
-Every own row is met on the schematic at every condition. The gain of at least 80 dB holds with 3.2 dB to spare at fs 85 C 1.14 V with the inputs at 0.62 V (1.4 dB with IBIAS at 1.2 µA, an own row), the swing gain with 3.8 dB at fs 85 C 1.14 V with OUT at 0.35 V, the GBW of at least 2.2 MHz with 1.0 MHz at ss 85 C 1.14 V with the inputs at 0.58 V (0.55 MHz with IBIAS at 0.8 µA, an own row), and the phase margin of at least 60° with 6.7° at fs -40 C 1.14 V. The least swing gain is at the bottom of the output range at every condition. The supply current with OUT at the input level is 31.0 µA to 31.2 µA at tt and at most 31.7 µA at any condition, and at most 33.3 µA with OUT at either end of its range, IBIAS included. The systematic input offset is -0.03 mV at tt. With PD asserted and IBIAS off the supply current is 0.45 nA to 11.4 nA over the five corners and the two crossings of the passives, against the stretch row of 200 nA. The repair that brought the gain at 85 C and 1.14 V above 80 dB, and the hand calculation that agrees with the bench within 4.1 % on the gain at fs 85 C 1.14 V, are in ``doc/runs/main_amp-main.rst``.
+Every own row is met on the schematic at every condition, within the checks that the sign-off makes (section 3). The gain of at least 80 dB holds with 3.2 dB to spare at fs 85 C 1.14 V with the inputs at 0.62 V (1.4 dB with IBIAS at 1.2 µA, an own row), the swing gain with 3.8 dB at fs 85 C 1.14 V with OUT at 0.35 V, the GBW of at least 2.2 MHz with 1.0 MHz at ss 85 C 1.14 V with the inputs at 0.58 V (0.55 MHz with IBIAS at 0.8 µA, an own row), and the phase margin of at least 60° with 6.7° at fs -40 C 1.14 V. The least swing gain is at the bottom of the output range at every condition. The supply current with OUT at the input level is 31.0 µA to 31.2 µA at tt and at most 31.7 µA at any condition, and at most 33.3 µA with OUT at either end of its range, IBIAS included. The systematic input offset is -0.03 mV at tt. With PD asserted and IBIAS off the supply current is 0.45 nA to 11.4 nA over the five corners and the two crossings of the passives, against the stretch row of 200 nA. The repair that brought the gain at 85 C and 1.14 V above 80 dB, and the hand calculation that agrees with the bench within 4.1 % on the gain at fs 85 C 1.14 V, are given in main_amp main bench and hand check, sections 3 and 4.
+
+3. Checks left out
+==================
+
+A row met or a layout called clean in this datasheet is met or clean only within the checks that signoff makes. The signoff command names what it leaves out in the notes of its report, and its manual (``signoff help drawn``) gives the drawn checks as not checking "antennas, voltages across devices, gates that float in the schematic too, and cells that are not listed". The notes that bear on the two cells are given in the following table, as printed by ``signoff run signoff/ctaz_amp.toml --only drc,lvs,pex,spec -v`` at commit e7a8ca8, whose cells, benches and rows are those of commit 43388a9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - note
+     - what is left out
+   * - drc
+     - antenna rules are not run
+     - the antenna rules of the kit on ``az_core``
+   * - drc
+     - density rules run only on cells with density = true
+     - density and fill on ``az_core``, which is not marked as a finished tile
+   * - pex
+     - wire resistance is extracted only where parasitics = "rc"
+     - wire resistance, because ``az_core`` is extracted with capacitance only (500.6 fF and 0 resistors of wiring), so the rows after extraction see no wire resistance
+   * - spec
+     - mismatch was not simulated
+     - mismatch, because no own row of either cell has mismatch samples, and every figure is that of the nominal devices at its corner
+   * - drc, lvs, pex
+     - not laid out, so not checked: main_amp, ctaz_amp
+     - every layout check of ``main_amp``, whose rows are held on the schematic only
+   * - spec
+     - cells that no bench measured: ctaz_amp
+     - the block, which is not built yet
+
+The whole run, the same command without ``--only`` and ``-v`` at the same commit, ends with ``SIGNOFF OPEN``, because the rows of ``ctaz_amp`` and those of ``main_amp`` after extraction are listed in ``signoff/pending``, so no cell is signed off.

@@ -27,8 +27,8 @@ set model1 [dict get [bobnul::tables::table1 $root/tests/fixtures/finvers_table1
 set quiet [dict merge $model1 {
     Cm 1e-6 Cn 1e-6 sigma_m 1.5e-3 sigma_n 1.5e-3 vsys_m 0.0 vsys_n 0.0
     q_inj 0.0 q_mismatch 0.0 c_replica_m 1e-6 c_replica_n 1e-6 c_overlap 0.0
-    v_clock 0.0 i_leak 0.0 temp 300.0 window_low_m 0.6 window_high_m 0.9
-    window_low_n 0.6 window_high_n 0.9 vrefa 0.75 offset_limit 150e-6
+    v_clock 0.0 i_leak 0.0 temp 300.0 window_low_n 0.6 window_high_n 0.9
+    box_half 0.15 vrefa 0.75 i_aux_m 1e-3 i_aux_n 1e-3 offset_limit 150e-6
 }]
 
 proc term {terms name} {
@@ -72,6 +72,7 @@ test offset-systematic {systematic offset of the main amplifier} -body {
 #   injection    0.1 fC x (1/5 pF - 1/5.005 pF)/5        = 3.996 nV
 #   its sigma    0.1 fC x 0.1 / 5 pF / 5                  = 0.4 uV
 #   feedthrough  0.2 fF x 1.2 V x (1/5 pF - 1/5.005 pF)/5 = 9.590 nV
+#   its sigma    0.2 fF x 1.2 V x 0.1 / 5 pF / 5          = 0.96 uV
 #   leakage      0.2 pA / (2 x 20 kHz x 5 pF) / 5         = 0.2 uV
 #   kT/C         sqrt(kT (1/5 pF + 1/5.005 pF)) / 5       = 8.139 uV
 set held [dict merge $quiet {
@@ -82,7 +83,7 @@ set held [dict merge $quiet {
 
 foreach {name mean sigma} {
     injection_m    3.996e-9  0.4e-6
-    feedthrough_m  9.590e-9  0.0
+    feedthrough_m  9.590e-9  0.96e-6
     leakage_m      0.2e-6    0.0
     ktc_m          0.0       8.139e-6
     injection_n    3.996e-9  0.4e-6
@@ -134,23 +135,97 @@ test offset-kit-library-garbled {a coefficient that is not a number} -body {
 # alpha 5 x (6 x 1.5 mV + 3 mV) = 60 mV against 60.01 mV and 59.99 mV
 foreach {name low pass} {inside 0.68999 1 past 0.69001 0} {
     test offset-range-$name "the range rule just $name its limit" -body {
-        set values [dict merge $quiet {G2 100e-6 vsys_m 3e-3 vrefa 0.75 window_high_m 0.9}]
-        dict set values window_low_m $low
+        set values [dict merge $quiet {G2 100e-6 vsys_m 3e-3 vrefa 0.75 window_high_n 0.9}]
+        dict set values window_low_n $low
         dict get [bobnul::offset::range $values m $kit] pass
     } -result $pass
 }
 
+# Values exact in binary: alpha 2 x (6 x 2^-8 V + 2^-7 V) = 2^-4 V against
+# VREFA 0.75 V less the window edge 0.6875 V, which is 2^-4 V as well.
+foreach {name low pass} {equal 0.6875 1 past 0.6875000000000001 0} {
+    test offset-range-exact-$name "the range rule at exact equality and just past it ($name)" -body {
+        set values [dict merge $quiet {G2 250e-6 sigma_m 0.00390625 vsys_m 0.0078125
+            vrefa 0.75 window_high_n 0.9}]
+        dict set values window_low_n $low
+        set range [bobnul::offset::range $values m $kit]
+        list [dict get $range excursion] [dict get $range pass]
+    } -result [list 0.0625 $pass]
+}
+
+# The box of 60 mV binds inside a window of 150 mV either side.
+test offset-range-box {the hold range is the box of az_core inside its window} -body {
+    set values [dict merge $quiet {box_half 0.06 vrefa 0.75 window_low_n 0.6 window_high_n 0.9}]
+    set hold [bobnul::offset::hold_range $values]
+    lmap key {low high distance} { format %.3f [dict get $hold $key] }
+} -result {0.690 0.810 0.060}
+
 test offset-range-nearer-edge {the nearer window edge counts, on either side} -body {
     set values [dict merge $quiet {G2 100e-6 vsys_m 3e-3 vrefa 0.75}]
-    set below [dict merge $values {window_low_m 0.70 window_high_m 0.90}]
-    set above [dict merge $values {window_low_m 0.60 window_high_m 0.80}]
+    set below [dict merge $values {window_low_n 0.70 window_high_n 0.90}]
+    set above [dict merge $values {window_low_n 0.60 window_high_n 0.80}]
     list [format %.3f [dict get [bobnul::offset::range $below m $kit] distance]] \
          [format %.3f [dict get [bobnul::offset::range $above m $kit] distance]]
 } -result {0.050 0.050}
 
+test offset-range-main-box {the main amplifier is held to the same box as the nulling one} -body {
+    set values [dict merge $quiet {G2 100e-6 vsys_m 3e-3 box_half 0.059 vrefa 0.75}]
+    list [dict get [bobnul::offset::range $values m $kit] pass] \
+         [format %.3f [dict get [bobnul::offset::range $values m $kit] distance]]
+} -result {0 0.059}
+
+# VREFA on the window edge leaves no room, and outside it the distance is
+# negative; both miss, however small the excursion.
+foreach {name vrefa} {edge 0.9 outside 0.95} {
+    test offset-range-vrefa-$name "VREFA $name the window is a missed rule" -body {
+        set values [dict merge $quiet {sigma_m 1e-6 sigma_n 1e-6 vrefa 0}]
+        dict set values vrefa $vrefa
+        list [dict get [bobnul::offset::range $values m $kit] pass] \
+             [dict get [bobnul::offset::range $values n $kit] pass]
+    } -result {0 0}
+}
+
 test offset-range-window-garbled {a window whose low edge is not below its high edge} -body {
-    bobnul::offset::range [dict merge $quiet {window_low_m 0.9 window_high_m 0.6}] m $kit
-} -returnCodes error -result {bobnul: window_low_m = '0.9': not below window_high_m (0.6 V)}
+    bobnul::offset::range [dict merge $quiet {window_low_n 0.9 window_high_n 0.6}] m $kit
+} -returnCodes error -result {bobnul: window_low_n = '0.9': not below window_high_n (0.6 V)}
+
+# ---------------------------------------------------------------------------
+# Steering rule
+# ---------------------------------------------------------------------------
+
+# 6 x 2^-8 V + 2^-7 V = 2^-5 V against half of a limit of 2^-4 V
+foreach {name limit pass} {equal 0.0625 1 past 0.06249999999999999 0} {
+    test offset-steer-exact-$name "the steering rule at exact equality and just past it ($name)" -body {
+        set values [dict merge [dict remove $quiet i_aux_m] {sigma_m 0.00390625 vsys_m -0.0078125}]
+        dict set values steer_m $limit
+        set steer [bobnul::offset::steering $values m $kit]
+        list [dict get $steer needed] [dict get $steer pass] [dict get $steer source]
+    } -result [list 0.03125 $pass measured]
+}
+
+# 2.4 uA over G1 = 85 uS is 28.24 mV, half 14.12 mV, against 6 x 1.5 mV +
+# 3 mV = 12 mV; the nulling amplifier takes G4, 1.2 uA / 24.3 uS = 49.38 mV.
+test offset-steer-current {the limit from the auxiliary tail over the primary gm} -body {
+    set values [dict merge $quiet {G1 85e-6 G4 24.3e-6 vsys_m 3e-3 i_aux_m 2.4e-6 i_aux_n 1.2e-6}]
+    set main [bobnul::offset::steering $values m $kit]
+    set nulling [bobnul::offset::steering $values n $kit]
+    list [format %.3f [expr {1e3 * [dict get $main limit]}]] [format %.3f [expr {1e3 * [dict get $main margin]}]] \
+         [dict get $main source] [format %.3f [expr {1e3 * [dict get $nulling limit]}]] [dict get $nulling source]
+} -result {28.235 2.118 i_aux_m/G1 49.383 i_aux_n/G4}
+
+# 1.2 uA over G1 = 85 uS is 14.12 mV, half 7.06 mV, against 12 mV.
+test offset-steer-past {a main tail halved misses the steering rule} -body {
+    set values [dict merge $quiet {G1 85e-6 vsys_m 3e-3 i_aux_m 1.2e-6}]
+    dict get [bobnul::offset::steering $values m $kit] pass
+} -result 0
+
+test offset-steer-both {a measured limit and a tail current together} -body {
+    bobnul::offset::steering [dict merge $quiet {steer_m 0.02}] m $kit
+} -returnCodes error -result {bobnul: steer_m = '0.02': given with i_aux_m, give one of the two}
+
+test offset-steer-none {neither a measured limit nor a tail current} -body {
+    bobnul::offset::steering [dict remove $quiet i_aux_n] n $kit
+} -returnCodes error -result {bobnul: steer_n = '': missing, and so is i_aux_n}
 
 # ---------------------------------------------------------------------------
 # Phase-2 loop
@@ -193,11 +268,200 @@ test offset-limit-edges {the margin changes sign at the limit} -body {
          [expr {[dict get [bobnul::offset::residual {{a 0.0 50.01e-6}} 150e-6] margin] > 0}]
 } -result {1 0}
 
+# Equal shares: the first term of the list binds, in both orders.
+test offset-binding-tie {a tie for the binding term goes to the first} -body {
+    list [dict get [bobnul::offset::residual {{a 10e-6 0.0} {b 10e-6 0.0}} 150e-6] binding] \
+         [dict get [bobnul::offset::residual {{b 10e-6 0.0} {a 10e-6 0.0}} 150e-6] binding]
+} -result {a b}
+
+# 2^-13 V of mean against a limit of 2^-13 V, then one part in 1e12 past
+foreach {name mean pass} {equal 1.220703125e-4 1 past 1.2207031250012e-4 0} {
+    test offset-limit-exact-$name "the offset rule at exact equality and just past it ($name)" -body {
+        set result [bobnul::offset::residual [list [list a $mean 0.0]] 1.220703125e-4]
+        expr {[dict get $result margin] >= 0.0}
+    } -result $pass
+}
+
+# ---------------------------------------------------------------------------
+# Least-margin rule
+# ---------------------------------------------------------------------------
+
+foreach {name margins passes result} {
+    met-order    {range_m 0.002 range_n 0.001}   {range_m 1 range_n 1}  range_n
+    met-reverse  {range_n 0.001 range_m 0.002}   {range_m 1 range_n 1}  range_n
+    missed-first {offset 0.0001 steer_m -0.003 range_m -0.004} {offset 1 steer_m 0 range_m 0} range_m
+    missed-rev   {range_m -0.004 steer_m -0.003 offset 0.0001} {offset 1 steer_m 0 range_m 0} range_m
+    missed-small {offset 0.00005 steer_m -0.00001} {offset 1 steer_m 0}  steer_m
+    tie          {range_m 0.001 range_n 0.001}   {range_m 1 range_n 1}  range_m
+    tie-reverse  {range_n 0.001 range_m 0.001}   {range_m 1 range_n 1}  range_n
+    loop-only    {offset 0.0001 range_m 0.001}   {offset 1 range_m 1 loop_ringing 1 loop_zero 0} loop_zero
+    loop-ringing {offset 0.0001}                 {offset 1 loop_ringing 0 loop_zero 0} loop_ringing
+    volt-first   {offset 0.0001 range_m -0.001}  {offset 1 range_m 0 loop_ringing 0 loop_zero 0} range_m
+} {
+    test offset-least-$name "the rule named first: $name" -body {
+        bobnul::offset::least $margins $passes
+    } -result $result
+}
+
 test offset-binding-rule {the rule with the least margin is named} -body {
     set values [dict merge $quiet {G2 100e-6 G5 100e-6 R3 1e6 vsys_m 3e-3
-        window_low_m 0.69 window_high_m 0.9}]
+        window_low_n 0.69 window_high_n 0.9}]
     dict get [bobnul::offset::predict $values $kit] binding_rule
 } -result range_m
+
+# A 2 pF Cm against model 1 puts the crossover of 500 uS/(2 pi 100 x 2 pF)
+# = 398 kHz above GBW/3 = 265 kHz and GBW/10 = 79.6 kHz, while raw sigmas
+# of 10 uV keep the range rules met; ringing is named before the zero.
+test offset-binding-loop {a missed loop rule is named over met rules in volts} -body {
+    set values [dict merge $quiet {Cm 2e-12 sigma_m 10e-6 sigma_n 10e-6}]
+    set result [bobnul::offset::predict $values $kit]
+    list [dict get $result binding_rule] [dict get $result missed]
+} -result {loop_ringing {loop_ringing loop_zero}}
+
+# ---------------------------------------------------------------------------
+# Hand cases
+# ---------------------------------------------------------------------------
+
+# alpha_m = 100/25 = 4, alpha_n = 30/6 = 5, A'on = 6 uS x 50 Mohm = 300,
+# sigma_m = 1.2 mV, sigma_n = 0.9 mV, V_sys,m = +2 mV, V_sys,n = -0.6 mV:
+#   main    mean 2 mV x 0.8/300 = 5.3333 uV, sigma 1.2 mV x 0.8/300 = 3.2 uV
+#   nulling mean -0.6 mV/300 = -2.0 uV, sigma 0.9 mV/300 = 3.0 uV
+#   mean 3.3333 uV, sigma sqrt(3.2^2 + 3.0^2) = 4.3863 uV,
+#   |mean| + 3 sigma = 16.492 uV
+# With alpha_m and alpha_n swapped it would be 23.83 uV, and with the sign
+# of V_sys,n lost 30.49 uV.
+set unequal [dict merge $quiet {G1 100e-6 G2 25e-6 G4 30e-6 G5 6e-6 R3 50e6
+    Csh 1e-10 sigma_m 1.2e-3 sigma_n 0.9e-3 vsys_m 2e-3 vsys_n -0.6e-3}]
+
+test offset-hand-unequal {unequal alpha and raw sigma, systematic offsets of opposite sign} -body {
+    set terms [lrange [bobnul::offset::terms $unequal $kit] 0 1]
+    set result [bobnul::offset::residual $terms 150e-6]
+    concat [lmap entry $terms { lmap value [lrange $entry 1 2] { format %.4f [expr {1e6 * $value}] } }] \
+        [lmap key {mean sigma figure} { format %.4f [expr {1e6 * [dict get $result $key]}] }]
+} -result {{5.3333 3.2000} {-2.0000 3.0000} 3.3333 4.3863 16.4924}
+
+# Cm = 4 pF against 4.004 pF, Cn = 8 pF against 8.016 pF, alpha_m = 4,
+# alpha_n = 5, q = 0.2 fC with 5 % mismatch, 0.5 fF of overlap at 1.2 V,
+# 1 pA at 50 kHz, 300 K:
+#   injection_m   0.2 fC x (1/4 pF - 1/4.004 pF)/4 = 12.488 nV, sigma 0.2 fC x 0.05/4 pF/4 = 0.625 uV
+#   injection_n   0.2 fC x (1/8 pF - 1/8.016 pF)/5 = 9.980 nV,  sigma 0.2 fC x 0.05/8 pF/5 = 0.25 uV
+#   feedthrough_m 0.6 fC x (1/4 pF - 1/4.004 pF)/4 = 37.463 nV, sigma 0.6 fC x 0.05/4 pF/4 = 1.875 uV
+#   feedthrough_n 0.6 fC x (1/8 pF - 1/8.016 pF)/5 = 29.940 nV, sigma 0.6 fC x 0.05/8 pF/5 = 0.75 uV
+#   leakage_m     1 pA/(2 x 50 kHz x 4 pF)/4 = 0.625 uV
+#   leakage_n     1 pA/(2 x 50 kHz x 8 pF)/5 = 0.25 uV
+#   ktc_m         sqrt(kT (1/4 pF + 1/4.004 pF))/4 = 11.374 uV
+#   ktc_n         sqrt(kT (1/8 pF + 1/8.016 pF))/5 = 6.4326 uV
+set unequal_hold [dict merge $unequal {
+    Cm 4e-12 Cn 8e-12 c_replica_m 4.004e-12 c_replica_n 8.016e-12 fclk 50e3
+    q_inj 0.2e-15 q_mismatch 0.05 c_overlap 0.5e-15 v_clock 1.2 i_leak 1e-12 temp 300.0
+}]
+
+foreach {name mean sigma} {
+    injection_m    12.488e-9  0.625e-6
+    injection_n    9.980e-9   0.25e-6
+    feedthrough_m  37.463e-9  1.875e-6
+    feedthrough_n  29.940e-9  0.75e-6
+    leakage_m      0.625e-6   0.0
+    leakage_n      0.25e-6    0.0
+    ktc_m          0.0        11.374e-6
+    ktc_n          0.0        6.4326e-6
+} {
+    test offset-hand-hold-$name "$name with unequal hold capacitors and alpha, by hand" -body {
+        lassign [term [bobnul::offset::terms $unequal_hold $kit] $name] got_mean got_sigma
+        list [expr {$mean == 0 ? $got_mean == 0 : [near $got_mean $mean 1e-4]}] \
+             [expr {$sigma == 0 ? $got_sigma == 0 : [near $got_sigma $sigma 1e-4]}]
+    } -result {1 1}
+}
+
+# ---------------------------------------------------------------------------
+# Samples
+# ---------------------------------------------------------------------------
+
+test offset-draw-repeat {one seed draws the same samples} -body {
+    set terms {{a 1e-6 2e-6} {b -3e-6 0.5e-6}}
+    expr {[bobnul::offset::draw $terms 7 5] eq [bobnul::offset::draw $terms 7 5]
+        && [bobnul::offset::draw $terms 7 5] ne [bobnul::offset::draw $terms 8 5]}
+} -result 1
+
+# 4000 draws of a term of mean 1 and sigma 2: the sample mean within 4
+# standard errors (0.13) and the sample sigma within 5 %.
+test offset-draw-moments {draws follow the mean and sigma of their term} -body {
+    set sum 0.0
+    set squares 0.0
+    foreach sample [bobnul::offset::draw {{a 1.0 2.0}} 1 4000] {
+        set value [dict get $sample a]
+        set sum [expr {$sum + $value}]
+        set squares [expr {$squares + $value * $value}]
+    }
+    set mean [expr {$sum / 4000}]
+    set sigma [expr {sqrt($squares / 4000 - $mean * $mean)}]
+    list [expr {abs($mean - 1.0) < 0.13}] [expr {abs($sigma - 2.0) < 0.1}]
+} -result {1 1}
+
+foreach {name seed count message} {
+    seed-zero   0    5  {bobnul: seed = '0': must be a whole number from 1 to 2147483646}
+    seed-text   1.5  5  {bobnul: seed = '1.5': must be a whole number from 1 to 2147483646}
+    count-zero  1    0  {bobnul: samples = '0': must be a whole number from 1}
+} {
+    test offset-draw-$name "a draw refuses $name" -body {
+        bobnul::offset::draw {{a 1.0 2.0}} $seed $count
+    } -returnCodes error -result $message
+}
+
+# ---------------------------------------------------------------------------
+# Report lines
+# ---------------------------------------------------------------------------
+
+# A printed figure agrees with a value to half a unit of its last digit.
+proc printed {text value} {
+    if {![regexp {^(-?\d+)(?:\.(\d+))?(?:e([-+]\d+))?$} $text -> whole fraction exponent]} {
+        return 0
+    }
+    set exponent [expr {$exponent eq "" ? 0 : [scan $exponent %d]}]
+    set unit [expr {10.0 ** ($exponent - [string length $fraction])}]
+    expr {abs($text - $value) <= 0.5 * $unit * (1.0 + 1e-9)}
+}
+
+# Every figure of the report against the result it was printed from, so
+# that no unit factor can go missing from a line.
+test offset-report-units {each printed figure carries its unit factor} -body {
+    set result [bobnul::offset::predict $unequal_hold $kit]
+    set text [bobnul::offset::report $result]
+    set checks {}
+    foreach term [dict get $result terms] {
+        lassign $term name mean sigma
+        regexp -line "^$name\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\$" $text -> a b c
+        lappend checks [printed $a [expr {1e6 * $mean}]] [printed $b [expr {1e6 * $sigma}]]
+    }
+    regexp -line {^offset   = (\S+) uV  \|mean\| \+ 3 sigma, limit (\S+) uV, margin (\S+) uV} $text -> figure limit margin
+    lappend checks [printed $figure [expr {1e6 * [dict get $result figure]}]] \
+        [printed $limit 150.0] [printed $margin [expr {1e6 * [dict get $result margin]}]]
+    regexp -line {^mean     = (\S+) uV} $text -> mean
+    regexp -line {^sigma    = (\S+) uV} $text -> sigma
+    lappend checks [printed $mean [expr {1e6 * [dict get $result mean]}]] [printed $sigma [expr {1e6 * [dict get $result sigma]}]]
+    regexp -line {^hold     = (\S+) V to (\S+) V .*, (\S+) mV from VREFA} $text -> low high distance
+    lappend checks [printed $low [dict get $result hold low]] [printed $high [dict get $result hold high]] \
+        [printed $distance [expr {1e3 * [dict get $result hold distance]}]]
+    foreach amplifier {m n} {
+        regexp -line "^range_$amplifier  = (\\S+) mV  alpha (\\S+) x \\(6 x (\\S+) mV .* against (\\S+) mV, margin (\\S+) mV" \
+            $text -> excursion alpha sigma distance margin
+        set range [dict get $result range_$amplifier]
+        lappend checks [printed $excursion [expr {1e3 * [dict get $range excursion]}]] [printed $alpha [dict get $range alpha]] \
+            [printed $sigma [expr {1e3 * [dict get $range sigma]}]] [printed $distance [expr {1e3 * [dict get $range distance]}]] \
+            [printed $margin [expr {1e3 * [dict get $range margin]}]]
+        regexp -line "^steer_$amplifier  = (\\S+) mV .* half of (\\S+) mV .* margin (\\S+) mV" $text -> needed limit margin
+        set steer [dict get $result steer_$amplifier]
+        lappend checks [printed $needed [expr {1e3 * [dict get $steer needed]}]] \
+            [printed $limit [expr {1e3 * [dict get $steer limit]}]] [printed $margin [expr {1e3 * [dict get $steer margin]}]]
+    }
+    regexp -line {^loop     = (\S+) Hz .* GBW/3 = (\S+) Hz .* GBW/10 = (\S+) Hz} $text -> crossover ringing zero
+    lappend checks [printed $crossover [dict get $result loop crossover]] \
+        [printed $ringing [dict get $result loop ringing_limit]] [printed $zero [dict get $result loop zero_limit]]
+    regexp -line {^rule     = (\S+)  least margin, (\S+) mV$} $text -> rule margin
+    lappend checks [expr {$rule eq [dict get $result binding_rule]}] \
+        [printed $margin [expr {1e3 * [dict get $result margins $rule]}]]
+    list [llength $checks] [lsort -unique $checks]
+} -result {49 1}
 
 # ---------------------------------------------------------------------------
 # Command line
@@ -207,9 +471,10 @@ set baseline [file join $root doc examples baseline.txt]
 
 test offset-command-baseline {predict offset on the baseline example} -body {
     lassign [bobnul_run $scratch predict offset $baseline] code output error
-    list $code [regexp -line {^offset   = 53\.5\d\d uV  \|mean\| \+ 3 sigma, limit 150\.0 uV} $output] \
-         [regexp -line {^binds    = main_raw  largest share$} $output] $error
-} -result {0 1 1 {}}
+    list $code [regexp -line {^offset   = 53\.740 uV  \|mean\| \+ 3 sigma, limit 150\.0 uV} $output] \
+         [regexp -line {^binds    = main_raw  largest share$} $output] \
+         [regexp -line {^missed   = none$} $output] $error
+} -result {0 1 1 1 {}}
 
 proc baseline_with {name key text} {
     set handle [open $::baseline]
@@ -234,9 +499,25 @@ foreach {name key text message} {
     } -result [list 1 {} "bobnul: $key = '$text': $message"]
 }
 
+# VREFA of 0.9 V lies 80 mV above the window of az_core, so both range
+# rules miss and the main one, 140 mV short, is named.
+test offset-command-vrefa-outside {VREFA outside the window names a missed range rule} -body {
+    lassign [bobnul_run $scratch predict offset [baseline_with vrefa09 vrefa 0.9V]] code output error
+    list $code [regexp -line {^rule     = range_m  least margin, -140\.0000 mV$} $output] \
+         [regexp -line {^missed   = range_m range_n$} $output] $error
+} -result {3 1 1 {}}
+
 test offset-command-model {a model other than offset or startup} -body {
     bobnul_run $scratch predict noise $baseline
 } -result {1 {} {bobnul: model = 'noise': must be offset or startup}}
+
+test offset-command-no-model {predict without a model names both} -body {
+    bobnul_run $scratch predict
+} -result {1 {} {bobnul: model = '': missing, must be offset or startup}}
+
+test offset-command-old-window {the main window is no key of its own} -body {
+    bobnul_run $scratch predict offset [baseline_with oldwindow window_low_m 0.68V]
+} -result {1 {} {bobnul: window_low_m = '0.68V': unknown key}}
 
 test offset-command-missing-key {a file without vrefa} -body {
     set handle [open $baseline]

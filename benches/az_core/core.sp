@@ -1,4 +1,7 @@
+* az_core core bench
+* ---------------------------------------------------------------------------
 * core.sp  az_core primary and auxiliary gain
+* ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
 * Levels

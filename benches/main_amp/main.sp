@@ -1,4 +1,7 @@
+* main_amp main bench
+* ---------------------------------------------------------------------------
 * main.sp  main_amp open-loop gain, unity-gain frequency and phase margin
+* ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
 * Levels

@@ -1,4 +1,7 @@
+* main_amp power-down bench
+* ---------------------------------------------------------------------------
 * pd.sp  main_amp supply current with power-down asserted
+* ---------------------------------------------------------------------------
 
 * IBIAS is left open, as the chip's bias reference is off with PD.
 Vdd   vdd  0    {vdd}

@@ -373,7 +373,9 @@ The hold node moves by at most 50 mV from VREFA, inside the 60 mV half-width of 
 8. First version
 ================
 
-The first version drew the auxiliary drains at XL and XR and biased VBN one diode above the auxiliary tail. Its bench tied OUT to AUXN, and its row ``core_aux_gain_ff_hot_hold`` (ff 85 C 1.14 V, OUT and the auxiliary inputs from 0.64 V to 0.76 V) gave 33.31 dB at 0.64 V and stood in ``signoff/pending``. Two attempts on that row were made on patched copies at commit dce6443 with ``signoff sim signoff/ctaz_amp.toml core --schematic --corner ff_cold --at temp=85 --at vdd=1.14 --at vaux=0.64,0.74``. They are given in the following table.
+The first version of ``az_core`` drew the drains of the auxiliary pair at the NMOS cascode sources XL and XR and biased VBN one diode above the auxiliary tail. Its core bench tied OUT to AUXN, and its own row ``core_aux_gain_ff_hot_hold`` held A'_on at ff 85 C 1.14 V with OUT and the auxiliary inputs over the hold range of 0.64 V to 0.76 V. The row missed with 33.31 dB at 0.64 V and was listed in ``signoff/pending``.
+
+Two sizing attempts on that row were run on patched copies of commit dce6443 with ``signoff sim signoff/ctaz_amp.toml core --schematic --corner ff_cold --at temp=85 --at vdd=1.14 --at vaux=0.64,0.74``. A'_on of the first version and of each attempt at the two levels is given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +397,9 @@ The first version drew the auxiliary drains at XL and XR and biased VBN one diod
      - 33.25 dB
      - 40.83 dB
 
-Neither widened the window, because the auxiliary pair needed XR above its input level less one threshold while the cascode needed XR below OUT less its saturation voltage. The third change, the auxiliary drains at PL and PR with the replica bias of section 2, mends it: the same crossing now has a window of 0.67 V to 0.82 V and its box row holds 41.12 dB, so that row is no longer listed.
+Neither attempt widened the window. The auxiliary pair needed XR above its input level less one threshold, while the cascode needed XR below OUT less its saturation voltage. The second version (auxiliary drains at PL and PR with the replica bias of section 2) had a window of 0.67 V to 0.82 V at the same crossing in the window search on the schematic at commit 026c315, and its box row held 41.12 dB on the extracted netlist in the sign-off of commit b0c7fa2 (section 5). ``core_aux_gain_ff_hot_hold`` was replaced by that box row and is no longer listed.
+
+The attempts were run on the schematic only, at two levels of the hold range (0.64 V and 0.74 V) and at ff 85 C 1.14 V only.
 
 9. Run times
 ============

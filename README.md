@@ -11,7 +11,7 @@ Each installs the Debian packages it needs when they are missing (Tcl for the fi
 
 BOBNUL (Bias Offset and Bandwidth for NULling) is a Tcl sizing tool for continuous-time auto-zeroed (CTAZ) amplifiers. It is built to encode how the nulling loop, the hold capacitors and the clock set residual offset, noise shape and start-up time, which a time-invariant sizing flow cannot see. Its predictions will be held against blocks drawn on IHP SG13G2 at 1.2 V with `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim`, simulated in ngspice 45 before and after extraction.
 
-The first block is `ctaz_amp`, a CTAZ output amplifier for an image-sensor readout chain, built after the amplifier of Fig. 1 of the Finvers paper (Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier). Both of its amplifiers use one four-port topology: an NMOS primary pair under telescopic NMOS cascodes, a wide-swing PMOS cascode mirror with a single-ended output, and an NMOS auxiliary pair whose drains join the sources of the PMOS cascodes. The long-channel `az_core` is the input stage of the nulling amplifier, and the main amplifier will use a short-channel core of the same topology inside `main_amp`. `az_core` is drawn, run through sign-off and characterised on its own first, because every offset figure of the project rests on its gain ratio α = A_on/A'_on. The main amplifier `main_amp` follows as a cell of its own. Their datasheet is `doc/datasheet.rst`.
+The first block is `ctaz_amp`, a CTAZ output amplifier for an image-sensor readout chain, built after the amplifier of Fig. 1 of the Finvers paper (Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier). Both of its amplifiers use one four-port topology: an NMOS primary pair under telescopic NMOS cascodes, a wide-swing PMOS cascode mirror with a single-ended output, and an NMOS auxiliary pair whose drains join the sources of the PMOS cascodes. The long-channel `az_core` is the input stage of the nulling amplifier, and the main amplifier will use a short-channel core of the same topology inside `main_amp`. `az_core` is drawn, run through sign-off and characterised on its own first, because every offset figure of the project rests on its gain ratio α = A_on/A'_on. The main amplifier `main_amp` follows as a cell of its own. Their datasheet is the BOBNUL datasheet (`doc/datasheet.rst`).
 
 ## 1. What BOBNUL does today
 
@@ -27,11 +27,11 @@ The BOBNUL command is `bin/bobnul`, run from the repository root. Today it repro
 | `bin/bobnul predict startup FILE` | start-up error from the release of power-down, at the worst release phase |
 | `bin/bobnul help`, `bin/bobnul --help` | usage, with the unit and default of every option |
 
-For example, `bin/bobnul noise 1 --freq 0.1,1,10` prints the output noise PSD of model 1 at three frequencies. The manual is `doc/bobnul.rst`.
+For example, `bin/bobnul noise 1 --freq 0.1,1,10` prints the output noise PSD of model 1 at three frequencies. The manual is the BOBNUL manual (`doc/bobnul.rst`).
 
 ## 2. Not built yet
 
-The sizing, the noise prediction and the parameters measured on an extracted netlist are not built yet. They are given in the following table, and each is listed in `signoff/pending` under its `bobnul:unbuilt` key. Of the blocks, `az_core` is drawn and meets its own rows after extraction at every corner and crossing, `main_amp` is built and meets its rows on the schematic while its layout is not drawn yet, and `ctaz_amp` is not built yet, so the sign-off as a whole stays open (`SIGNOFF OPEN`).
+The sizing, the noise prediction and the parameters measured on an extracted netlist are not built yet. They are given in the following table, and each is listed in `signoff/pending` under its `bobnul:unbuilt` key. The state of the cells is given in section 4.
 
 | command or part | purpose | state |
 |---|---|---|
@@ -59,7 +59,15 @@ A failing case listed in `signoff/pending` under `bobnul:miss:NAME` is reported 
 
 ## 4. Sign-off
 
-The project needs the `signoff` command, which judges what the project has built: the kit's DRC and LVS, Magic extraction and the benches of `benches/` on the extracted netlists over the corners of the specification. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of unmet figures and unbuilt parts of the plan. The specification's limits are the locked file `signoff/ctaz_amp.limits.toml`, which is copied from the project's lock and never edited here.
+The project needs the `signoff` command, which judges what the project has built: the kit's DRC and LVS, Magic extraction and the benches of `benches/` on the extracted netlists over the corners of the specification. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of unmet figures and unbuilt parts of the design. The specification's limits are the locked file `signoff/ctaz_amp.limits.toml`, which is copied from the project's lock and never edited here.
+
+No cell is signed off. The state of each cell in the sign-off of commit 43388a9 (one `signoff run signoff/ctaz_amp.toml` by `bash .ci/run` in a clean clone, reported in Crossings of az_core and main_amp, sections 1 to 3, and the BOBNUL datasheet, section 1.4) is given in the following table. The sign-off as a whole is `SIGNOFF OPEN`, because everything that fails in it is listed in `signoff/pending`. What signoff leaves out even where a row is met (antenna rules, density rules on unfinished cells, wire resistance under a capacitance-only extraction, mismatch) is listed in the BOBNUL datasheet, section 3.
+
+| cell | built | own rows in the sign-off | listed in `signoff/pending` |
+|---|---|---|---|
+| `az_core` | netlist and layout | 42 own rows exist, five in `signoff/ctaz_amp.toml` (`core_aux_gain`, the two IBIAS box rows and the stretch rows `core_gain` and `core_alpha`, which are only printed) and 37 box rows in `signoff/ctaz_amp.rows.toml`. All 40 binding rows are met after extraction, `core_aux_gain` at the seven corners of the configuration. | `bobnul:unbuilt:vrefa_tolerance`: the box rows are centred on measured window centres, not on a generated VREFA, and the earlier VREFA of 0.725 V of the BOBNUL Architecture gave 37.9 dB at ff 85 °C 1.14 V against 40 dB (BOBNUL Design Review, finding R4-4). `bobnul:unbuilt:check_layout`: no own check reads the built layout yet. |
+| `main_amp` | netlist, no layout | every own row on the schematic only, at the 37 conditions and at IBIAS ±20 % where gain and GBW are least | `ctaz_amp:spec:main_*`: the rows after extraction wait for the layout (`bobnul:unbuilt:main_amp_layout`) |
+| `ctaz_amp` | not built | none | the rows of the specification (`ctaz_amp:spec:*`) and the parts under `bobnul:unbuilt` |
 
 ## 5. Tools
 
