@@ -257,7 +257,8 @@ proc bobnul::offset::hold_range {values} {
 }
 
 # alpha (6 sigma + |V_sys|) against the distance from VREFA to the nearer
-# edge of the hold range. VREFA outside the window, or on its edge, misses.
+# edge of the hold range. The excursion is never zero (sigma is at least
+# 1 uV), so VREFA outside the window, or on its edge, misses.
 proc bobnul::offset::range {values amplifier {coefficients {}}} {
     variable keys
     variable sigmas
@@ -268,7 +269,7 @@ proc bobnul::offset::range {values amplifier {coefficients {}}} {
     set distance [dict get [hold_range $values] distance]
     set excursion [expr {$alpha * ($sigmas * $sigma + abs([dict get $values vsys_$amplifier]))}]
     dict create excursion $excursion distance $distance margin [expr {$distance - $excursion}] \
-        pass [expr {$distance > 0.0 && $excursion <= $distance}] alpha $alpha sigma $sigma
+        pass [expr {$excursion <= $distance}] alpha $alpha sigma $sigma
 }
 
 # The auxiliary pair is fully steered at a primary-input offset of about
@@ -316,20 +317,14 @@ proc bobnul::offset::loop {values} {
         ringing_pass [expr {$crossover <= $gbw / 3.0}] zero_pass [expr {$crossover <= $gbw / 10.0}]
 }
 
-# The rule to name: a missed rule before any met one, and among rules of
-# one kind the least margin in volts, the first of equal margins. The loop
-# rules are in hertz and are named only when missed, ringing first.
+# The rule to name: the least margin in volts, the first of equal margins.
+# A rule in volts is missed exactly when its margin is negative, so a
+# missed one comes before any met one. The loop rules are in hertz and are
+# named only when missed and no rule in volts is, ringing first.
 proc bobnul::offset::least {margins passes} {
-    set candidates {}
-    foreach {rule margin} $margins {
-        if {![dict get $passes $rule]} { lappend candidates $rule }
-    }
-    if {$candidates eq ""} { set candidates [dict keys $margins] }
     set chosen ""
-    foreach rule $candidates {
-        if {$chosen eq "" || [dict get $margins $rule] < [dict get $margins $chosen]} {
-            set chosen $rule
-        }
+    foreach {rule margin} $margins {
+        if {$chosen eq "" || $margin < [dict get $margins $chosen]} { set chosen $rule }
     }
     if {$chosen ne "" && ![dict get $passes $chosen]} { return $chosen }
     foreach rule {loop_ringing loop_zero} {
