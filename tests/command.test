@@ -56,6 +56,10 @@ test command-usage-unknown {an unknown command prints the usage on standard erro
     list $code $output [string match "usage: bobnul*" $error]
 } -result {1 {} 1}
 
+test command-size-unbuilt {size says it is not built and writes nothing} -body {
+    run size
+} -result {1 {} {bobnul: size: not built yet, so no sizing is written}}
+
 # ---------------------------------------------------------------------------
 # Parameter files
 # ---------------------------------------------------------------------------

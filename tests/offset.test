@@ -245,6 +245,28 @@ foreach {name fraction key pass} {
     } -result $pass
 }
 
+# A G4 and Cm found within a few steps of the last bit for which the
+# crossover equals the limit exactly, then a Cm one part in 1e15 smaller.
+foreach rule {ringing zero} {
+    test offset-loop-exact-$rule "the $rule rule at exact equality and just past it" -body {
+        set gbw [dict get [bobnul::fourport::gains $quiet] GBW]
+        set limit [expr {$rule eq "ringing" ? $gbw / 3.0 : $gbw / 10.0}]
+        set start [expr {500e-6 / (2.0 * $pi * 100.0 * $limit)}]
+        set found ""
+        foreach g4 {500e-6 500.0000000000001e-6 499.9999999999999e-6 500.0000000000002e-6 499.9999999999998e-6} {
+            for {set step -100} {$step <= 100 && $found eq ""} {incr step} {
+                set cm [expr {$start * (1.0 + $step * 2.220446049250313e-16)}]
+                set values [dict replace $quiet Cm $cm G4 $g4]
+                set loop [bobnul::offset::loop $values]
+                if {[dict get $loop crossover] == [dict get $loop ${rule}_limit]} { set found $values }
+            }
+        }
+        if {$found eq ""} { error "no G4 and Cm give the limit exactly" }
+        set past [bobnul::offset::loop [dict replace $found Cm [expr {[dict get $found Cm] * (1.0 - 1e-15)}]]]
+        list [dict get $loop ${rule}_pass] [dict get $past ${rule}_pass]
+    } -result {1 0}
+}
+
 # ---------------------------------------------------------------------------
 # Binding term and rule
 # ---------------------------------------------------------------------------

@@ -23,8 +23,8 @@ The BOBNUL command is `bin/bobnul`, run from the repository root. Today it repro
 | `bin/bobnul fourport FILE` | gains, ratios, poles and zeros of one parameter file, one `key value` or `key = value` pair a line (model 1 of Table I is `doc/examples/model1.txt`) |
 | `bin/bobnul noise MODEL\|FILE --freq LIST [--sbb S] [--fk F] [--range N]` | output noise PSD of equation (11) and low-frequency noise of equation (27) at each frequency, and the AZ and CDS foldover estimates, for a model of Table I (1 to 4) or a parameter file |
 | `bin/bobnul chopper N ...` | chopper gain loss α and 1/α for each number of passed harmonics |
-| `bin/bobnul predict offset FILE` | residual offset, term by term, with the correctable range and the phase-2 loop (the baseline is `doc/examples/baseline.txt`) |
-| `bin/bobnul predict startup FILE` | start-up error from the release of power-down, at the worst release phase |
+| `bin/bobnul predict offset FILE` | residual offset, term by term, with the hold range, the steering limits and the phase-2 loop, exit code 3 when a rule is missed (the baseline is `doc/examples/baseline.txt`) |
+| `bin/bobnul predict startup FILE` | start-up error from the release of power-down for each of the row's 40 samples, drawn with a fixed seed from the offset terms, and the worst of them |
 | `bin/bobnul help`, `bin/bobnul --help` | usage, with the unit and default of every option |
 
 For example, `bin/bobnul noise 1 --freq 0.1,1,10` prints the output noise PSD of model 1 at three frequencies. The manual is the BOBNUL manual (`doc/bobnul.rst`).
@@ -35,7 +35,7 @@ The sizing, the noise prediction and the parameters measured on an extracted net
 
 | command or part | purpose | state |
 |---|---|---|
-| `bin/bobnul size` | sizing of `ctaz_amp`, committed as its sizing file | not built |
+| `bin/bobnul size` | sizing of `ctaz_amp`, committed as its sizing file | not built; the command says so and exits 1 |
 | `bin/bobnul predict noise` | noise predicted from a sizing | not built |
 | four-port parameters from a netlist | A_on, A'_on, α, G5 and the noise fit measured at pins of an extracted netlist for `predict` | not built |
 | `bin/bobnul report` | the datasheet tables, each figure with the run that made it | not built |
