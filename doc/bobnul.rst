@@ -121,9 +121,11 @@ The command is ``bin/bobnul``, run from anywhere. Its commands are listed in the
    * - ``chopper N [N ...]``
      - the chopper gain loss α and 1/α for each number of passed harmonics
    * - ``predict offset FILE``
-     - the residual offset of section 8, term by term, with the correctable range and the phase-2 loop
+     - the residual offset of section 8, term by term, with the hold range, the steering limits and the phase-2 loop, and exit code 3 when a rule is missed
    * - ``predict startup FILE``
-     - the start-up error of section 9 for 16 release phases, the worst of them, and the time to settle
+     - the start-up error of section 9 for each of the row's samples at its worst release phase, the worst sample, the mean and the time to settle
+   * - ``size``
+     - not built yet; it says so and exits with code 1
    * - ``help``, ``--help``
      - the usage, with every option's unit and default
 
@@ -187,7 +189,7 @@ A noise density in V²/Hz takes its prefix squared with the volt, so ``200nV^2/H
 5. Errors
 =========
 
-A missing, unknown or garbled input stops the command with a message that names the key or option and the value as given, for example ``bobnul: fclk = '20MHz': above 1e7 Hz``. Nothing is printed on standard output, and the exit code is 1. The inputs refused are the following: an unknown key or option, a key or option given twice, a unit that cannot be read, a value outside its bounds or too large for a number, a folder or an unreadable file given as a file, a byte that is not UTF-8, a model number other than 1 to 4, a frequency on a multiple of the clock while the flicker term is on, and a copy of a table with a row missing, a row given twice or a cell that is not a number. A computed figure that comes out infinite or not a number is refused in the same way. Any other error is reported as ``bobnul: COMMAND: unexpected error: ...`` with exit code 2.
+A missing, unknown or garbled input stops the command with a message that names the key or option and the value as given in the file, for example ``bobnul: fclk = '20MHz': above 1e7 Hz``. Where two keys conflict, the message names the one that is out of its range for the command: a clock whose period is longer than ``t_startup`` names ``fclk`` (``bobnul: fclk = '1kHz': its period of 1000 us is longer than t_startup (200 us), ...``). Nothing is printed on standard output, and the exit code is 1. The inputs refused are the following: an unknown key or option, a key or option given twice, a unit that cannot be read, a value outside its bounds or too large for a number, a folder or an unreadable file given as a file, a byte that is not UTF-8, a model number other than 1 to 4, a frequency on a multiple of the clock while the flicker term is on, and a copy of a table with a row missing, a row given twice or a cell that is not a number. A computed figure that comes out infinite or not a number is refused in the same way. Any other error is reported as ``bobnul: COMMAND: unexpected error: ...`` with exit code 2. ``predict offset`` prints its whole report on standard output and exits with code 3 when one of its rules is missed.
 
 6. Readings of the printed equations
 ====================================
@@ -248,7 +250,7 @@ The output PSD of model 1 with the input noise of equation (26) is plotted below
      - q δq/C_X/α_X
    * - feedthrough_X
      - C_ov V_clk (1/C_X - 1/C_replica,X)/α_X
-     - none
+     - C_ov V_clk δq/C_X/α_X
    * - leakage_X
      - I_leak/(2 f_clk C_X)/α_X
      - none
@@ -256,74 +258,111 @@ The output PSD of model 1 with the input noise of equation (26) is plotted below
      - none
      - √(kT (1/C_X + 1/C_replica,X))/α_X
 
-The first two terms are equation (1) of Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier with α_m and α_n kept apart, the systematic offsets giving the mean and the raw σ of each amplifier the spread. X is m for the main amplifier's hold capacitor Cm and n for the nulling amplifier's Cn. Each hold term is an error of a hold node and is referred to the input of the amplifier whose auxiliary input it moves, through that amplifier's α. An error on Cn offsets the nulling amplifier, which then nulls the main amplifier to it, so it reaches the input whole. The injected charge q is that of one hold switch; its replica on the other auxiliary gate cancels it except for the difference of the two capacitors, and δq (``q_mismatch``) is the σ of the difference of the two injected charges as a fraction of q. Clock feedthrough through the switch overlap C_ov is cancelled in the same way. Leakage is taken as one-sided droop over half a clock period, without cancellation. The kT/C noise is sampled on the hold capacitor and on its replica.
+The first two terms are equation (1) of Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier with α_m and α_n kept apart, the systematic offsets giving the mean and the raw σ of each amplifier the spread. X is m for the main amplifier's hold capacitor Cm and n for the nulling amplifier's Cn. Each hold term is an error of a hold node and is referred to the input of the amplifier whose auxiliary input it moves, through that amplifier's α. An error on Cn offsets the nulling amplifier, which then nulls the main amplifier to it, so it reaches the input whole. The injected charge q is that of one hold switch. Its replica on the other auxiliary gate cancels it except for the difference of the two capacitors, and δq (``q_mismatch``) is the σ of the difference between the charges of a switch and of its replica's switch, as a fraction. The same fraction sets the σ of clock feedthrough through the switch overlap C_ov. Leakage is taken as one-sided droop over half a clock period, without cancellation. The kT/C noise is sampled on the hold capacitor and on its replica.
 
-Each term's share of the figure is its |mean| plus 3σ_i²/σ. The shares add up to the figure when the means share a sign, and the term with the largest share binds.
+Each term's share of the figure is its |mean| plus 3σ_i²/σ. The shares add up to the figure when the means share a sign, and the term with the largest share binds. Of equal shares, the first in the table binds.
 
-8.2 Raw offset and range
-------------------------
+8.2 Raw offset
+--------------
 
 The raw σ of an amplifier is given as ``sigma_X``, or it is worked out from the areas: the primary pair, the load mirror referred to the primary input through gm_load/gm of the primary device, and the auxiliary pair referred through 1/α. Each pair's σ is √2 A_VT/√(W L m) with the Pelgrom coefficient A_VT of the kit. BOBNUL reads ``sg13g2_lv_nmos_delvto_mm`` and ``sg13g2_lv_pmos_delvto_mm`` from the kit's ``sg13g2_moslv_mismatch.lib`` under ``PDK_ROOT`` (3.9 mV·µm and 2.2 mV·µm). The kit's models use them as the σ of one device's threshold, delvto_mm/√(W L m), so a pair's difference has √2 times that. The current-factor mismatch is left out.
 
-The correctable range of each amplifier is α (6σ + |V_sys|), the largest step the hold node must take from VREFA, against the distance from VREFA to the nearer edge of that amplifier's window (``window_low_X``, ``window_high_X``).
+8.3 Rules
+---------
 
-8.3 Phase-2 loop
-----------------
+Both hold nodes are driven by the output of the nulling core, ``az_core``, which holds A'_on ≥ 100 only inside its box around VREFA. The hold range of either amplifier is therefore the box (``box_half`` either side of VREFA), cut by the window in which ``az_core`` holds its gain (``window_low_n``, ``window_high_n``), as BOBNUL Architecture, section 3.6, gives it. The rules of the prediction are given in the following table.
 
-In phase 2 the nulling amplifier drives Cm, and the loop crosses unity near G4/(2π α_m Cm), which also places the zero it adds to the main amplifier. The crossover must stay below a third of the main GBW, or the loop rings, and below a tenth of it, or the zero costs phase margin. GBW is that of the four-port model, G1 G3 R2/(2π Csh), so a Miller-compensated main amplifier is given with Csh = Cc G3 R2. The report names the rule with the least margin as a fraction of its limit.
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - holds when
+     - margin
+   * - offset
+     - |mean| + 3σ ≤ ``offset_limit``
+     - the limit less the figure, at the input
+   * - range_m, range_n
+     - α_X (6σ_X + |V_sys,X|) ≤ d, with d > 0, where d is the distance from VREFA to the nearer edge of the hold range
+     - d less the excursion, at the hold node
+   * - steer_m, steer_n
+     - 6σ_X + |V_sys,X| ≤ L_X/2, where L_X is the steering limit
+     - L_X/2 less the offset, at the primary input
+   * - loop_ringing
+     - G4/(2π α_m Cm) ≤ GBW/3
+     - in hertz
+   * - loop_zero
+     - G4/(2π α_m Cm) ≤ GBW/10
+     - in hertz
+
+A VREFA outside the window of ``az_core``, or on its edge, leaves d ≤ 0, so both range rules are missed however small the offsets are. The steering limit L_X is the primary-input offset at which the auxiliary pair is fully steered. It is given as measured (``steer_m``, ``steer_n``, in volts at the primary input) or as the auxiliary tail current over the primary gm (``i_aux_m``/G1, ``i_aux_n``/G4), and a file gives one of the two for each amplifier. Half the limit is kept as margin for the spread of the tail current and the compression of the pair near full steering.
+
+In phase 2 the nulling amplifier drives Cm, and the loop crosses unity near G4/(2π α_m Cm), which also places the zero it adds to the main amplifier. The crossover must stay below a third of the main GBW, or the loop rings, and below a tenth of it, or the zero costs phase margin. GBW is that of the four-port model, G1 G3 R2/(2π Csh), so a Miller-compensated main amplifier is given with Csh = Cc G3 R2.
+
+The report lists every missed rule and then names one rule. A missed rule is named before any rule that holds. Among the rules in volts the least margin in millivolts is named, the first of the table on a tie. A missed loop rule is named only when no rule in volts is missed, ringing before the zero, since the loop rules are in hertz. Margins are never divided by their distance, because a distance turns negative when VREFA leaves the window. The offset rule's margin is at the input and below 0.15 mV, so it is often the one named when every rule holds. ``predict offset`` exits with code 3 when any rule is missed.
 
 8.4 Baseline
 ------------
 
-``doc/examples/baseline.txt`` holds the baseline: the main amplifier at the operating point of the BOBNUL Architecture, section 3.4 (G1 = 85 µS, α_m = 5, Cc = 4 pF), az_core at tt as the nulling amplifier (G4 = 24.3 µS, α_n = 5.26, A'_on = 235, its raw σ from its areas), 5 pF hold capacitors and a 20 kHz clock. ``bin/bobnul predict offset doc/examples/baseline.txt`` printed the following at commit e5b51cd.
+``doc/examples/baseline.txt`` holds the baseline: the main amplifier at the operating point of BOBNUL Architecture, section 3.4 (G1 = 85 µS, α_m = 5, Cc = 4 pF, a raw σ of 1.5 mV and 3 mV of systematic offset, as in section 3.6), ``az_core`` at tt as the nulling amplifier (G4 = 24.3 µS, α_n = 5.26, A'_on = 235, its raw σ from its areas), 5 pF hold capacitors, a 20 kHz clock, the box of ±60 mV around a VREFA of 0.745 V inside the window of ``az_core`` at ff 85 °C 1.14 V (0.67 V to 0.82 V), and the auxiliary tails of the two cells as drawn (2.4 µA and 1.2 µA at 1 µA of IBIAS). ``bin/bobnul predict offset doc/examples/baseline.txt`` printed the following at commit fb37385.
 
 .. code-block:: text
 
    term              mean (uV)   sigma (uV)   share (uV)
-   main_raw             12.151        6.076       20.301
-   nulling_raw           0.213        4.620        4.924
+   main_raw             12.151        6.076       20.262
+   nulling_raw           0.213        4.620        4.902
    injection_m           0.004        0.400        0.039
-   feedthrough_m         0.010        0.000        0.010
+   feedthrough_m         0.010        0.960        0.212
    leakage_m             0.200        0.000        0.200
-   ktc_m                 0.000        8.139       14.623
+   ktc_m                 0.000        8.139       14.554
    injection_n           0.004        0.380        0.036
-   feedthrough_n         0.009        0.000        0.009
+   feedthrough_n         0.009        0.913        0.192
    leakage_n             0.190        0.000        0.190
-   ktc_n                 0.000        7.737       13.215
+   ktc_n                 0.000        7.737       13.152
    mean     = 12.781 uV
-   sigma    = 13.589 uV
-   offset   = 53.547 uV  |mean| + 3 sigma, limit 150.0 uV, margin 96.453 uV
+   sigma    = 13.653 uV
+   offset   = 53.740 uV  |mean| + 3 sigma, limit 150.0 uV, margin 96.260 uV, met
    binds    = main_raw  largest share
-   range_m  = 60.00 mV  alpha 5.000 x (6 x 1.500 mV + |V_sys|), against 65.00 mV to the nearer window edge, met
-   range_n  = 34.48 mV  alpha 5.260 x (6 x 1.084 mV + |V_sys|), against 75.00 mV to the nearer window edge, met
+   hold     = 0.6850 V to 0.8050 V  box of az_core around VREFA inside its window, 60.00 mV from VREFA to the nearer edge
+   range_m  = 60.00 mV  alpha 5.000 x (6 x 1.500 mV + |V_sys|), against 60.00 mV, margin 0.00 mV, met
+   range_n  = 34.48 mV  alpha 5.260 x (6 x 1.084 mV + |V_sys|), against 60.00 mV, margin 25.52 mV, met
+   steer_m  = 12.000 mV  6 sigma + |V_sys|, against half of 28.235 mV (i_aux_m/G1), margin 2.118 mV, met
+   steer_n  = 6.555 mV  6 sigma + |V_sys|, against half of 49.383 mV (i_aux_n/G4), margin 18.136 mV, met
    loop     = 1.547e+05 Hz  G4/(2 pi alpha_m Cm), against GBW/3 = 1.124e+06 Hz (met) and GBW/10 = 3.371e+05 Hz (met)
-   rule     = range_m  least margin
+   missed   = none
+   rule     = range_m  least margin, 0.0000 mV
 
-The baseline keeps 96 µV of margin. The main amplifier's raw offset binds, and the kT/C of the two hold capacitors comes next. The main amplifier's range is the closest rule, 60 mV against 65 mV.
+The baseline keeps 96.3 µV of margin on the offset row. The main amplifier's raw offset binds, and the kT/C of the two hold capacitors comes next. Its main amplifier fills the box exactly: α_m (6σ_m + |V_sys,m|) = 5 × 12 mV = 60 mV against 60 mV, so the range rule holds with no margin, and the main steering limit of 2.4 µA/85 µS = 28.2 mV leaves 2.1 mV. The built ``main_amp`` has a raw σ near 1 mV, a systematic offset near 0.04 mV and α_m of 4.4 to 4.6, so its own files (``doc/examples/main_amp_ff_hot_low.txt``, ``main_amp_ss_cold_low.txt``) keep 34 mV of range and 6 mV to 11 mV of steering margin. Before the repairs of BOBNUL Design Review, findings R4-3 and R4-7 (commit e7a8ca8), the same baseline held the main range against a window of its own of ±65 mV, had no steering rule and printed 53.547 µV; the σ of clock feedthrough adds 0.19 µV.
 
 8.5 What the model leaves out
 -----------------------------
 
-The model is static. It leaves out the ripple of the clock, the offset of a loop that has not settled, the current-factor mismatch of the devices, the dependence of the injected charge on the input level, and the leakage of the replica, which would cancel part of the droop. It takes the raw offsets of the two amplifiers as independent.
+The model is static. It leaves out the ripple of the clock, the offset of a loop that has not settled, the current-factor mismatch of the devices, the dependence of the injected charge on the input level, and the leakage of the replica, which would cancel part of the droop. It takes the raw offsets of the two amplifiers as independent. The steering limit from the tail current is a first-order figure: the pair compresses before it is fully steered, which is why only half of it is used.
 
 9. Start-up model
 =================
 
-``bobnul predict startup`` follows the error of the follower from the release of power-down. Power-down resets every hold capacitor to VREFA, so each amplifier starts from its full raw offset, taken as |V_sys| + 6σ, the largest step that the range rule admits. The bias settles within ``t_bias``, the output then slews to the input level at ``slew_rate`` over ``slew_step``, and the clocked decay starts. In phase 1 the nulling amplifier settles onto Cn with τ1 = Cn/G5 towards its offset over 1 + A'_on, while Cm droops by the leakage. In phase 2 the main error decays with τ2 = α_m Cm/G4 towards the nulling amplifier's residual plus the finite-gain term of equation (1), while Cn droops. Phase 1 fills the first half of each clock period.
+``bobnul predict startup`` follows the error of the follower from the release of power-down, for each sample of the start-up row. The module draws ``samples`` samples (40, as the row has) with the fixed ``seed`` from the means and σ's of the terms of section 8.1, hold terms included, with a Park-Miller generator and the Box-Muller transform, so the same file gives the same samples on every host. Each sample has its own raw offsets, from which its two amplifiers start, and its own residual, the sum of its terms, towards which it settles with every sign kept.
 
-The start-up figure is that of the specification, the mean of |error| over the clock period that ends 200 µs after release (``t_startup``), worked out on 512 points of the period. The release is tried at 16 phases of the clock period, and the worst is reported with the time for the error to fall below ``settle_level`` there. A ``t_startup`` longer than 2000 clock periods is refused, which bounds the work of the settling search to about a million samples. ``bin/bobnul predict startup doc/examples/baseline.txt`` printed the following at commit e5b51cd (the phase table is cut).
+Power-down resets every hold capacitor to VREFA, and the reset stays closed after release for ``reset_edges`` clock periods counted by the clock generator, until bias and VREFA have settled (BOBNUL Architecture, sections 3.6 and 3.7). It opens at the start of a phase 1, between (N - 1)/f_clk and N/f_clk after release for N counted periods, and ``reset_edges = 0`` opens it at release. The bias settles within ``t_bias`` and the output slews to the input level at ``slew_rate`` over ``slew_step``. The loops start when both the reset has opened and the slew has ended. In phase 1 the nulling amplifier settles onto Cn with τ1 = Cn/G5 towards its share of the residual plus the hold terms of Cn, while Cm droops by the leakage. In phase 2 the main error decays with τ2 = α_m Cm/G4 towards the held nulling error plus the main share and the hold terms of Cm, while Cn droops. The decay in each phase is e^(-T/(2τ)), and what is left at the end of a phase is carried into the next. When T/2 is below 3τ1 or 3τ2 the report warns that each phase leaves a residual. Leakage droops each open hold node at I_leak/(α C), which over half a period is the leakage term of section 8.1. Settled, a sample's figure is therefore the size of its residual, less part of the leakage terms, which the offset model counts whole (a quarter of the nulling term and three quarters of the main term when both loops settle fast).
+
+The start-up figure of a sample is that of the specification, the mean of |error| over the clock period that ends 200 µs after release (``t_startup``), worked out on 256 points of the period. The release is tried at 16 phases of the clock period for every sample, and the worst is kept. The row's figure is the worst sample, and the report also gives the mean of the samples' figures and the largest |error| within the period of the worst sample, with the time for that sample to fall below ``settle_level``. A clock whose period is longer than ``t_startup`` is refused on ``fclk``, and a ``t_startup`` longer than 2000 clock periods is refused on ``t_startup``, which bounds the work by count. ``bin/bobnul predict startup doc/examples/baseline.txt`` printed the following at commit fb37385 (the sample table is cut after two of its 40 lines).
 
 .. code-block:: text
 
-   start    = 12 mV main, 6.555 mV nulling  |V_sys| + 6 sigma
+   samples  = 40  drawn with seed 1 from the means and sigmas of the offset terms
    tau1     = 1.082 us  Cn/G5
    tau2     = 1.029 us  alpha_m Cm/G4
    t_start  = 3 us  bias and slew
-   phase    startup (uV)
-   startup  = 76.6089 uV  worst release phase 0.5625 of the period, mean |error| over the period ending at 200 us
-   settle   = 48.93 us  to below 1000 uV at the worst release phase
+   t_open   = 50 us to 100 us  the reset opens at the start of phase 1 after 2 clock periods
+   sample      main (mV) nulling (mV)  residual (uV)    phase   startup (uV)   largest (uV)
+   1              7.9279      -0.7344        25.1130   0.5625        24.9144        25.1037
+   2              2.2329       1.0607        12.4011   0.5625        12.2025        12.3918
+   startup  = 49.1339 uV  worst of 40 samples, sample 13 at release phase 0.5625, mean |error| over the period ending at 200 us
+   mean     = 16.5944 uV  mean of the samples' figures
+   largest  = 49.3232 uV  largest |error| in that period, worst sample
+   settle   = 97.85 us  to below 1000 uV, worst sample at its release phase
 
-Both time constants are near 1 µs, so the error has long settled at 200 µs, and the figure is the residual of the 6σ start, 76.6 µV against 150 µV. The worst release puts phase 2 first, because the nulling amplifier has then not nulled itself before it drives Cm, and the error falls below 1 mV only in the second phase 2, 48.9 µs after release. The model leaves out the clock ripple, the bias and slew dynamics beyond their stated times, and any non-linear settling of the loops.
+Both time constants are near 1 µs, so every sample has settled long before 200 µs, and the figure is the residual of the worst of the 40 samples, 49.1 µV against the limit of 150 µV. The reset opens 50 µs to 100 µs after release, each start begins with a phase 1, and the error falls below 1 mV early in the first phase 2 after the reset opens. Before the repairs of BOBNUL Design Review, findings R4-6 and R5-3 (commit e7a8ca8), the model settled every start towards |V_sys| + 6σ of both amplifiers with both systematic offsets of one sign and no hold terms, and printed 76.6089 µV for the same file, above its own offset prediction of 53.5 µV. The model leaves out the clock ripple, the bias and slew dynamics beyond their stated times, and any non-linear settling of the loops. The tests and runs behind sections 8 and 9 are in ``doc/runs/bobnul-checks.rst``, section 7.
 
 10. Chopper gain loss
 =====================

@@ -5,7 +5,7 @@ Steering limit of the auxiliary pairs
 1. Runs
 =======
 
-The auxiliary pair of each four-port cell can null a primary-input offset only until it is fully steered, at about I_tail,aux/G1 in ``main_amp`` and I_tail,aux/G4 in ``az_core``. This report measures that limit with a DC sweep of the auxiliary input and holds it against I_tail,aux/G from the operating point of the same netlist. The figures were made by the commands in the following table, from the repository root with ``PDK_ROOT=/opt/pdk``, on the schematics of both cells. The commit is e7a8ca8 with the new files of the work tree (the two decks ``benches/main_amp/steer.sp`` and ``benches/az_core/steer.sp``, the driver ``benches/lib/steer.tcl`` and its test).
+The auxiliary pair of each four-port cell can null a primary-input offset only until it is fully steered, at about I_tail,aux/G1 in ``main_amp`` and I_tail,aux/G4 in ``az_core``. This report measures that limit with a DC sweep of the auxiliary input and holds it against I_tail,aux/G from the operating point of the same netlist. The figures were made by the commands in the following table, from the repository root with ``PDK_ROOT=/opt/pdk``, on the schematics of both cells. The sweeps were first run on the netlists of commit e7a8ca8 with the new decks, driver and test, and run again on a clean copy of commit f946f71, which committed them, where the driver wrote the same CSV lines.
 
 .. list-table::
    :header-rows: 1
