@@ -245,6 +245,7 @@ proc bobnul::cli::main {arguments} {
             default  { usage }
         }
     } output options]
+    set bobnul::given [dict create]
     if {$status == 0 || $status == 2} {
         return [list 0 $output]
     }

@@ -337,8 +337,18 @@ proc bobnul::offset::least {margins passes} {
 # Report
 # ---------------------------------------------------------------------------
 
+# The kit's coefficients, read once, when an amplifier's raw sigma comes
+# from its areas.
+proc bobnul::offset::coefficients {values coefficients} {
+    if {$coefficients eq "" && !([dict exists $values sigma_m] && [dict exists $values sigma_n])} {
+        set coefficients [pelgrom]
+    }
+    return $coefficients
+}
+
 proc bobnul::offset::predict {values {coefficients {}}} {
     variable voltage_rules
+    set coefficients [coefficients $values $coefficients]
     set terms [terms $values $coefficients]
     set result [residual $terms [dict get $values offset_limit]]
     dict set result terms $terms

@@ -248,6 +248,7 @@ proc bobnul::startup::release {model t_startup} {
 
 proc bobnul::startup::predict {values {coefficients {}}} {
     variable settled
+    set coefficients [bobnul::offset::coefficients $values $coefficients]
     set model [setup $values $coefficients]
     set t_startup [dict get $values t_startup]
     set terms [bobnul::offset::terms $values $coefficients]

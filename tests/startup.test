@@ -346,6 +346,13 @@ test startup-command-slow-clock {a 1 kHz clock blames fclk, as given} -body {
     bobnul_run $scratch predict startup $path
 } -result {1 {} {bobnul: fclk = '1kHz': its period of 1000 us is longer than t_startup (200 us), so the start-up figure has no whole period}}
 
+# The texts of one command's file do not reach a later call.
+test startup-command-given-cleared {a value as given is forgotten after the command} -body {
+    set path [text_variant $baseline $scratch/slow2.txt {^fclk .*$} {fclk = 1kHz}]
+    bobnul::cli::main [list predict startup $path]
+    bobnul::startup::setup [dict replace $start fclk 1e3] $kit
+} -returnCodes error -match glob -result {bobnul: fclk = '1e3': *}
+
 # Every figure of the report against the result it was printed from.
 test startup-report-units {each printed figure carries its unit factor} -body {
     set values [dict merge $fast {sigma_m 0.2e-3 sigma_n 0.1e-3 samples 3 reset_edges 2 t_startup 40e-6}]

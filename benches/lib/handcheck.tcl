@@ -28,8 +28,10 @@ proc handcheck::table {rows} {
     join $lines \n
 }
 
-# Runs a deck in its own folder with the kit's .spiceinit beside it.
+# Runs a deck in its own folder with the kit's .spiceinit beside it, and
+# keeps the output there as ngspice.log.
 proc handcheck::ngspice {prefix folder deck} {
+    if {[auto_execok ngspice] eq ""} { error "$prefix: no ngspice on the PATH" }
     file mkdir $folder
     file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $folder/.spiceinit
     set handle [open $folder/handcalc.sp w]
@@ -40,6 +42,9 @@ proc handcheck::ngspice {prefix folder deck} {
     cd $folder
     set status [catch {exec ngspice -b handcalc.sp 2>@1} output]
     cd $here
-    if {$status} { error "$prefix: ngspice failed: [string range $output end-400 end]" }
+    set handle [open $folder/ngspice.log w]
+    puts -nonewline $handle $output
+    close $handle
+    if {$status} { error "$prefix: ngspice failed in $folder: [string range $output end-400 end]" }
     return $output
 }

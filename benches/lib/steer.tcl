@@ -239,28 +239,12 @@ proc steer::deck {root cell corner temp vdd levels} {
     return [join $header \n]\n$body
 }
 
-# Runs the deck in its own folder with the kit's .spiceinit beside it and
-# keeps the output there as steer.log.
+# The shared runner, with the kit found at its default place when
+# PDK_ROOT is not set.
 proc steer::ngspice {folder deck} {
-    if {[auto_execok ngspice] eq ""} { error "steer: no ngspice on the PATH" }
-    set init [models]/.spiceinit
-    readable $init
-    file mkdir $folder
-    file copy -force $init $folder/.spiceinit
-    set handle [open $folder/steer.sp w]
-    puts -nonewline $handle $deck
-    close $handle
-    set ::env(PDK) ihp-sg13g2
     if {![info exists ::env(PDK_ROOT)]} { set ::env(PDK_ROOT) /opt/pdk }
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b steer.sp 2>@1} output]
-    cd $here
-    set handle [open $folder/steer.log w]
-    puts -nonewline $handle $output
-    close $handle
-    if {$status} { error "steer: ngspice failed in $folder: [string range $output end-400 end]" }
-    return $output
+    readable [models]/.spiceinit
+    handcheck::ngspice steer $folder $deck
 }
 
 # One cell at one condition, with AUXN (and OUT of az_core) at the window

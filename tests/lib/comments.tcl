@@ -29,6 +29,7 @@ proc comments::check {path} {
     variable claims
     set table [dict merge $bobnul::fourport::keys $bobnul::offset::keys $bobnul::startup::keys]
     set values [bobnul::cli::read_parameters $path $table]
+    set bobnul::given [dict create]
     set handle [open $path]
     set text [read $handle]
     close $handle
