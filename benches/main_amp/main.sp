@@ -8,6 +8,7 @@
 * ---------------------------------------------------------------------------
 .param vaux=0.745 vauxn=0.745 vin=0.6 vshift=0
 .param iref=1u
+.param cload=2p lhold=1p chold=5p
 
 * ---------------------------------------------------------------------------
 * Sources and load
@@ -17,9 +18,19 @@ Iib   vdd  ibias {iref}
 Vpd   pd   0    0
 Vinp  inp  0    dc {vin} ac 1
 Vinac inac 0    dc 0    ac 0
-Vauxp auxp 0    dc {vaux}
-Vauxn auxn 0    dc {vauxn}
-Cl    out  0    2p
+Vauxp auxs 0    dc {vaux}
+Vauxn auxt 0    dc {vauxn}
+Cl    out  0    {cload}
+
+* Hold network of the auxiliary inputs. At the default 1 pH the sources
+* drive AUXP and AUXN. Rows of the block's real load set {lhold} to 1 GH,
+* so AUXP and AUXN sit on {chold} as on Cm and its replica. Those rows
+* hold the phase margin only, because 1 GH with 5 pF resonates near the
+* 1 Hz gain read-out.
+Lauxp auxs auxp {lhold}
+Lauxn auxt auxn {lhold}
+Cauxp auxp 0    {chold}
+Cauxn auxn 0    {chold}
 
 * A buffer closes the follower loop at DC through 1 GH into INN, and 1 F
 * holds INN at AC ground. The two resonate near 5 uHz, and OUT sees no
@@ -42,7 +53,8 @@ let idd_ua  = -i(vdd)*1e6
 let vos_mv  = (v(out) - v(inp))*1e3
 let o1_v    = v(xdut.o1)
 let xr_v    = v(xdut.xr)
-print idd_ua vos_mv o1_v xr_v
+let out_v   = v(out)
+print idd_ua vos_mv o1_v xr_v out_v
 
 * saturation margins, Vds - Vdsat, of the stack and the output device
 let m2_mv  = (@n.xdut.xm2.nsg13_lv_nmos[vds]  - @n.xdut.xm2.nsg13_lv_nmos[vdss])*1e3
