@@ -10,7 +10,7 @@ CELLS    := az_core
 
 export PDK_ROOT
 
-.PHONY: all test check plots examples rows clean
+.PHONY: all test check plots examples shifts rows clean
 
 # ---------------------------------------------------------------------------
 # Layouts
@@ -43,8 +43,11 @@ plots:
 examples:
 	tclsh doc/examples/table1_model.tcl 1
 
+shifts:
+	tclsh benches/main_amp/shifts.tcl --write benches/main_amp/shifts.txt
+
 rows:
-	tclsh signoff/rows.tcl benches/az_core/centres.txt signoff/ctaz_amp.rows.toml
+	tclsh signoff/rows.tcl benches/az_core/centres.txt benches/main_amp/shifts.txt signoff/ctaz_amp.rows.toml
 
 clean:
 	rm -rf build

@@ -21,6 +21,18 @@ namespace eval rows {
     variable half        60
     variable swing       350
     variable input_level 600
+    variable out_band    5
+
+    variable shift_columns {use condition vin iref vauxn vaux end vshift out_v}
+    variable uses        {stack load}
+    variable irefs       {0.8u low 1u nominal 1.2u high}
+
+    # the block's load: 2 pF, the az_core input and the switches on OUT,
+    # and Cm and its replica through 1 GH on the auxiliary inputs
+    variable block_load  {cload 3.03p lhold 1G chold 5p}
+
+    # the stacked case of the main gain that is held over mismatch
+    variable mismatch    {condition fs_hot_low_vin_high vin 0.62 iref 1.2u aux high end high samples 40}
 }
 
 # ---------------------------------------------------------------------------
@@ -93,6 +105,99 @@ proc rows::read_centres {filename} {
     set text [read $handle]
     close $handle
     parse $text $filename
+}
+
+# ---------------------------------------------------------------------------
+# Reading the shifts
+# ---------------------------------------------------------------------------
+
+# The level in mV that END names at supply VDD.
+proc rows::end_level {end vdd} {
+    variable swing
+    switch -- $end {
+        low     { return $swing }
+        high    { expr {[millivolts $vdd] - $swing} }
+        default { error "end '$end' is neither low nor high" }
+    }
+}
+
+# Gives a list of case dicts in file order. Every case must name a
+# condition of CONDITIONS, sit at its window centre and the hold range
+# edges, and have OUT within the band of its range end.
+proc rows::parse_shifts {text conditions {source shifts}} {
+    variable shift_columns
+    variable uses
+    variable irefs
+    variable half
+    variable out_band
+    set centres [dict create]
+    foreach condition $conditions { dict set centres [dict get $condition condition] $condition }
+    set cases {}
+    set seen [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set where "rows: $source line $number"
+        set body [string trim [regsub {#.*$} $line ""]]
+        if {$body eq ""} continue
+
+        set fields [regexp -all -inline {\S+} $body]
+        if {[llength $fields] != [llength $shift_columns]} {
+            error "$where: [llength $fields] columns, not [llength $shift_columns]: $line"
+        }
+        set case [dict create]
+        foreach column $shift_columns field $fields { dict set case $column $field }
+
+        if {[dict get $case use] ni $uses} {
+            error "$where: use '[dict get $case use]' is not one of [join $uses]: $line"
+        }
+        set name [dict get $case condition]
+        if {![dict exists $centres $name]} { error "$where: no condition $name in the centres: $line" }
+        if {![dict exists $irefs [dict get $case iref]]} {
+            error "$where: iref '[dict get $case iref]' is not one of [join [dict keys $irefs]]: $line"
+        }
+        foreach column {vin vauxn vaux vshift out_v} {
+            if {![number [dict get $case $column]]} {
+                error "$where: $column '[dict get $case $column]' is not a number: $line"
+            }
+        }
+        if {[catch {end_level [dict get $case end] 0} problem]} { error "$where: $problem: $line" }
+
+        set condition [dict get $centres $name]
+        set centre [millivolts [format %.3f [dict get $condition centre]]]
+        if {[millivolts [dict get $case vauxn]] != $centre} {
+            error "$where: AUXN [dict get $case vauxn] V is not the window centre\
+                    [volts $centre] V of $name: $line"
+        }
+        if {abs([millivolts [dict get $case vaux]] - $centre) != $half} {
+            error "$where: AUXP [dict get $case vaux] V is not $half mV from the centre of $name: $line"
+        }
+        set level [end_level [dict get $case end] [dict get $condition vdd]]
+        set distance [expr {abs([dict get $case out_v] * 1000.0 - $level)}]
+        if {$distance > $out_band + 1e-6} {
+            error "$where: OUT [dict get $case out_v] V is [format %.2f $distance] mV from the range\
+                    end [volts $level] V, more than $out_band mV: $line"
+        }
+
+        set key [lmap column {use condition vin iref vaux end} { dict get $case $column }]
+        if {[dict exists $seen $key]} {
+            error "$where: case given twice, first on line [dict get $seen $key]: $line"
+        }
+        dict set seen $key $number
+        lappend cases [dict merge $case [dict create corner [dict get $condition corner] \
+            temp [dict get $condition temp] vdd [dict get $condition vdd] own_vin [dict get $condition vin] \
+            level $level]]
+    }
+    if {![llength $cases]} { error "rows: $source holds no case" }
+    return $cases
+}
+
+proc rows::read_shifts {filename conditions} {
+    if {![file exists $filename]} { error "rows: no shifts file $filename" }
+    set handle [open $filename]
+    set text [read $handle]
+    close $handle
+    parse_shifts $text $conditions $filename
 }
 
 # ---------------------------------------------------------------------------
@@ -246,6 +351,129 @@ proc rows::swing {condition} {
 }
 
 # ---------------------------------------------------------------------------
+# Rows where the worst cases stack
+# ---------------------------------------------------------------------------
+
+proc rows::side {case} {
+    expr {[millivolts [dict get $case vaux]] > [millivolts [dict get $case vauxn]] ? "high" : "low"}
+}
+
+# condition, then the input level where it is not the condition's own,
+# IBIAS, AUXP and the end of the output range
+proc rows::tag {case} {
+    variable irefs
+    variable input_level
+    set text [dict get $case condition]
+    set vin [millivolts [dict get $case vin]]
+    if {$vin != [millivolts [dict get $case own_vin]]} {
+        append text [expr {$vin < $input_level ? "_vin_low" : "_vin_high"}]
+    }
+    append text _iref_[dict get $irefs [dict get $case iref]]_aux_[side $case]_out_[dict get $case end]
+}
+
+# The case as a condition of the centres, at its own input level.
+proc rows::case_condition {case} {
+    dict create condition [dict get $case condition] corner [dict get $case corner] \
+        temp [dict get $case temp] vdd [dict get $case vdd] vin [dict get $case vin]
+}
+
+proc rows::case_at {case extra} {
+    inline [list temp [plain [dict get $case temp]] vdd [plain [dict get $case vdd]] \
+        vin [plain [dict get $case vin]] iref [quoted [dict get $case iref]] \
+        vauxn [dict get $case vauxn] vaux [dict get $case vaux] vshift [dict get $case vshift] {*}$extra]
+}
+
+proc rows::case_held {case} {
+    set level [volts [dict get $case level]]
+    return "IBIAS [dict get $case iref]A, AUXN at [dict get $case vauxn] V, AUXP at [dict get $case vaux] V,\
+            OUT at $level V, inputs at [plain [dict get $case vin]] V, [place [case_condition $case]]"
+}
+
+# The row on OUT itself, which fails when the shift no longer puts OUT
+# within the band of its range end.
+proc rows::out_row {name case extra why} {
+    variable out_band
+    set level [dict get $case level]
+    row [list \
+        name    [quoted $name] \
+        figure  [quoted main.out_v] \
+        cell    [quoted main_amp] \
+        min     [format %.3f [expr {($level - $out_band) / 1000.0}]] \
+        max     [format %.3f [expr {($level + $out_band) / 1000.0}]] \
+        unit    [quoted V] \
+        corners "\[[quoted [dict get $case corner]]\]" \
+        at      [case_at $case $extra] \
+        reason  [quoted [reason [case_condition $case] $why]] \
+        about   [quoted "output level of main_amp within $out_band mV of its range end, [case_held $case]"]]
+}
+
+proc rows::stack {case} {
+    set tag [tag $case]
+    set why "IBIAS, input level and output end stacked"
+    set gain [row [list \
+        name    [quoted main_stack_$tag] \
+        figure  [quoted main.gain_db] \
+        cell    [quoted main_amp] \
+        min     80 \
+        unit    [quoted dB] \
+        corners "\[[quoted [dict get $case corner]]\]" \
+        at      [case_at $case {}] \
+        reason  [quoted [reason [case_condition $case] $why]] \
+        about   [quoted "open-loop gain of main_amp, [case_held $case]"]]]
+    join [list $gain [out_row main_stack_out_$tag $case {} $why]] \n\n
+}
+
+proc rows::load {case} {
+    variable block_load
+    set tag [tag $case]
+    set extra [concat {*}[lmap {key value} $block_load { list $key [quoted $value] }]]
+    set why "the block's load on OUT and the auxiliary inputs, IBIAS and output end stacked"
+    set margin [row [list \
+        name    [quoted main_load_pm_$tag] \
+        figure  [quoted main.pm_deg] \
+        cell    [quoted main_amp] \
+        min     60 \
+        unit    [quoted deg] \
+        corners "\[[quoted [dict get $case corner]]\]" \
+        at      [case_at $case $extra] \
+        reason  [quoted [reason [case_condition $case] $why]] \
+        about   [quoted "phase margin of main_amp into 3.03 pF with 5 pF through 1 GH on AUXP and AUXN,\
+                [case_held $case]"]]]
+    join [list $margin [out_row main_load_out_$tag $case $extra $why]] \n\n
+}
+
+# The one stacked case held over mismatch, as the mismatch variable names it.
+proc rows::mismatch {cases} {
+    variable mismatch
+    set found {}
+    foreach case $cases {
+        if {[dict get $case use] ne "stack"} continue
+        if {[dict get $case condition] ne [dict get $mismatch condition]} continue
+        if {[millivolts [dict get $case vin]] != [millivolts [dict get $mismatch vin]]} continue
+        if {[dict get $case iref] ne [dict get $mismatch iref]} continue
+        if {[side $case] ne [dict get $mismatch aux] || [dict get $case end] ne [dict get $mismatch end]} continue
+        lappend found $case
+    }
+    if {[llength $found] != 1} {
+        error "rows: the shifts hold [llength $found] cases of the mismatch row\
+                ([join [dict values [dict remove $mismatch samples]]]), not 1"
+    }
+    set case [lindex $found 0]
+    set samples [dict get $mismatch samples]
+    row [list \
+        name    [quoted main_stack_mismatch_[tag $case]] \
+        figure  [quoted main.gain_db] \
+        cell    [quoted main_amp] \
+        min     80 \
+        unit    [quoted dB] \
+        samples $samples \
+        corners "\[[quoted [dict get $case corner]]\]" \
+        at      [case_at $case {}] \
+        reason  [quoted [reason [case_condition $case] "IBIAS, input level and output end stacked, where the main gain is least"]] \
+        about   [quoted "open-loop gain of main_amp over $samples mismatch samples, [case_held $case]"]]
+}
+
+# ---------------------------------------------------------------------------
 # Configuration text
 # ---------------------------------------------------------------------------
 
@@ -255,17 +483,17 @@ proc rows::section {title} {
     join [list [rule] "# $title" [rule]] \n
 }
 
-# The text of the rows file for CONDITIONS, whose header names the command
-# that made it from INPUT into OUTPUT.
-proc rows::render {conditions input output} {
+# The text of the rows file for CONDITIONS and CASES, whose header names
+# the command that made it from INPUT and SHIFTS into OUTPUT.
+proc rows::render {conditions cases input shifts output} {
     variable input_level
     set parts {}
     lappend parts [join [list [rule] \
         "# [file tail $output]  generated own rows of az_core and main_amp" [rule]] \n]
     lappend parts [join [list \
-        "# Generated by make rows from the window centres; edit the centres or" \
-        "# signoff/rows.tcl, never this file:" \
-        "#   tclsh signoff/rows.tcl $input $output"] \n]
+        "# Generated by make rows from the window centres and the shifts of the" \
+        "# main bench; edit those or signoff/rows.tcl, never this file:" \
+        "#   tclsh signoff/rows.tcl $input $shifts $output"] \n]
 
     lappend parts [section "Box of OUT and auxiliary level"]
     lappend parts [join [list \
@@ -287,6 +515,25 @@ proc rows::render {conditions input output} {
     foreach condition $conditions {
         if {[millivolts [dict get $condition vin]] == $input_level} { lappend parts [swing $condition] }
     }
+
+    lappend parts [section "Main gain where the worst cases stack"]
+    lappend parts [join [list \
+        "# IBIAS 20 % either side, the inputs 20 mV either side, AUXP at both" \
+        "# edges of the hold range and OUT at both ends of the output range, with" \
+        "# the vshift of benches/main_amp/shifts.txt, and a row on OUT beside" \
+        "# each that holds it within 5 mV of the end."] \n]
+    foreach case $cases {
+        if {[dict get $case use] eq "stack"} { lappend parts [stack $case] }
+    }
+    lappend parts [mismatch $cases]
+
+    lappend parts [section "Phase margin into the block's load"]
+    lappend parts [join [list \
+        "# 3.03 pF on OUT and 5 pF through 1 GH on AUXP and AUXN, at -40 C and" \
+        "# 1.14 V, with IBIAS and OUT at both ends."] \n]
+    foreach case $cases {
+        if {[dict get $case use] eq "load"} { lappend parts [load $case] }
+    }
     return "[join $parts \n\n]\n"
 }
 
@@ -304,11 +551,12 @@ proc rows::write {filename text} {
     file rename -force $partial $filename
 }
 
-# tclsh signoff/rows.tcl CENTRES ROWS
+# tclsh signoff/rows.tcl CENTRES SHIFTS ROWS
 proc rows::run {arguments} {
-    if {[llength $arguments] != 2} { error "usage: tclsh signoff/rows.tcl CENTRES ROWS" }
-    lassign $arguments input output
-    write $output [render [read_centres $input] $input $output]
+    if {[llength $arguments] != 3} { error "usage: tclsh signoff/rows.tcl CENTRES SHIFTS ROWS" }
+    lassign $arguments input shifts output
+    set conditions [read_centres $input]
+    write $output [render $conditions [read_shifts $shifts $conditions] $input $shifts $output]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -68,11 +68,12 @@ namespace eval window {
 # ---------------------------------------------------------------------------
 
 # Gives a list of {at-dict figures-dict}, one for each run the call made.
-# A call that prints no run line, or a run without aux_gain_db, fails.
-proc window::parse {text} {
+# A call that prints no run line, or a run without the needed figure
+# (aux_gain_db of the core bench unless told), fails.
+proc window::parse {text {bench core} {needed aux_gain_db}} {
     set runs {}
     foreach line [split $text \n] {
-        if {![regexp {^core (\S+)((?: \w+=\S+)*): (.*)$} $line -> corner keys figures]} continue
+        if {![regexp "^$bench (\\S+)((?: \\w+=\\S+)*): (.*)\$" $line -> corner keys figures]} continue
         set at [dict create corner $corner]
         foreach pair [regexp -all -inline {\w+=\S+} $keys] {
             lassign [split $pair =] key value
@@ -86,16 +87,16 @@ proc window::parse {text} {
             }
             dict set values $key $value
         }
-        if {![dict exists $values aux_gain_db]} { error "window: no aux_gain_db in: $line" }
+        if {![dict exists $values $needed]} { error "window: no $needed in: $line" }
         lappend runs [list $at $values]
     }
     if {![llength $runs]} { error "window: signoff sim printed no run:\n$text" }
     return $runs
 }
 
-proc window::simulate {corner at extra} {
+proc window::simulate {corner at extra {bench core} {needed aux_gain_db}} {
     variable config
-    set command [list signoff sim $config core --corner $corner {*}$extra]
+    set command [list signoff sim $config $bench --corner $corner {*}$extra]
     dict for {key value} $at {
         lappend command --at $key=[join $value ,]
     }
@@ -108,7 +109,7 @@ proc window::simulate {corner at extra} {
         }
         regsub {\nchild process exited abnormally$} $text "" text
     }
-    asked [parse $text] $at
+    asked [parse $text $bench $needed] $at
 }
 
 # Every run must carry exactly the keys that were asked for.
