@@ -113,8 +113,9 @@ test steering-one-sided {a sweep that does not cross zero} -body {
 # Recorded outputs
 # ---------------------------------------------------------------------------
 
-# 2.54404 uA over 84.3418 uS is 30.16 mV, and the negative side stops at
-# -30.25 mV, 0.3 % above it.
+# Recorded on the sizing before the 7.5/4 um pair. 2.54404 uA over
+# 84.3418 uS is 30.16 mV, and the negative side stops at -30.25 mV, 0.3 %
+# above it.
 test steering-main-recorded {main_amp at tt from the recorded output} -body {
     lassign [steer::parse [readcase steer_main_tt.txt]] op points
     set plateau [steer::plateau $points]
@@ -225,7 +226,7 @@ test steering-missing-tool {no ngspice on the PATH} -setup {
 # Fresh run of main_amp at tt
 # ---------------------------------------------------------------------------
 
-# The six runs of the steering report lie 0.987 to 1.016 (main_amp) and
+# The six runs of the steering report lie 0.976 to 0.996 (main_amp) and
 # 0.946 to 0.960 (az_core) of I_tail,aux/G, so 15 % holds them and a
 # factor of 2 in G fails either way.
 test steering-fresh-agrees {measured limit against I_tail,aux/G1 from the same run} -body {
