@@ -21,7 +21,7 @@ The figures of this report were made by the commands in the following table, fro
      - 93658d8 with each step's netlist
    * - hand calculation
      - ``tclsh benches/main_amp/handcalc.tcl``, and the same with ``--corner ss --temp -40 --vdd 1.14``, ``--corner ff --temp 85 --vdd 1.14`` and ``--corner fs --temp 85 --vdd 1.14``
-     - 2f861fa
+     - 0d19f2e
    * - power-down current
      - ``signoff sim signoff/ctaz_amp.toml main_pd --schematic``
      - 2f861fa
@@ -32,7 +32,7 @@ The figures of this report were made by the commands in the following table, fro
 2. Design
 =========
 
-The main core keeps the topology of ``az_core``, with the auxiliary drains at the PMOS cascode sources and replica cascode bias. The primary pair is 10/3 µm with two units, 60 µm² a device, so its raw offset stays small, and G1 is 84 µS at tt. The pair sits in moderate inversion, so its Vgs keeps the primary tail low enough for both NMOS devices of the stack at 85 C and 1.14 V (section 3). The NMOS cascodes are 12/1.55 µm and the PMOS cascodes 20/1 µm. The auxiliary pair is 1/3 µm, which holds α_m at 4.4 to 4.6. The output stage is a PMOS common source of 14 µA into an NMOS mirror, and its gate O1 sets the first stage's output level at VDD less its Vsg, from 0.62 V at ss -40 C 1.14 V to 0.90 V at ff 85 C 1.26 V. The bench prints Vds - Vdsat of the primary device XM2, the load XM8, both cascodes of each side and the output device XM11 (``m2_mv`` to ``m11_mv``), with Vdsat as the kit's PSP model gives it (``vdss``, about 0.125 V at 85 C even for a device that carries no current).
+The main core keeps the topology of ``az_core``, with the auxiliary drains at the PMOS cascode sources and replica cascode bias. The primary pair is 7.5/4 µm with two units, 60 µm² a device, so its raw offset stays small, and G1 is 71 µS at tt (section 4). The pair sits in moderate inversion, so its Vgs keeps the primary tail low enough for both NMOS devices of the stack at 85 C and 1.14 V (section 3). The NMOS cascodes are 12/1.55 µm and the PMOS cascodes 20/1 µm. The auxiliary pair is 1/3 µm, and α_m is 3.70 to 3.89 at the four conditions of section 4, below 4. The output stage is a PMOS common source of 14 µA into an NMOS mirror, and its gate O1 sets the first stage's output level at VDD less its Vsg, from 0.62 V at ss -40 C 1.14 V to 0.90 V at ff 85 C 1.26 V. The bench prints Vds - Vdsat of the primary device XM2, the load XM8, both cascodes of each side and the output device XM11 (``m2_mv`` to ``m11_mv``), with Vdsat as the kit's PSP model gives it (``vdss``, about 0.125 V at 85 C even for a device that carries no current).
 
 3. Repair at 85 C and 1.14 V
 ============================
@@ -110,7 +110,7 @@ Step A widened the NMOS cascodes, but the triode margin device XMRM then saw les
 4. Hand calculation
 ===================
 
-The figures are worked out from the operating point of the schematic. The first stage is that of ``az_core``, NMOS cascode XM6 over XM2 against PMOS cascode XM10 over XM8 and XM4. The second stage is gm11/(gds11 + gds12). GBW is G1/(2π Cc), the second pole gm11/(2π C_L) with C_L = 2 pF, the zero of Cc and the triode MOS 1/(2π Cc (1/gm11 - R_z)), and the pole of XR gm6/(2π C_XR) with the PSP capacitances of XM6's source and XM2's drain. The phase margin is 90° less the phases of the second pole and of the XR pole at GBW, plus that of the left-half-plane zero. The hand figures are held against the bench in the following table, with the auxiliary inputs at 0.745 V and OUT at the input level. ``tests/main_handcalc.test`` holds them within 30 % at tt, and the gain within 30 % at fs 85 C 1.14 V, both on a recorded operating point and on a fresh run, and fails a bench gain twice or half the hand gain.
+The figures are worked out from the operating point of the schematic. The first stage is that of ``az_core``, NMOS cascode XM6 over XM2 against PMOS cascode XM10 over XM8 and XM4. The second stage is gm11/(gds11 + gds12). GBW is G1/(2π Cc), the second pole gm11/(2π C_L) with C_L = 2 pF, the zero of Cc and the triode MOS 1/(2π Cc (1/gm11 - R_z)), and the pole of XR gm6/(2π C_XR) with the PSP capacitances of XM6's source and XM2's drain. The phase margin is 90° less the phases of the second pole and of the XR pole at GBW, plus that of the left-half-plane zero. The hand figures are held against the bench in the following table, with the auxiliary inputs at 0.745 V and OUT at the input level, from the four hand-calculation runs of section 1 at commit 0d19f2e. ``tests/main_handcalc.test`` holds them within 30 % at tt, and the gain within 30 % at fs 85 C 1.14 V, both on a recorded operating point and on a fresh run, and fails a bench gain twice or half the hand gain.
 
 .. list-table::
    :header-rows: 1
@@ -120,23 +120,23 @@ The figures are worked out from the operating point of the schematic. The first 
      - GBW (MHz), hand / bench
      - PM (°), hand / bench
    * - tt
-     - 30790 / 29660 (3.7 %)
-     - 4.61 / 4.34 (5.9 %)
-     - 94.4 / 81.2 (13.9 %)
+     - 31520 / 30490 (3.3 %)
+     - 3.90 / 3.86 (1.0 %)
+     - 101.7 / 89.7 (11.8 %)
    * - ss -40 C, 1.14 V
-     - 36110 / 35050 (2.9 %)
-     - 5.69 / 5.22 (8.2 %)
-     - 88.1 / 74.5 (15.5 %)
+     - 35690 / 34760 (2.6 %)
+     - 4.78 / 4.55 (4.8 %)
+     - 95.5 / 82.9 (13.2 %)
    * - ff 85 C, 1.14 V
-     - 20700 / 19540 (5.6 %)
-     - 3.93 / 3.82 (2.8 %)
-     - 100.3 / 87.4 (12.9 %)
+     - 19110 / 18100 (5.3 %)
+     - 3.32 / 3.46 (4.2 %)
+     - 107.4 / 96.0 (10.6 %)
    * - fs 85 C, 1.14 V
-     - 19450 / 18640 (4.1 %)
-     - 3.90 / 3.56 (8.8 %)
-     - 86.9 / 75.5 (13.1 %)
+     - 20730 / 19950 (3.8 %)
+     - 3.29 / 3.08 (6.6 %)
+     - 92.0 / 81.3 (11.6 %)
 
-At tt the first stage gives 668 (56.5 dB) and the second 46.1 (33.3 dB). The second pole is at 23.8 MHz, the zero at -15.5 MHz (left half, R_z = 6.86 kΩ against 1/gm11 = 3.34 kΩ), and the XR pole at 219 MHz. At fs 85 C 1.14 V the first stage gives 436 (52.8 dB) and the second 44.6 (33.0 dB). The hand phase margin is about 13° to 16° high at every condition, because the calculation leaves out the pole of O1 and the gate capacitance of XM11. Cc is 2.911 pF from the kit's area capacitance of 1.5 fF/µm² and edge capacitance of 40 aF/µm.
+At tt G1 is 71.3 µS, the first stage gives 672 (56.5 dB) and the second 46.9 (33.4 dB). The second pole is at 24.2 MHz, the zero at -9.73 MHz (left half, R_z = 8.90 kΩ against 1/gm11 = 3.29 kΩ), and the XR pole at 234 MHz. G1 is 87.5 µS at ss -40 C 1.14 V, 60.7 µS at ff 85 C 1.14 V and 60.2 µS at fs 85 C 1.14 V, and α_m, G1 over gm of XM4, is 3.78, 3.89, 3.70 and 3.72 at the four conditions of the table. At fs 85 C 1.14 V the first stage gives 457 (53.2 dB) and the second 45.3 (33.1 dB). The hand GBW is 1.0 % to 6.6 % from the bench, and the hand phase margin is about 11° to 13° high at every condition, because the calculation leaves out the pole of O1 and the gate capacitance of XM11. Cc is 2.911 pF from the kit's area capacitance of 1.5 fF/µm² and edge capacitance of 40 aF/µm.
 
 5. Figures over the conditions
 ==============================
