@@ -331,7 +331,7 @@ The report lists every missed rule and then names one rule. A missed rule is nam
    missed   = none
    rule     = range_m  least margin, 0.0000 mV
 
-The baseline keeps 96.3 µV of margin on the offset row. The main amplifier's raw offset binds, and the kT/C of the two hold capacitors comes next. Its main amplifier fills the box exactly: α_m (6σ_m + |V_sys,m|) = 5 × 12 mV = 60 mV against 60 mV, so the range rule holds with no margin, and the main steering limit of 2.4 µA/85 µS = 28.2 mV leaves 2.1 mV. The built ``main_amp`` has a raw σ near 1 mV, a systematic offset near 0.04 mV and α_m of 4.4 to 4.6, so its own files (``doc/examples/main_amp_ff_hot_low.txt``, ``main_amp_ss_cold_low.txt``) keep 34 mV of margin on the main range and 5.8 mV (ss -40 C 1.14 V) to 12.5 mV (ff 85 C 1.14 V) on the main steering rule, with the steering limits measured in Steering limit of the auxiliary pairs, section 3 (``bin/bobnul predict offset`` on those files at commit f946f71). Before the repairs of BOBNUL Design Review, findings R4-3 and R4-7 (commit e7a8ca8), the same baseline held the main range against a window of its own of ±65 mV, had no steering rule and printed 53.547 µV; the σ of clock feedthrough adds 0.19 µV.
+The baseline keeps 96.3 µV of margin on the offset row. The main amplifier's raw offset binds, and the kT/C of the two hold capacitors comes next. Its main amplifier fills the box exactly: α_m (6σ_m + |V_sys,m|) = 5 × 12 mV = 60 mV against 60 mV, so the range rule holds with no margin, and the main steering limit of 2.4 µA/85 µS = 28.2 mV leaves 2.1 mV. The built ``main_amp`` has a raw σ near 1 mV, a systematic offset below 0.01 mV and α_m of 3.70 (ff 85 C 1.14 V) to 3.89 (ss -40 C 1.14 V), below 4 since its primary pair became 7.5/4 µm in commit 0d19f2e, so its own files (``doc/examples/main_amp_ff_hot_low.txt``, ``main_amp_ss_cold_low.txt``) keep 36 mV of margin on the main range and 7.3 mV (ss -40 C 1.14 V) to 15.0 mV (ff 85 C 1.14 V) on the main steering rule, with the steering limits measured in Steering limit of the auxiliary pairs, section 3 (``bin/bobnul predict offset`` on those files at commit ff49ddb). Before the repairs of BOBNUL Design Review, findings R4-3 and R4-7 (commit e7a8ca8), the same baseline held the main range against a window of its own of ±65 mV, had no steering rule and printed 53.547 µV; the σ of clock feedthrough adds 0.19 µV.
 
 8.5 What the model leaves out
 -----------------------------

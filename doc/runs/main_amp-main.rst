@@ -27,7 +27,7 @@ The figures of this report were made by the commands in the following table, fro
      - 2f861fa
    * - correctable range
      - ``bin/bobnul predict offset doc/examples/main_amp_ss_cold_low.txt`` and ``doc/examples/main_amp_ff_hot_low.txt``
-     - db1b7c9
+     - ff49ddb
 
 2. Design
 =========
@@ -146,7 +146,7 @@ The least gain, GBW and phase margin of the two AUXP levels, and the least gain 
 6. Correctable range
 ====================
 
-AUXP moves the main output by α_m times less than INP. ``bobnul predict offset`` on the two example files, which carry the main core's own areas, α and gm at each crossing with the nulling core's, gave the results in the following table. The distance to the main window is still the one of the sweep of AUXP in which only the primary gain was watched (at least 200 mV). The steering limit of the auxiliary pair, I_tail,aux/G1, is 30.2 mV at tt with the repaired sizing (2.55 µA over 84.3 µS). A DC sweep of AUXP on the main bench, made in the independent review of the repaired cells (``doc/design_review.rst``, section 8, finding V3-4, with decks of the review that are not committed), found the correction to stop growing at -31.0 mV and +34.6 mV at tt, -23.5 mV and +27.0 mV at ss -40 C 1.14 V and -37.7 mV and +40.5 mV at ff 85 C 1.14 V at the primary input, against α_m·6σ of about 6 mV referred to the input. The limit becomes a rule of its own in BOBNUL with the repairs of the models.
+AUXP moves the main output by α_m times less than INP. ``bobnul predict offset`` on the two example files, which carry the main core's own areas, α and gm at each crossing with the nulling core's and the measured steering limits, gave the results in the following table at commit ff49ddb. The range rule holds α (6σ + |V_sys|) against the box of ``az_core``, 60 mV either side of VREFA, and the steering rule holds 6σ + |V_sys| against half the measured limit. The steering limit of the auxiliary pair, I_tail,aux/G1, is 35.7 mV at tt at commit 0d19f2e (2.54 µA over 71.3 µS), and the sweeps of Steering limit of the auxiliary pairs, section 3, measured 35.3 mV at tt, 27.0 mV at ss -40 C 1.14 V and 42.7 mV at ff 85 C 1.14 V on the smaller side. A DC sweep of AUXP on the main bench, made in the independent review of the repaired cells (``doc/design_review.rst``, section 8, finding V3-4, with decks of the review that are not committed), found the correction to stop growing at -31.0 mV and +34.6 mV at tt, -23.5 mV and +27.0 mV at ss -40 C 1.14 V and -37.7 mV and +40.5 mV at ff 85 C 1.14 V at the primary input, on the sizing before commit 0d19f2e.
 
 .. list-table::
    :header-rows: 1
@@ -155,17 +155,20 @@ AUXP moves the main output by α_m times less than INP. ``bobnul predict offset`
      - α_m
      - raw σ (mV)
      - α (6σ + V_sys) (mV)
-     - distance (mV)
+     - range margin (mV)
+     - steering margin (mV)
    * - ss -40 C, 1.14 V
-     - 4.63
-     - 0.94
-     - 26.3
-     - at least 200
+     - 3.89
+     - 1.02
+     - 23.9
+     - 36.1
+     - 7.3
    * - ff 85 C, 1.14 V
-     - 4.38
-     - 0.98
-     - 25.8
-     - at least 200
+     - 3.70
+     - 1.06
+     - 23.6
+     - 36.4
+     - 15.0
 
 7. Not done
 ===========
