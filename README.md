@@ -52,7 +52,8 @@ The make commands are given in the following table. All run from the repository 
 | `make test` | the own tests alone, ending with a line `N passed, M failed` |
 | `make check` | the own tests, then `signoff run signoff/ctaz_amp.toml` exactly once |
 | `make plots` | redraws the noise PSD plot in `doc/plots/`, run by hand and committed |
-| `make rows` | rewrites the own rows of both cells at every corner and crossing, `signoff/ctaz_amp.rows.toml`, from the window centres in `benches/az_core/centres.txt`, run by hand and committed |
+| `make shifts` | searches the `vshift` of the main bench that puts OUT at each end of the output range in each stacked case, `benches/main_amp/shifts.txt`, with `signoff sim` on the schematic, run by hand and committed after every change of `main_amp` |
+| `make rows` | rewrites the own rows of both cells at every corner and crossing, `signoff/ctaz_amp.rows.toml`, from the window centres in `benches/az_core/centres.txt` and the shifts in `benches/main_amp/shifts.txt`, run by hand and committed |
 | `make examples` | rewrites the example parameter file `doc/examples/model1.txt` from the copy of Table I, run by hand and committed |
 
 A failing case listed in `signoff/pending` under `bobnul:miss:NAME` is reported by `make test` as a listed miss and does not fail the run. `.ci/run` installs what is missing, calls `make check` and prints `signoff/pending`.
@@ -61,12 +62,12 @@ A failing case listed in `signoff/pending` under `bobnul:miss:NAME` is reported 
 
 The project needs the `signoff` command, which judges what the project has built: the kit's DRC and LVS, Magic extraction and the benches of `benches/` on the extracted netlists over the corners of the specification. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of unmet figures and unbuilt parts of the design. The specification's limits are the locked file `signoff/ctaz_amp.limits.toml`, which is copied from the project's lock and never edited here.
 
-No cell is signed off. The state of each cell in the sign-off of commit 43388a9 (one `signoff run signoff/ctaz_amp.toml` by `bash .ci/run` in a clean clone, reported in Crossings of az_core and main_amp, sections 1 to 3, and the BOBNUL datasheet, section 1.4) is given in the following table. The sign-off as a whole is `SIGNOFF OPEN`, because everything that fails in it is listed in `signoff/pending`. What signoff leaves out even where a row is met (antenna rules, density rules on unfinished cells, wire resistance under a capacitance-only extraction, mismatch) is listed in the BOBNUL datasheet, section 3.
+No cell is signed off. The state of each cell in the sign-off of commit 755dc24 (one `signoff run signoff/ctaz_amp.toml` by `bash .ci/run` in a clean clone, reported in Crossings of az_core and main_amp and the BOBNUL datasheet, sections 1.4 and 2.4) is given in the following table. The sign-off as a whole is `SIGNOFF OPEN`, because everything that fails in it is listed in `signoff/pending`. What signoff leaves out even where a row is met (antenna rules, density rules on unfinished cells, wire resistance under a capacitance-only extraction, mismatch) is listed in the BOBNUL datasheet, section 3.
 
 | cell | built | own rows in the sign-off | listed in `signoff/pending` |
 |---|---|---|---|
-| `az_core` | netlist and layout | 42 own rows exist, five in `signoff/ctaz_amp.toml` (`core_aux_gain`, the two IBIAS box rows and the stretch rows `core_gain` and `core_alpha`, which are only printed) and 37 box rows in `signoff/ctaz_amp.rows.toml`. All 40 binding rows are met after extraction, `core_aux_gain` at the seven corners of the configuration. | `bobnul:unbuilt:vrefa_tolerance`: the box rows are centred on measured window centres, not on a generated VREFA, and the earlier VREFA of 0.725 V of the BOBNUL Architecture gave 37.9 dB at ff 85 °C 1.14 V against 40 dB (BOBNUL Design Review, finding R4-4). `bobnul:unbuilt:check_layout`: no own check reads the built layout yet. |
-| `main_amp` | netlist, no layout | every own row on the schematic only, at the 37 conditions and at IBIAS ±20 % where gain and GBW are least | `ctaz_amp:spec:main_*`: the rows after extraction wait for the layout (`bobnul:unbuilt:main_amp_layout`) |
+| `az_core` | netlist and layout | 43 own rows exist, six in `signoff/ctaz_amp.toml` (`core_aux_gain`, the two IBIAS box rows, the box over 40 mismatch samples and the stretch rows `core_gain` and `core_alpha`, which are only printed) and 37 box rows in `signoff/ctaz_amp.rows.toml`. All 41 binding rows are met after extraction, `core_aux_gain` at the seven corners of the configuration, and the box over mismatch with 0.32 dB to spare. | `bobnul:unbuilt:vrefa_tolerance`: the box rows are centred on measured window centres, not on a generated VREFA, and the earlier VREFA of 0.725 V of the BOBNUL Architecture gave 37.9 dB at ff 85 °C 1.14 V against 40 dB (BOBNUL Design Review, finding R4-4). `bobnul:unbuilt:check_layout`: no own check reads the built layout yet. |
+| `main_amp` | netlist, no layout | every own row on the schematic only: at the 37 conditions, at IBIAS ±20 % where gain and GBW are least, at 112 cases that stack IBIAS ±20 %, the input level and both output ends (each with a row that holds OUT within 5 mV of its end), over 40 mismatch samples at the worst of them, and into the block's load at the -40 °C 1.14 V crossings | `ctaz_amp:spec:main_*`: the rows after extraction wait for the layout (`bobnul:unbuilt:main_amp_layout`) |
 | `ctaz_amp` | not built | none | the rows of the specification (`ctaz_amp:spec:*`) and the parts under `bobnul:unbuilt` |
 
 ## 5. Tools
