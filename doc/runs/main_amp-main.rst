@@ -284,6 +284,8 @@ The block's load is 2 pF with 0.93 pF of the extracted ``az_core`` input and 0.1
 
 In the rows of the sign-off the supply current, IBIAS included, is at most 33.19 µA at IBIAS 1 µA (sf -40 C 1.26 V, OUT at 0.91 V) and at most 38.37 µA at 1.2 µA (ss -40 C 1.14 V, inputs at 0.62 V, OUT at 0.79 V), and every row at 1.2 µA runs at 1.14 V. At 1.26 V and 1.2 µA the driver of section 3.1 gave at most 39.15 µA (sf -40 C 1.26 V, OUT at 0.91 V). With ``az_core`` at 10.95 µA (ff 85 C 1.26 V, IBIAS 1.2 µA, ``signoff sim signoff/ctaz_amp.toml core --corner ff_cold --at temp=85 --at vdd=1.26 --at vin=0.6 --at iref=1.2u --at vout=0.77 --at vauxn=0.77 --at vauxp=0.77`` on the extracted netlist of commit affaf52, whose ``az_core`` is unchanged), the two cells draw at most about 50.1 µA against the 60 µA of the supply row. The supply current with PD asserted and IBIAS off is 0.46 nA to 11.8 nA over the CI corners and the two passives crossings.
 
+The own rows stack IBIAS, the input level and the output ends only at the seven conditions above. One run of the driver of section 3.1 on the committed netlist stacked them at all 27 corners and crossings at 0.6 V of the centres file: the inputs at 0.58 V, 0.6 V and 0.62 V, IBIAS at 0.8 µA, 1 µA and 1.2 µA, AUXP at both hold edges around the 0.6 V window centre, and OUT at the inputs and, with a searched shift, at both range ends, 1458 runs with 2 pF and again with the block's load. The least gain was 82.72 dB (82.66 dB with the block's load) at ff 85 C 1.14 V, inputs at 0.62 V, IBIAS 1.2 µA, OUT at 0.35 V, the least GBW 2.43 MHz (2.40 MHz) at ss 85 C 1.14 V, inputs at 0.58 V, IBIAS 0.8 µA, the least phase margin 64.9° into 2 pF at sf -40 C 1.26 V with OUT at 0.35 V and 68.6° into the block's load at fs -40 C 1.14 V, and the supply current at most 39.15 µA. Twenty mismatch samples at the case of the least gain gave a worst of 82.34 dB (mean 82.69 dB, σ 0.24 dB).
+
 6. Correctable range
 ====================
 
