@@ -47,13 +47,11 @@ proc rows::millivolts {text} {
     expr {round($text * 1000.0)}
 }
 
-# Gives a list of condition dicts in file order. Any line that is not a
-# whole condition stops the reading with the line's number and text.
-proc rows::parse {text {source centres}} {
-    variable columns
-    variable corners
-    set conditions {}
-    set names [dict create]
+# Gives {number where line record} for each line of TEXT that is not
+# blank or a comment, the record a dict of COLUMNS; a line with another
+# count of fields stops the reading.
+proc rows::records {text columns source} {
+    set records {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -65,8 +63,22 @@ proc rows::parse {text {source centres}} {
         if {[llength $fields] != [llength $columns]} {
             error "$where: [llength $fields] columns, not [llength $columns]: $line"
         }
-        set condition [dict create]
-        foreach column $columns field $fields { dict set condition $column $field }
+        set record [dict create]
+        foreach column $columns field $fields { dict set record $column $field }
+        lappend records [list $number $where $line $record]
+    }
+    return $records
+}
+
+# Gives a list of condition dicts in file order. Any line that is not a
+# whole condition stops the reading with the line's number and text.
+proc rows::parse {text {source centres}} {
+    variable columns
+    variable corners
+    set conditions {}
+    set names [dict create]
+    foreach entry [records $text $columns $source] {
+        lassign $entry number where line condition
 
         set name [dict get $condition condition]
         if {![regexp {^[a-z][a-z0-9_]*$} $name]} { error "$where: condition name '$name' is not a row name: $line" }
@@ -134,19 +146,8 @@ proc rows::parse_shifts {text conditions {source shifts}} {
     foreach condition $conditions { dict set centres [dict get $condition condition] $condition }
     set cases {}
     set seen [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set where "rows: $source line $number"
-        set body [string trim [regsub {#.*$} $line ""]]
-        if {$body eq ""} continue
-
-        set fields [regexp -all -inline {\S+} $body]
-        if {[llength $fields] != [llength $shift_columns]} {
-            error "$where: [llength $fields] columns, not [llength $shift_columns]: $line"
-        }
-        set case [dict create]
-        foreach column $shift_columns field $fields { dict set case $column $field }
+    foreach entry [records $text $shift_columns $source] {
+        lassign $entry number where line case
 
         if {[dict get $case use] ni $uses} {
             error "$where: use '[dict get $case use]' is not one of [join $uses]: $line"
@@ -407,20 +408,28 @@ proc rows::out_row {name case extra why} {
         about   [quoted "output level of main_amp within $out_band mV of its range end, [case_held $case]"]]
 }
 
+# A row of main_amp at one case: its name, figure, lower limit and unit,
+# the extra levels of its run, why it names its corner, what it holds and
+# any more keys (samples) that go before the corner.
+proc rows::case_row {name figure limit unit case extra why what {more {}}} {
+    row [list \
+        name    [quoted $name] \
+        figure  [quoted $figure] \
+        cell    [quoted main_amp] \
+        min     $limit \
+        unit    [quoted $unit] \
+        {*}$more \
+        corners "\[[quoted [dict get $case corner]]\]" \
+        at      [case_at $case $extra] \
+        reason  [quoted [reason [case_condition $case] $why]] \
+        about   [quoted "$what, [case_held $case]"]]
+}
+
 proc rows::stack {case} {
     set tag [tag $case]
     set why "IBIAS, input level and output end stacked"
-    set gain [row [list \
-        name    [quoted main_stack_$tag] \
-        figure  [quoted main.gain_db] \
-        cell    [quoted main_amp] \
-        min     80 \
-        unit    [quoted dB] \
-        corners "\[[quoted [dict get $case corner]]\]" \
-        at      [case_at $case {}] \
-        reason  [quoted [reason [case_condition $case] $why]] \
-        about   [quoted "open-loop gain of main_amp, [case_held $case]"]]]
-    join [list $gain [out_row main_stack_out_$tag $case {} $why]] \n\n
+    join [list [case_row main_stack_$tag main.gain_db 80 dB $case {} $why "open-loop gain of main_amp"] \
+        [out_row main_stack_out_$tag $case {} $why]] \n\n
 }
 
 proc rows::load {case} {
@@ -428,18 +437,9 @@ proc rows::load {case} {
     set tag [tag $case]
     set extra [concat {*}[lmap {key value} $block_load { list $key [quoted $value] }]]
     set why "the block's load on OUT and the auxiliary inputs, IBIAS and output end stacked"
-    set margin [row [list \
-        name    [quoted main_load_pm_$tag] \
-        figure  [quoted main.pm_deg] \
-        cell    [quoted main_amp] \
-        min     60 \
-        unit    [quoted deg] \
-        corners "\[[quoted [dict get $case corner]]\]" \
-        at      [case_at $case $extra] \
-        reason  [quoted [reason [case_condition $case] $why]] \
-        about   [quoted "phase margin of main_amp into 3.03 pF with 5 pF through 1 GH on AUXP and AUXN,\
-                [case_held $case]"]]]
-    join [list $margin [out_row main_load_out_$tag $case $extra $why]] \n\n
+    join [list [case_row main_load_pm_$tag main.pm_deg 60 deg $case $extra $why \
+            "phase margin of main_amp into 3.03 pF with 5 pF through 1 GH on AUXP and AUXN"] \
+        [out_row main_load_out_$tag $case $extra $why]] \n\n
 }
 
 # The one stacked case held over mismatch, as the mismatch variable names it.
@@ -460,17 +460,9 @@ proc rows::mismatch {cases} {
     }
     set case [lindex $found 0]
     set samples [dict get $mismatch samples]
-    row [list \
-        name    [quoted main_stack_mismatch_[tag $case]] \
-        figure  [quoted main.gain_db] \
-        cell    [quoted main_amp] \
-        min     80 \
-        unit    [quoted dB] \
-        samples $samples \
-        corners "\[[quoted [dict get $case corner]]\]" \
-        at      [case_at $case {}] \
-        reason  [quoted [reason [case_condition $case] "IBIAS, input level and output end stacked, where the main gain is least"]] \
-        about   [quoted "open-loop gain of main_amp over $samples mismatch samples, [case_held $case]"]]
+    case_row main_stack_mismatch_[tag $case] main.gain_db 80 dB $case {} \
+        "IBIAS, input level and output end stacked, where the main gain is least" \
+        "open-loop gain of main_amp over $samples mismatch samples" [list samples $samples]
 }
 
 # ---------------------------------------------------------------------------
