@@ -209,7 +209,7 @@ In the nulling amplifier OUT and the auxiliary inputs sit anywhere in the hold r
    fs_hot_low_vin_low, 0.620 to 0.820, 0.720, 43.92
    fs_hot_low_vin_high, 0.660 to 0.820, 0.740, 42.17
 
-Every box row is met, within the checks that the sign-off makes (section 3). The least figure, 41.80 dB, is at ff 85 C 1.14 V with the inputs at 0.62 V, where the window is 0.67 V to 0.82 V. With IBIAS at 0.8 µA and 1.2 µA and the box at the nominal centre, the two own rows ``core_aux_gain_box_ibias_*`` at ff and fs 85 C 1.14 V with the inputs at 0.62 V hold 40.80 dB and 40.81 dB, so all 39 box rows are met. The box rows are centred on the measured window centres, not on a generated VREFA. The earlier VREFA of 0.725 V of the BOBNUL Architecture gave 37.9 dB at ff 85 C 1.14 V on the second version of the cell (BOBNUL Design Review, finding R4-4), a miss of the 40 dB row, and the VREFA reference is listed in ``signoff/pending`` under ``bobnul:unbuilt:vrefa_tolerance``. The centres run from 0.690 V (ss -40 C 1.14 V) to 0.805 V (ff 85 C 1.26 V), and the VREFA reference of ``ctaz_amp`` must follow them. At 85 C and 1.14 V the top edge of every window is 0.82 V, set by the PMOS side, while the bottom edge moves with the NMOS corner and the input level. The figures of every row at every condition, with the levels at which each least figure occurs, are given in Crossings of az_core and main_amp, section 2.
+Every box row is met, within the checks that the sign-off makes (section 3). The least figure, 41.80 dB, is at ff 85 C 1.14 V with the inputs at 0.62 V, where the window is 0.67 V to 0.82 V. With IBIAS at 0.8 µA and 1.2 µA and the box at the nominal centre, the two own rows ``core_aux_gain_box_ibias_*`` at ff and fs 85 C 1.14 V with the inputs at 0.62 V hold 40.80 dB and 40.81 dB, so all 39 box rows are met. In the sign-off of commit 755dc24, whose box figures are those above, the own row ``core_aux_gain_box_mismatch_ff_hot_low_vin_high`` holds at least 40.32 dB over 40 mismatch samples at ff 85 C 1.14 V with the inputs at 0.62 V, IBIAS at 1.2 µA, OUT at 0.805 V, AUXP at 0.745 V and AUXN at 0.685 V (mean 40.71 dB, σ 0.22 dB), and 40.95 dB with AUXN at 0.805 V (mean 41.44 dB, σ 0.25 dB). The box rows are centred on the measured window centres, not on a generated VREFA. The earlier VREFA of 0.725 V of the BOBNUL Architecture gave 37.9 dB at ff 85 C 1.14 V on the second version of the cell (BOBNUL Design Review, finding R4-4), a miss of the 40 dB row, and the VREFA reference is listed in ``signoff/pending`` under ``bobnul:unbuilt:vrefa_tolerance``. The centres run from 0.690 V (ss -40 C 1.14 V) to 0.805 V (ff 85 C 1.26 V), and the VREFA reference of ``ctaz_amp`` must follow them. At 85 C and 1.14 V the top edge of every window is 0.82 V, set by the PMOS side, while the bottom edge moves with the NMOS corner and the input level. The figures of every row at every condition, with the levels at which each least figure occurs, are given in Crossings of az_core and main_amp, section 2.
 
 1.6 Offset range
 ----------------
@@ -227,7 +227,7 @@ The layout has an area of 10048 µm² (``az_core.area_um2``), with 501 fF of ext
 2.1 Description
 ---------------
 
-``main_amp`` is the main amplifier of ``ctaz_amp``: the four-port core of ``az_core`` sized for speed, a class-A output stage and Miller compensation. The primary pair (L = 3 µm) sits in moderate inversion so that its Vgs keeps the tail low enough for the NMOS stack at 85 C and 1.14 V, the NMOS and PMOS cascodes are short, and their gates come from replica stacks as in ``az_core``. The first stage turns from XM2's gate to O1 and the PMOS common-source stage XM11 turns again, so INP and AUXP are the non-inverting inputs. The compensation capacitor Cc is a ``cap_cmim`` of 44 µm by 44 µm (2.91 pF) in series with the triode NMOS XMZ, whose resistance above 1/gm of XM11 moves the zero of Cc into the left half plane. PD high pulls the NMOS bias gates to VSS and the PMOS bias gates to VDD, and with them the gates of the output devices, so OUT floats. Only ``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim`` are used, with 34 devices and one capacitor. The netlist is ``design/main_amp.spice``. The layout is not drawn yet.
+``main_amp`` is the main amplifier of ``ctaz_amp``: the four-port core of ``az_core`` sized for speed, a class-A output stage and Miller compensation. The primary pair, 7.5/4 µm with m = 2 (60 µm² per device), sits in moderate inversion so that its Vgs keeps the tail low enough for both NMOS devices of the stack at fs 85 C 1.14 V. The NMOS and PMOS cascodes are short, and their gates come from replica stacks as in ``az_core``. The VBN replica sits on two follower halves, XMRF on INN and XMRFP on INP, so it follows the input common mode and not the input difference that the auxiliary inputs set. Every PMOS finger is 10 µm wide or less, because the threshold of the kit's ``sg13_lv_pmos`` rises steeply once a finger is wider than about 15 µm and would set O1 by that edge of the model (main_amp main bench and hand check, section 3.1). The first stage inverts from XM2's gate to O1 and the PMOS common-source stage XM11 inverts again, so INP and AUXP are the non-inverting inputs. The compensation capacitor Cc is a ``cap_cmim`` of 44 µm by 44 µm (2.91 pF) in series with the triode NMOS XMZ, whose resistance above 1/gm of XM11 moves the zero of Cc into the left half plane. PD high pulls the NMOS bias gates to VSS and the PMOS bias gates to VDD, and with them the gates of the output devices, so OUT floats. Only ``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim`` are used, with 35 devices and one capacitor. The netlist is ``design/main_amp.spice``, at the sizing of commit 0d19f2e. The layout is not drawn yet.
 
 2.2 Pins
 --------
@@ -245,10 +245,10 @@ The pins are listed in the following table, in the order of the subcircuit.
      - 1.2 V and ground
    * - INP
      - input
-     - primary input, non-inverting
+     - primary input, non-inverting; also the gate of the replica follower half XMRFP
    * - INN
      - input
-     - primary input, inverting; also the gate of the replica follower XMRF
+     - primary input, inverting; also the gate of the replica follower half XMRF
    * - AUXP
      - input
      - auxiliary input, non-inverting, from the hold capacitor Cm
@@ -268,7 +268,7 @@ The pins are listed in the following table, in the order of the subcircuit.
 2.3 Sizes
 ---------
 
-The devices of the signal path are given in the following table. Each current is that of one device at tt.
+The devices of the signal path are given in the following table. Widths are totals, and ``ng`` fingers of equal width make up each unit, so the PMOS fingers are 7.8 µm in XM7 and XM8, 10 µm in XM9 and XM10 and 9.75 µm in XM11. Each current is the design value of one device at IBIAS 1 µA, set by the ratios of the bias mirrors, which commit 0d19f2e did not change.
 
 .. list-table::
    :header-rows: 1
@@ -276,106 +276,221 @@ The devices of the signal path are given in the following table. Each current is
    * - device
      - function
      - W/L (µm)
+     - ng
      - m
      - current (µA)
    * - XM1, XM2
      - primary pair, 60 µm² each
-     - 10/3
+     - 7.5/4
+     - 1
      - 2
      - 3.5
    * - XM3, XM4
      - auxiliary pair
      - 1/3
+     - 1
      - 2
      - 1.2
    * - XM5, XM6
      - NMOS cascodes
      - 12/1.55
      - 1
+     - 1
      - 3.5
    * - XM7, XM8
      - PMOS load mirror
      - 15.6/2
      - 2
+     - 2
      - 4.7
    * - XM9, XM10
      - PMOS cascodes
      - 20/1
+     - 2
      - 1
      - 3.5
    * - XM11
      - output PMOS, common source
      - 19.5/0.64
      - 2
+     - 2
      - 14
    * - XM12
      - output NMOS sink
      - 3.5/4
+     - 1
      - 8
      - 14
    * - XMZ
      - triode zero MOS, gate on VDD
      - 4.1/1
      - 1
+     - 1
      - none
    * - XCC
      - Miller capacitor, cap_cmim
      - 44/44
+     - none
      - 1
      - none
+
+The devices of the cascode bias replicas are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - function
+     - W/L (µm)
+   * - XMRF, XMRFP
+     - replica follower halves, gates on INN and INP
+     - 1.5/4 each
+   * - XMRS
+     - replica tail sink
+     - 1.8/4
+   * - XMRM
+     - margin device in triode
+     - 0.9/4
+   * - XMRC
+     - cascode replica diode, at the length of the NMOS cascodes
+     - 1.8/1.55
+   * - XMPS
+     - source into the VBN replica
+     - 1/4
+   * - XMBC
+     - sink of the VBP replica
+     - 1/4
+   * - XMPW
+     - PMOS cascode replica diode
+     - 2.2/1
+   * - XMPT
+     - PMOS load margin in triode
+     - 2/8
 
 2.4 Figures
 -----------
 
-The figures were measured with the main bench (``benches/main_amp/main.sp``) on the schematic, by the one ``signoff run signoff/ctaz_amp.toml`` of ``bash .ci/run`` in a clean clone of commit 43388a9, the runs that the rows of the sign-off hold on the schematic until the layout exists. The follower loop is closed at DC through 1 GH into INN, OUT drives 2 pF, AUXN sits at the window centre of ``az_core`` at each condition (section 1.5), and AUXP at that centre ± 60 mV. OUT sits at the input level for the gain, GBW and phase margin, and the swing gain is held with OUT at 0.35 V and at VDD - 0.35 V, with the inputs at 0.6 V. The least figure of the AUXP levels (and of the two OUT levels for the swing gain) at each condition is given in the following table.
+The figures were measured with the main bench (``benches/main_amp/main.sp``) on the schematic, by the one ``signoff run signoff/ctaz_amp.toml`` of ``bash .ci/run`` in a clean clone of commit 755dc24 with an empty HOME on 8 cores, the runs that the rows of the sign-off hold on the schematic until the layout exists. The follower loop is closed at DC through 1 GH into INN, OUT drives 2 pF, IBIAS is 1 µA, AUXN sits at the window centre of ``az_core`` at each condition (section 1.5), and AUXP at that centre ± 60 mV. OUT sits at the input level for the gain, GBW and phase margin. The swing gain is held with the inputs at 0.6 V and the bench's ``{vshift}`` at -0.25 V and VDD - 0.95 V, which put OUT within 16.1 mV of 0.35 V and of VDD - 0.35 V (``out_v`` in the run logs). The least figure of the two AUXP levels (and of the two OUT levels for the swing gain) at each condition is given in the following table.
 
 .. csv-table::
    :header: condition, gain (dB), GBW (MHz), PM (°), swing gain (dB)
 
-   tt, 88.93, 4.25, 81.1, 87.75
-   ss_hot, 86.39, 3.29, 87.3, 85.12
-   ff_cold, 91.93, 5.86, 75.9, 90.89
-   sf, 89.13, 5.28, 99.9, 87.92
-   fs, 88.61, 4.14, 71.9, 87.46
-   tt_cold_low, 90.58, 5.17, 75.0, 89.77
-   tt_cold_high, 92.48, 5.26, 78.6, 91.34
-   tt_hot_low, 85.50, 3.63, 84.8, 84.35
-   tt_hot_high, 87.46, 3.75, 88.5, 85.99
-   ss_cold_low, 90.25, 4.66, 76.6, 89.45
-   ss_cold_high, 92.15, 4.74, 80.0, 91.04
-   ss_hot_low, 85.24, 3.25, 85.6, 84.16
-   ss_hot_high, 87.31, 3.34, 89.1, 85.91
-   ff_cold_low, 90.95, 5.80, 74.0, 90.09
-   ff_cold_high, 92.78, 5.93, 77.8, 91.60
-   ff_hot_low, 85.17, 4.13, 84.6, 83.80
-   ff_hot_high, 86.85, 4.31, 88.6, 85.14
-   sf_cold_low, 90.79, 5.97, 93.1, 89.96
-   sf_cold_high, 92.54, 6.99, 100.2, 91.38
-   sf_hot_low, 85.74, 4.59, 102.5, 84.51
-   sf_hot_high, 87.43, 5.77, 107.3, 85.88
-   fs_cold_low, 90.25, 5.10, 66.7, 89.45
-   fs_cold_high, 92.35, 5.14, 68.6, 91.23
-   fs_hot_low, 84.81, 3.49, 75.4, 83.78
-   fs_hot_high, 87.29, 3.54, 77.6, 85.87
-   ss_cap_bcs, 88.61, 4.60, 77.5, 87.47
-   ff_cap_wcs, 89.17, 4.01, 85.6, 87.92
-   tt_hot_low_vin_low, 85.80, 3.62, 84.9, not held
-   tt_hot_low_vin_high, 85.14, 3.65, 84.7, not held
-   ss_hot_low_vin_low, 85.59, 3.24, 85.7, not held
-   ss_hot_low_vin_high, 84.78, 3.26, 85.5, not held
-   ff_hot_low_vin_low, 85.41, 4.11, 84.7, not held
-   ff_hot_low_vin_high, 84.89, 4.14, 84.5, not held
-   sf_hot_low_vin_low, 85.98, 4.58, 102.6, not held
-   sf_hot_low_vin_high, 85.48, 4.60, 102.3, not held
-   fs_hot_low_vin_low, 85.32, 3.48, 75.5, not held
-   fs_hot_low_vin_high, 83.20, 3.51, 75.4, not held
+   tt, 89.06, 3.79, 89.6, 87.85
+   ss_hot, 86.43, 2.92, 95.0, 85.13
+   ff_cold, 91.98, 5.28, 86.1, 90.89
+   sf, 89.19, 6.99, 110.7, 87.94
+   fs, 88.80, 3.59, 78.1, 87.62
+   tt_cold_low, 90.50, 4.54, 83.7, 89.66
+   tt_cold_high, 92.54, 4.70, 88.3, 91.37
+   tt_hot_low, 85.46, 3.24, 92.6, 84.23
+   tt_hot_high, 87.54, 3.42, 97.3, 86.00
+   ss_cold_low, 89.98, 4.06, 84.8, 89.16
+   ss_cold_high, 92.16, 4.19, 89.1, 91.03
+   ss_hot_low, 85.18, 2.86, 92.9, 84.03
+   ss_hot_high, 87.50, 2.99, 97.3, 86.06
+   ff_cold_low, 90.98, 5.17, 83.6, 90.08
+   ff_cold_high, 92.82, 5.42, 88.7, 91.59
+   ff_hot_low, 84.58, 3.75, 93.4, 83.01
+   ff_hot_high, 86.12, 4.05, 98.5, 84.20
+   sf_cold_low, 90.69, 6.99, 107.8, 89.81
+   sf_cold_high, 92.53, 13.56, 97.5, 91.33
+   sf_hot_low, 85.47, 5.71, 112.4, 84.12
+   sf_hot_high, 87.23, 10.98, 95.4, 85.56
+   fs_cold_low, 90.20, 4.40, 73.3, 89.38
+   fs_cold_high, 92.46, 4.45, 75.5, 91.32
+   fs_hot_low, 85.14, 3.03, 81.3, 83.98
+   fs_hot_high, 87.52, 3.09, 83.7, 86.07
+   ss_cap_bcs, 88.63, 4.06, 85.8, 87.46
+   ff_cap_wcs, 89.29, 3.63, 94.7, 87.97
+   tt_hot_low_vin_low, 85.77, 3.22, 92.7, not held
+   tt_hot_low_vin_high, 85.13, 3.25, 92.6, not held
+   ss_hot_low_vin_low, 85.52, 2.85, 93.0, not held
+   ss_hot_low_vin_high, 84.80, 2.87, 92.8, not held
+   ff_hot_low_vin_low, 84.79, 3.74, 93.5, not held
+   ff_hot_low_vin_high, 84.34, 3.76, 93.3, not held
+   sf_hot_low_vin_low, 85.72, 5.74, 112.5, not held
+   sf_hot_low_vin_high, 85.19, 5.69, 112.3, not held
+   fs_hot_low_vin_low, 85.50, 3.02, 81.3, not held
+   fs_hot_low_vin_high, 84.74, 3.04, 81.2, not held
 
-Every own row is met on the schematic at every condition, within the checks that the sign-off makes (section 3). The gain of at least 80 dB holds with 3.2 dB to spare at fs 85 C 1.14 V with the inputs at 0.62 V (1.4 dB with IBIAS at 1.2 µA, an own row), the swing gain with 3.8 dB at fs 85 C 1.14 V with OUT at 0.35 V, the GBW of at least 2.2 MHz with 1.0 MHz at ss 85 C 1.14 V with the inputs at 0.58 V (0.55 MHz with IBIAS at 0.8 µA, an own row), and the phase margin of at least 60° with 6.7° at fs -40 C 1.14 V. The least swing gain is at the bottom of the output range at every condition. The supply current with OUT at the input level is 31.0 µA to 31.2 µA at tt and at most 31.7 µA at any condition, and at most 33.3 µA with OUT at either end of its range, IBIAS included. The systematic input offset is -0.03 mV at tt. With PD asserted and IBIAS off the supply current is 0.45 nA to 11.4 nA over the five corners and the two crossings of the passives, against the stretch row of 200 nA. The repair that brought the gain at 85 C and 1.14 V above 80 dB, and the hand calculation that agrees with the bench within 4.1 % on the gain at fs 85 C 1.14 V, are given in main_amp main bench and hand check, sections 3 and 4.
+Every own row is met on the schematic at every condition, within the checks that the sign-off makes (section 3). The gain of at least 80 dB holds with 4.34 dB to spare at ff 85 C 1.14 V with the inputs at 0.62 V and AUXP at 0.685 V, the swing gain with 3.01 dB at ff 85 C 1.14 V with OUT at the bottom of its range, the GBW of at least 2.2 MHz with 0.65 MHz at ss 85 C 1.14 V with the inputs at 0.58 V, and the phase margin of at least 60° with 13.3° at fs -40 C 1.14 V. The least swing gain is at the bottom of the output range at every condition. With IBIAS at 0.8 µA and 1.2 µA, the own row at fs 85 C 1.14 V with the inputs at 0.62 V holds a gain of at least 84.67 dB (at 1.2 µA), and the own row at ss 85 C 1.14 V with the inputs at 0.58 V a GBW of at least 2.45 MHz (at 0.8 µA). The stacked rows of section 2.5 hold the gain at IBIAS ±20 % at seven conditions.
+
+The supply current, IBIAS included, is the bench's ``idd_ua`` in the run logs. At IBIAS 1 µA it is 30.87 µA to 31.11 µA at tt and at most 31.67 µA at any condition with OUT at the input level, and at most 33.19 µA with OUT at either end of its range, both at sf -40 C 1.26 V. At IBIAS 1.2 µA, which the rows hold at 1.14 V only, it is at most 36.56 µA with OUT at the input level and at most 38.37 µA with OUT at an end (ss -40 C 1.14 V, inputs at 0.62 V, OUT at 0.79 V). At IBIAS 0.8 µA it is at most 26.54 µA. Every run of the bench holds AUXP 60 mV from AUXN, so this sign-off gives no systematic input offset. With PD asserted and IBIAS off the supply current is 0.46 nA to 11.8 nA over the five corners and the two crossings of the passives, against the stretch row of 200 nA. The repair that brought the gain at 85 C and 1.14 V above 80 dB, the resize of commit 0d19f2e for the stacked cases and the hand calculation are given in main_amp main bench and hand check, sections 3, 3.1 and 4.
+
+2.5 Stacked worst cases
+-----------------------
+
+Generated rows of the same run hold the gain where the worst cases stack. At the five crossings at 85 C and 1.14 V and at ss and fs -40 C 1.14 V, each with the inputs at 0.58 V and at 0.62 V, a row ``main_stack_*`` holds at least 80 dB at every combination of IBIAS 0.8 µA and 1.2 µA, AUXP at both edges of the hold range and OUT at 0.35 V and VDD - 0.35 V. Beside each, a row ``main_stack_out_*`` holds OUT within 5 mV of its end, because the shift that puts OUT there depends on the netlist (Crossings of az_core and main_amp, section 4). The least stacked gain of each condition and input level, the levels at which it occurs and the largest distance of OUT from its end over the eight OUT rows are given in the following table.
+
+.. csv-table::
+   :header: condition, inputs (V), least gain (dB), IBIAS (µA), AUXP (V), OUT (V), OUT off its end (µV)
+
+   tt_hot_low, 0.58, 84.62, 0.8, 0.660, 0.35, 5.4
+   tt_hot_low, 0.62, 83.90, 0.8, 0.675, 0.35, 4.7
+   ss_hot_low, 0.58, 84.39, 0.8, 0.645, 0.35, 4.9
+   ss_hot_low, 0.62, 83.60, 0.8, 0.665, 0.35, 3.5
+   ff_hot_low, 0.58, 83.22, 1.2, 0.675, 0.35, 5.5
+   ff_hot_low, 0.62, 82.71, 1.2, 0.685, 0.35, 4.0
+   sf_hot_low, 0.58, 84.48, 0.8, 0.655, 0.35, 5.0
+   sf_hot_low, 0.62, 83.86, 0.8, 0.670, 0.35, 5.9
+   fs_hot_low, 0.58, 84.40, 0.8, 0.660, 0.35, 5.6
+   fs_hot_low, 0.62, 83.59, 0.8, 0.680, 0.35, 4.5
+   ss_cold_low, 0.58, 89.13, 1.2, 0.630, 0.79, 4.0
+   ss_cold_low, 0.62, 88.45, 1.2, 0.630, 0.79, 5.0
+   fs_cold_low, 0.58, 89.30, 1.2, 0.645, 0.79, 5.0
+   fs_cold_low, 0.62, 88.61, 1.2, 0.645, 0.79, 3.0
+
+Every stacked row and every OUT row is met. The least stacked gain is 82.71 dB, at ff 85 C 1.14 V with the inputs at 0.62 V, IBIAS at 1.2 µA, AUXP at 0.685 V and OUT at 0.35 V.
+
+The rows ``main_load_pm_*`` hold the phase margin into the block's load, 3.03 pF on OUT and 5 pF through 1 GH on AUXP and AUXN, to at least 60° at the five crossings at -40 C and 1.14 V, with the inputs at 0.6 V, IBIAS 0.8 µA and 1.2 µA, both AUXP edges and both OUT ends. Each has its OUT row ``main_load_out_*``. The least phase margin of each condition is given in the following table, in the same form.
+
+.. csv-table::
+   :header: condition, least PM (°), IBIAS (µA), AUXP (V), OUT (V), OUT off its end (µV)
+
+   tt_cold_low, 78.1, 1.2, 0.760, 0.79, 5.1
+   ss_cold_low, 79.8, 1.2, 0.750, 0.79, 5.1
+   ff_cold_low, 77.0, 1.2, 0.770, 0.79, 5.1
+   sf_cold_low, 98.0, 1.2, 0.760, 0.79, 4.5
+   fs_cold_low, 68.7, 0.8, 0.765, 0.35, 3.9
+
+Every load row and its OUT row is met. The least phase margin into the block's load is 68.7°, at fs -40 C 1.14 V with IBIAS at 0.8 µA, AUXP at 0.765 V and OUT at 0.35 V.
+
+Two rows run over 40 mismatch samples, with the kit's mismatch libraries and seeds 1 to 40. The main gain is held at fs 85 C 1.14 V with the inputs at 0.62 V, IBIAS at 1.2 µA, AUXP at 0.80 V, AUXN at 0.74 V and OUT at 0.79 V, and the box of ``az_core``, on the extracted netlist, at ff 85 C 1.14 V with the inputs at 0.62 V, IBIAS at 1.2 µA, OUT at 0.805 V and AUXP at 0.745 V. Their figures are given in the following table, with σ the standard deviation of the 40 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - level
+     - nominal (dB)
+     - worst (dB)
+     - mean (dB)
+     - σ (dB)
+   * - ``main_stack_mismatch_fs_hot_low_vin_high_iref_high_aux_high_out_high``
+     - as above
+     - 85.23
+     - 84.73
+     - 85.19
+     - 0.17
+   * - ``core_aux_gain_box_mismatch_ff_hot_low_vin_high``
+     - AUXN at 0.685 V
+     - 40.80
+     - 40.32
+     - 40.71
+     - 0.22
+   * - ``core_aux_gain_box_mismatch_ff_hot_low_vin_high``
+     - AUXN at 0.805 V
+     - 41.53
+     - 40.95
+     - 41.44
+     - 0.25
+
+Every sample of both rows is met. The main row sits at the case of BOBNUL Design Review, finding R7-1, which was chosen before the resize of commit 0d19f2e. At this sizing its nominal gain is 2.51 dB above the least stacked gain at ff 85 C 1.14 V, where no row has mismatch samples.
 
 3. Checks left out
 ==================
 
-A row met or a layout called clean in this datasheet is met or clean only within the checks that signoff makes. The signoff command names what it leaves out in the notes of its report, and its manual (``signoff help drawn``) gives the drawn checks as not checking "antennas, voltages across devices, gates that float in the schematic too, and cells that are not listed". The notes that bear on the two cells are given in the following table, as printed by ``signoff run signoff/ctaz_amp.toml --only drc,lvs,pex,spec -v`` at commit e7a8ca8, whose cells, benches and rows are those of commit 43388a9.
+A row met or a layout called clean in this datasheet is met or clean only within the checks that signoff makes. The signoff command names what it leaves out in the notes of its report, and its manual (``signoff help drawn``) gives the drawn checks as not checking "antennas, voltages across devices, gates that float in the schematic too, and cells that are not listed". The notes that bear on the two cells are given in the following table, as printed by the one ``signoff run signoff/ctaz_amp.toml`` of ``bash .ci/run`` in a clean clone of commit 755dc24 and recorded in its report.
 
 .. list-table::
    :header-rows: 1
@@ -392,14 +507,20 @@ A row met or a layout called clean in this datasheet is met or clean only within
    * - pex
      - wire resistance is extracted only where parasitics = "rc"
      - wire resistance, because ``az_core`` is extracted with capacitance only (500.6 fF and 0 resistors of wiring), so the rows after extraction see no wire resistance
-   * - spec
-     - mismatch was not simulated
-     - mismatch, because no own row of either cell has mismatch samples, and every figure is that of the nominal devices at its corner
-   * - drc, lvs, pex
+   * - drc, lvs, pex, lef
      - not laid out, so not checked: main_amp, ctaz_amp
      - every layout check of ``main_amp``, whose rows are held on the schematic only
+   * - spec
+     - main_gain_tt is measured only at tt: CI corner tt, tt at 27 C and 1.2 V, AUXN at the window centre of az_core there
+     - the other corners of a row, with one such note for each of 483 rows, because every generated row and IBIAS row holds only the condition it names
+   * - spec
+     - core_aux_gain_box_mismatch_ff_hot_low_vin_high: crossing of the ranges, ff at 85 C and 1.14 V, inputs 20 mV above 0.6 V, IBIAS 20 % high, where the box of az_core is least
+     - mismatch everywhere else in ``az_core``, because this is its only row with samples
+   * - spec
+     - main_stack_mismatch_fs_hot_low_vin_high_iref_high_aux_high_out_high: crossing of the ranges, fs at 85 C and 1.14 V, inputs 20 mV above 0.6 V, IBIAS, input level and output end stacked, where the main gain is least
+     - mismatch everywhere else in ``main_amp``, because this is its only row with samples
    * - spec
      - cells that no bench measured: ctaz_amp
      - the block, which is not built yet
 
-The whole run, the same command without ``--only`` and ``-v`` at the same commit, ends with ``SIGNOFF OPEN``, because the rows of ``ctaz_amp`` and those of ``main_amp`` after extraction are listed in ``signoff/pending``, so no cell is signed off.
+Mismatch is simulated only in the two rows with samples (section 2.5), so every other figure of this datasheet is that of the nominal devices at its corner. The note "mismatch was not simulated", which the run at commit e7a8ca8 printed, is not printed by this run. At this sizing the least stacked gain of ``main_amp`` is at ff 85 C 1.14 V, not at the case of the main mismatch row, although that row's note names it as the case where the main gain is least. The run ends with ``SIGNOFF OPEN``, because the rows of ``ctaz_amp`` and those of ``main_amp``, which wait for its layout, are listed in ``signoff/pending``, so no cell is signed off.
