@@ -31,8 +31,13 @@ namespace eval rows {
     # and Cm and its replica through 1 GH on the auxiliary inputs
     variable block_load  {cload 3.03p lhold 1G chold 5p}
 
-    # the stacked case of the main gain that is held over mismatch
-    variable mismatch    {condition fs_hot_low_vin_high vin 0.62 iref 1.2u aux high end high samples 40}
+    # the stacked cases of the main gain that are held over mismatch: the
+    # failing case of review finding R7-1, and the least stacked gain
+    variable samples     40
+    variable mismatches {
+        {condition fs_hot_low_vin_high vin 0.62 iref 1.2u aux high end high}
+        {condition ff_hot_low_vin_high vin 0.62 iref 1.2u aux low  end low}
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -442,9 +447,9 @@ proc rows::load {case} {
         [out_row main_load_out_$tag $case $extra $why]] \n\n
 }
 
-# The one stacked case held over mismatch, as the mismatch variable names it.
-proc rows::mismatch {cases} {
-    variable mismatch
+# The row over mismatch of the one stacked case that MISMATCH names.
+proc rows::mismatch {cases mismatch} {
+    variable samples
     set found {}
     foreach case $cases {
         if {[dict get $case use] ne "stack"} continue
@@ -456,12 +461,11 @@ proc rows::mismatch {cases} {
     }
     if {[llength $found] != 1} {
         error "rows: the shifts hold [llength $found] cases of the mismatch row\
-                ([join [dict values [dict remove $mismatch samples]]]), not 1"
+                ([join [dict values $mismatch]]), not 1"
     }
     set case [lindex $found 0]
-    set samples [dict get $mismatch samples]
     case_row main_stack_mismatch_[tag $case] main.gain_db 80 dB $case {} \
-        "IBIAS, input level and output end stacked, where the main gain is least" \
+        "IBIAS, input level and output end stacked, over mismatch" \
         "open-loop gain of main_amp over $samples mismatch samples" [list samples $samples]
 }
 
@@ -479,6 +483,7 @@ proc rows::section {title} {
 # the command that made it from INPUT and SHIFTS into OUTPUT.
 proc rows::render {conditions cases input shifts output} {
     variable input_level
+    variable mismatches
     set parts {}
     lappend parts [join [list [rule] \
         "# [file tail $output]  generated own rows of az_core and main_amp" [rule]] \n]
@@ -517,7 +522,7 @@ proc rows::render {conditions cases input shifts output} {
     foreach case $cases {
         if {[dict get $case use] eq "stack"} { lappend parts [stack $case] }
     }
-    lappend parts [mismatch $cases]
+    foreach mismatch $mismatches { lappend parts [mismatch $cases $mismatch] }
 
     lappend parts [section "Phase margin into the block's load"]
     lappend parts [join [list \

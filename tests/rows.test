@@ -65,9 +65,9 @@ test rows-case-count {a box and three main rows at each condition, swing rows on
         [llength [lsearch -all -glob [dict keys $case_rows] main_gbw_*]] \
         [llength [lsearch -all -glob [dict keys $case_rows] main_pm_*]] \
         [lsort [lsearch -all -inline -glob [dict keys $case_rows] main_swing_*]]
-} -result {5 5 5 5 {main_swing_ff_hot_high main_swing_ss_cap_bcs main_swing_ss_cold_low main_swing_tt}}
+} -result {6 6 6 6 {main_swing_ff_hot_high main_swing_ss_cap_bcs main_swing_ss_cold_low main_swing_tt}}
 
-test rows-case-stack-count {a gain and an OUT row for each stacked case, two rows for each load case, one mismatch row} -body {
+test rows-case-stack-count {a gain and an OUT row for each stacked case, two rows for each load case, two mismatch rows} -body {
     lsort [lsearch -all -inline -regexp [dict keys $case_rows] {^main_(stack|load)_}]
 } -result [lsort {
     main_stack_fs_hot_low_vin_high_iref_high_aux_high_out_high
@@ -77,6 +77,9 @@ test rows-case-stack-count {a gain and an OUT row for each stacked case, two row
     main_stack_ss_cold_low_vin_low_iref_high_aux_low_out_high
     main_stack_out_ss_cold_low_vin_low_iref_high_aux_low_out_high
     main_stack_mismatch_fs_hot_low_vin_high_iref_high_aux_high_out_high
+    main_stack_ff_hot_low_vin_high_iref_high_aux_low_out_low
+    main_stack_out_ff_hot_low_vin_high_iref_high_aux_low_out_low
+    main_stack_mismatch_ff_hot_low_vin_high_iref_high_aux_low_out_low
     main_load_pm_ss_cold_low_iref_low_aux_high_out_low
     main_load_out_ss_cold_low_iref_low_aux_high_out_low
 }]
@@ -98,10 +101,11 @@ test rows-case-stack-out {the OUT row beside a stacked row holds OUT within 5 mV
         [expr {[dict get $high at] eq [dict get [dict get $case_rows main_stack_fs_hot_low_vin_high_iref_high_aux_high_out_high] at]}]
 } -result {{"main.out_v"} 0.345 0.355 0.785 0.795 1}
 
-test rows-case-mismatch {the stacked case of the mismatch row carries 40 samples} -body {
+test rows-case-mismatch {the stacked cases of the mismatch rows carry 40 samples} -body {
     set row [dict get $case_rows main_stack_mismatch_fs_hot_low_vin_high_iref_high_aux_high_out_high]
-    list [dict get $row samples] [dict get $row min] [dict get $row at]
-} -result {40 80 {{temp = 85, vdd = 1.14, vin = 0.62, iref = "1.2u", vauxn = 0.760, vaux = 0.820, vshift = 0.15400}}}
+    set other [dict get $case_rows main_stack_mismatch_ff_hot_low_vin_high_iref_high_aux_low_out_low]
+    list [dict get $row samples] [dict get $row min] [dict get $row at] [dict get $other samples] [dict get $other at]
+} -result {40 80 {{temp = 85, vdd = 1.14, vin = 0.62, iref = "1.2u", vauxn = 0.760, vaux = 0.820, vshift = 0.15400}} 40 {{temp = 85, vdd = 1.14, vin = 0.62, iref = "1.2u", vauxn = 0.745, vaux = 0.685, vshift = -0.25400}}}
 
 test rows-case-load {a load row holds the phase margin into the block's load} -body {
     set row [dict get $case_rows main_load_pm_ss_cold_low_iref_low_aux_high_out_low]
@@ -109,9 +113,9 @@ test rows-case-load {a load row holds the phase margin into the block's load} -b
     list [dict get $row figure] [dict get $row min] [dict get $row at] [expr {[dict get $out at] eq [dict get $row at]}]
 } -result {{"main.pm_deg"} 60 {{temp = -40, vdd = 1.14, vin = 0.6, iref = "0.8u", vauxn = 0.695, vaux = 0.755, vshift = -0.26000, cload = "3.03p", lhold = "1G", chold = "5p"}} 1}
 
-test rows-case-read {the case file, with comments and a blank line, gives five conditions} -body {
+test rows-case-read {the case file, with comments and a blank line, gives six conditions} -body {
     llength [rows::read_centres $cases/rows_centres.txt]
-} -result 5
+} -result 6
 
 test rows-case-header {the first lines say the file is generated and name the command} -body {
     lrange [split $case_text \n] 0 6
@@ -359,7 +363,8 @@ test rows-committed-conditions {the committed rows hold every corner and crossin
             }
         }
     }
-    lappend expected main_stack_mismatch_fs_hot_low_vin_high_iref_high_aux_high_out_high
+    lappend expected main_stack_mismatch_fs_hot_low_vin_high_iref_high_aux_high_out_high \
+        main_stack_mismatch_ff_hot_low_vin_high_iref_high_aux_low_out_low
     foreach process {tt ss ff sf fs} {
         foreach iref {low high} {
             foreach aux {low high} {
@@ -371,7 +376,7 @@ test rows-committed-conditions {the committed rows hold every corner and crossin
         }
     }
     list [llength $conditions] [llength $expected] [expr {[lsort $expected] eq [lsort [dict keys $rows]]}]
-} -result {37 480 1}
+} -result {37 481 1}
 
 # Every case in the committed shifts has OUT well inside the band, as the
 # search leaves it within 0.5 mV of its end.

@@ -67,7 +67,7 @@ No cell is signed off. The state of each cell in the sign-off of commit 755dc24 
 | cell | built | own rows in the sign-off | listed in `signoff/pending` |
 |---|---|---|---|
 | `az_core` | netlist and layout | 43 own rows exist, six in `signoff/ctaz_amp.toml` (`core_aux_gain`, the two IBIAS box rows, the box over 40 mismatch samples and the stretch rows `core_gain` and `core_alpha`, which are only printed) and 37 box rows in `signoff/ctaz_amp.rows.toml`. All 41 binding rows are met after extraction, `core_aux_gain` at the seven corners of the configuration, and the box over mismatch with 0.32 dB to spare. | `bobnul:unbuilt:vrefa_tolerance`: the box rows are centred on measured window centres, not on a generated VREFA, and the earlier VREFA of 0.725 V of the BOBNUL Architecture gave 37.9 dB at ff 85 °C 1.14 V against 40 dB (BOBNUL Design Review, finding R4-4). `bobnul:unbuilt:check_layout`: no own check reads the built layout yet. |
-| `main_amp` | netlist, no layout | every own row on the schematic only: at the 37 conditions, at IBIAS ±20 % where gain and GBW are least, at 112 cases that stack IBIAS ±20 %, the input level and both output ends (each with a row that holds OUT within 5 mV of its end), over 40 mismatch samples at the worst of them, and into the block's load at the -40 °C 1.14 V crossings | `ctaz_amp:spec:main_*`: the rows after extraction wait for the layout (`bobnul:unbuilt:main_amp_layout`) |
+| `main_amp` | netlist, no layout | every own row on the schematic only: at the 37 conditions, at IBIAS ±20 % where gain and GBW are least, at 112 cases that stack IBIAS ±20 %, the input level and both output ends (each with a row that holds OUT within 5 mV of its end), over 40 mismatch samples at the failing case of finding R7-1 and at the least stacked gain, and into the block's load at the -40 °C 1.14 V crossings | `ctaz_amp:spec:main_*`: the rows after extraction wait for the layout (`bobnul:unbuilt:main_amp_layout`) |
 | `ctaz_amp` | not built | none | the rows of the specification (`ctaz_amp:spec:*`) and the parts under `bobnul:unbuilt` |
 
 ## 5. Tools
