@@ -280,6 +280,8 @@ The least gain, GBW and phase margin of the two AUXP levels, and the least gain 
      - 84.67 dB and 2.45 MHz
      - fs 85 C 1.14 V with the inputs at 0.62 V, and ss 85 C 1.14 V with the inputs at 0.58 V
 
+At sf the open-loop gain runs nearly flat just above 0 dB from a few MHz to above 10 MHz, because the left-half-plane zero of Cc and XMZ lies near the unity-gain frequency when the PMOS devices are fast. At sf -40 C 1.26 V with AUXP at 0.82 V the gain was 5.4 dB at 3 MHz and 0.9 dB at 10 MHz on the committed netlist, against 5.6 dB and -1.8 dB on the netlist of commit affaf52 (one run of the driver of section 3.1 each), so the 0 dB crossing on that shelf, and with it the GBW, moved from 6.99 MHz to 13.56 MHz in the sign-off for a small change of the curve. The phase margin there is 97.5°, and no row is near its limit at sf.
+
 The block's load is 2 pF with 0.93 pF of the extracted ``az_core`` input and 0.1 pF of switches on OUT (``cload`` of 3.03 pF), and Cm of 5 pF through 1 GH on AUXP and on AUXN (``lhold`` and ``chold``). With that load at the 112 stacked cases the least GBW was 2.40 MHz (ss 85 C 1.14 V, inputs at 0.58 V, IBIAS 0.8 µA) and the least phase margin 68.4° (fs -40 C 1.14 V, inputs at 0.62 V, IBIAS 0.8 µA), in one run of the driver of section 3.1 on the committed netlist, against 2 MHz and 55°. On the netlist of commit affaf52 the same load gave 61.4° at fs -40 C 1.14 V with IBIAS 0.8 µA and OUT at 0.35 V, where a reviewer found 61.3° (BOBNUL Design Review, section 11).
 
 In the rows of the sign-off the supply current, IBIAS included, is at most 33.19 µA at IBIAS 1 µA (sf -40 C 1.26 V, OUT at 0.91 V) and at most 38.37 µA at 1.2 µA (ss -40 C 1.14 V, inputs at 0.62 V, OUT at 0.79 V), and every row at 1.2 µA runs at 1.14 V. At 1.26 V and 1.2 µA the driver of section 3.1 gave at most 39.15 µA (sf -40 C 1.26 V, OUT at 0.91 V). With ``az_core`` at 10.95 µA (ff 85 C 1.26 V, IBIAS 1.2 µA, ``signoff sim signoff/ctaz_amp.toml core --corner ff_cold --at temp=85 --at vdd=1.26 --at vin=0.6 --at iref=1.2u --at vout=0.77 --at vauxn=0.77 --at vauxp=0.77`` on the extracted netlist of commit affaf52, whose ``az_core`` is unchanged), the two cells draw at most about 50.1 µA against the 60 µA of the supply row. The supply current with PD asserted and IBIAS off is 0.46 nA to 11.8 nA over the CI corners and the two passives crossings.
