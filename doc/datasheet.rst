@@ -455,7 +455,7 @@ The rows ``main_load_pm_*`` hold the phase margin into the block's load, 3.03 pF
 
 Every load row and its OUT row is met. The least phase margin into the block's load is 68.7°, at fs -40 C 1.14 V with IBIAS at 0.8 µA, AUXP at 0.765 V and OUT at 0.35 V.
 
-Two rows run over 40 mismatch samples, with the kit's mismatch libraries and seeds 1 to 40. The main gain is held at fs 85 C 1.14 V with the inputs at 0.62 V, IBIAS at 1.2 µA, AUXP at 0.80 V, AUXN at 0.74 V and OUT at 0.79 V, and the box of ``az_core``, on the extracted netlist, at ff 85 C 1.14 V with the inputs at 0.62 V, IBIAS at 1.2 µA, OUT at 0.805 V and AUXP at 0.745 V. Their figures are given in the following table, with σ the standard deviation of the 40 samples.
+Three rows run over 40 mismatch samples, with the kit's mismatch libraries and seeds 1 to 40. The main gain is held at the failing case of BOBNUL Design Review, finding R7-1 (fs 85 C 1.14 V with the inputs at 0.62 V, IBIAS at 1.2 µA, AUXP at 0.80 V, AUXN at 0.74 V and OUT at 0.79 V) and at the case of the least stacked gain (ff 85 C 1.14 V with the inputs at 0.62 V, IBIAS at 1.2 µA, AUXP at 0.685 V, AUXN at 0.745 V and OUT at 0.35 V), and the box of ``az_core``, on the extracted netlist, at ff 85 C 1.14 V with the inputs at 0.62 V, IBIAS at 1.2 µA, OUT at 0.805 V and AUXP at 0.745 V. The second main row was added in commit 07796cb, and its figures come from ``bash .ci/run`` in a clean clone of that commit on two cores, whose figures of every other row equal those of commit 755dc24. The figures are given in the following table, with σ the standard deviation of the 40 samples.
 
 .. list-table::
    :header-rows: 1
@@ -472,6 +472,12 @@ Two rows run over 40 mismatch samples, with the kit's mismatch libraries and see
      - 84.73
      - 85.19
      - 0.17
+   * - ``main_stack_mismatch_ff_hot_low_vin_high_iref_high_aux_low_out_low``
+     - as above
+     - 82.71
+     - 82.07
+     - 82.66
+     - 0.25
    * - ``core_aux_gain_box_mismatch_ff_hot_low_vin_high``
      - AUXN at 0.685 V
      - 40.80
@@ -485,7 +491,7 @@ Two rows run over 40 mismatch samples, with the kit's mismatch libraries and see
      - 41.44
      - 0.25
 
-Every sample of both rows is met. The main row sits at the case of BOBNUL Design Review, finding R7-1, which was chosen before the resize of commit 0d19f2e. At this sizing its nominal gain is 2.51 dB above the least stacked gain at ff 85 C 1.14 V, where no row has mismatch samples.
+Every sample of the three rows is met. The case of finding R7-1 was chosen before the resize of commit 0d19f2e, and at this sizing its nominal gain is 2.51 dB above the least stacked gain, which the second main row holds over mismatch.
 
 3. Checks left out
 ==================
@@ -517,10 +523,10 @@ A row met or a layout called clean in this datasheet is met or clean only within
      - core_aux_gain_box_mismatch_ff_hot_low_vin_high: crossing of the ranges, ff at 85 C and 1.14 V, inputs 20 mV above 0.6 V, IBIAS 20 % high, where the box of az_core is least
      - mismatch everywhere else in ``az_core``, because this is its only row with samples
    * - spec
-     - main_stack_mismatch_fs_hot_low_vin_high_iref_high_aux_high_out_high: crossing of the ranges, fs at 85 C and 1.14 V, inputs 20 mV above 0.6 V, IBIAS, input level and output end stacked, where the main gain is least
-     - mismatch everywhere else in ``main_amp``, because this is its only row with samples
+     - main_stack_mismatch_fs_hot_low_vin_high_iref_high_aux_high_out_high: crossing of the ranges, fs at 85 C and 1.14 V, inputs 20 mV above 0.6 V, IBIAS, input level and output end stacked, over mismatch (and the same for ``main_stack_mismatch_ff_hot_low_vin_high_iref_high_aux_low_out_low`` at ff), as the run of commit 07796cb prints it
+     - mismatch everywhere else in ``main_amp``, because these are its only rows with samples
    * - spec
      - cells that no bench measured: ctaz_amp
      - the block, which is not built yet
 
-Mismatch is simulated only in the two rows with samples (section 2.5), so every other figure of this datasheet is that of the nominal devices at its corner. The note "mismatch was not simulated", which the run at commit e7a8ca8 printed, is not printed by this run. At this sizing the least stacked gain of ``main_amp`` is at ff 85 C 1.14 V, not at the case of the main mismatch row, although that row's note names it as the case where the main gain is least. The run ends with ``SIGNOFF OPEN``, because the rows of ``ctaz_amp`` and those of ``main_amp``, which wait for its layout, are listed in ``signoff/pending``, so no cell is signed off.
+Mismatch is simulated only in the three rows with samples (section 2.5), so every other figure of this datasheet is that of the nominal devices at its corner. The note "mismatch was not simulated", which the run at commit e7a8ca8 printed, is not printed by this run. The run ends with ``SIGNOFF OPEN``, because the rows of ``ctaz_amp`` and those of ``main_amp``, which wait for its layout, are listed in ``signoff/pending``, so no cell is signed off.

@@ -244,7 +244,7 @@ At tt G1 is 71.3 µS, the first stage gives 672 (56.5 dB) and the second 46.9 (3
 5. Figures over the conditions
 ==============================
 
-The least gain, GBW and phase margin of the two AUXP levels, and the least gain with OUT at 0.35 V and at VDD - 0.35 V, at each of the 37 conditions are given in Crossings of az_core and main_amp and in the BOBNUL datasheet, section 2.4. Every own row of ``main_amp`` is met on the schematic at every condition in the sign-off of commit 755dc24, with AUXN at the window centres of ``benches/az_core/centres.txt``. Its least figures are given in the following table.
+The least gain, GBW and phase margin of the two AUXP levels, and the least gain with OUT at 0.35 V and at VDD - 0.35 V, at each of the 37 conditions are given in Crossings of az_core and main_amp and in the BOBNUL datasheet, section 2.4. Every own row of ``main_amp`` is met on the schematic at every condition in the sign-off of commit 755dc24, with AUXN at the window centres of ``benches/az_core/centres.txt``, and in that of commit 07796cb (``bash .ci/run`` in a clean clone on two cores), which added the second row over mismatch and left every other figure as it was. The least figures are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +273,9 @@ The least gain, GBW and phase margin of the two AUXP levels, and the least gain 
    * - stacked gain over 40 mismatch samples
      - 84.73 dB, mean 85.19 dB, σ 0.17 dB
      - fs 85 C 1.14 V, inputs at 0.62 V, IBIAS 1.2 µA, AUXP at 0.80 V, AUXN at 0.74 V, OUT at 0.79 V
+   * - stacked gain over 40 mismatch samples, the row of commit 07796cb
+     - 82.07 dB, mean 82.66 dB, σ 0.25 dB
+     - ff 85 C 1.14 V, inputs at 0.62 V, IBIAS 1.2 µA, AUXP at 0.685 V, AUXN at 0.745 V, OUT at 0.35 V
    * - phase margin into the block's load, 40 rows
      - 68.7°
      - fs -40 C 1.14 V, IBIAS 0.8 µA, AUXP at 0.765 V, OUT at 0.35 V
