@@ -294,7 +294,7 @@ The own rows stack IBIAS, the input level and the output ends only at the seven 
 6. Correctable range
 ====================
 
-AUXP moves the main output by α_m times less than INP. ``bobnul predict offset`` on the two example files, which carry the main core's own areas, α and gm at each crossing with the nulling core's and the measured steering limits, gave the results in the following table at commit ff49ddb. The range rule holds α (6σ + |V_sys|) against the box of ``az_core``, 60 mV either side of VREFA, and the steering rule holds 6σ + |V_sys| against half the measured limit. The steering limit of the auxiliary pair, I_tail,aux/G1, is 35.7 mV at tt at commit 0d19f2e (2.54 µA over 71.3 µS), and the sweeps of Steering limit of the auxiliary pairs, section 3, measured 35.3 mV at tt, 27.0 mV at ss -40 C 1.14 V and 42.7 mV at ff 85 C 1.14 V on the smaller side. A DC sweep of AUXP on the main bench, made in the independent review of the repaired cells (``doc/design_review.rst``, section 8, finding V3-4, with decks of the review that are not committed), found the correction to stop growing at -31.0 mV and +34.6 mV at tt, -23.5 mV and +27.0 mV at ss -40 C 1.14 V and -37.7 mV and +40.5 mV at ff 85 C 1.14 V at the primary input, on the sizing before commit 0d19f2e.
+AUXP moves the main output by α_m times less than INP. ``bobnul predict offset`` on the two example files, which carry the main core's own areas, α and gm at each crossing with the nulling core's and the measured steering limits, gave the results in the following table at commit ff49ddb. The range rule holds α (6σ + \|V_sys\|) against the box of ``az_core``, 60 mV either side of VREFA, and the steering rule holds 6σ + \|V_sys\| against half the measured limit. The steering limit of the auxiliary pair, I_tail,aux/G1, is 35.7 mV at tt at commit 0d19f2e (2.54 µA over 71.3 µS), and the sweeps of Steering limit of the auxiliary pairs, section 3, measured 35.3 mV at tt, 27.0 mV at ss -40 C 1.14 V and 42.7 mV at ff 85 C 1.14 V on the smaller side. A DC sweep of AUXP on the main bench, made in the independent review of the repaired cells (``doc/design_review.rst``, section 8, finding V3-4, with decks of the review that are not committed), found the correction to stop growing at -31.0 mV and +34.6 mV at tt, -23.5 mV and +27.0 mV at ss -40 C 1.14 V and -37.7 mV and +40.5 mV at ff 85 C 1.14 V at the primary input, on the sizing before commit 0d19f2e.
 
 .. list-table::
    :header-rows: 1
