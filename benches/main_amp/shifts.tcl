@@ -12,8 +12,6 @@ source [file join [file dirname [info script]] .. .. signoff rows.tcl]
 
 namespace eval shifts {
     variable centres benches/az_core/centres.txt
-    variable swing   350
-    variable half    60
     variable close   0.5
     variable passes  4
 
@@ -55,12 +53,8 @@ namespace eval shifts {
 # ---------------------------------------------------------------------------
 
 proc shifts::level {end vdd} {
-    variable swing
-    switch -- $end {
-        low     { expr {$swing / 1000.0} }
-        high    { expr {([rows::millivolts $vdd] - $swing) / 1000.0} }
-        default { error "shifts: end '$end' is neither low nor high" }
-    }
+    if {[catch {rows::end_level $end $vdd} level]} { error "shifts: $level" }
+    expr {$level / 1000.0}
 }
 
 proc shifts::centre_of {conditions name} {
@@ -74,7 +68,7 @@ proc shifts::centre_of {conditions name} {
 proc shifts::cases {conditions use name inputs} {
     variable irefs
     variable ends
-    variable half
+    set half $rows::half
     set condition [centre_of $conditions $name]
     set centre [rows::millivolts [dict get $condition centre]]
     set cases {}
