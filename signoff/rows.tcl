@@ -26,6 +26,7 @@ namespace eval rows {
     variable shift_columns {use condition vin iref vauxn vaux end vshift out_v}
     variable uses        {stack load}
     variable irefs       {0.8u low 1u nominal 1.2u high}
+    variable box_irefs   {0.8u 1u 1.2u}
 
     # the block's load: 2 pF, the az_core input and the switches on OUT,
     # and Cm and its replica through 1 GH on the auxiliary inputs
@@ -279,24 +280,30 @@ proc rows::levels {condition} {
         edges "\[[volts [expr {$centre - $half}]], [volts [expr {$centre + $half}]]\]"
 }
 
+# The box sits on the level that vrefa_ref generates at the condition,
+# with IBIAS 20 % either side, so the rows hold the reference and the
+# window together.
 proc rows::box {condition} {
-    set name   [dict get $condition condition]
-    set levels [levels $condition]
-    set centre [dict get $levels centre]
-    set edges  [dict get $levels edges]
+    variable half
+    variable box_irefs
+    set name    [dict get $condition condition]
+    set offsets "\[[volts [expr {-$half}]], [volts $half]\]"
+    set irefs   "\[[join [lmap iref $box_irefs { quoted $iref }] {, }]\]"
+    set spoken  [lmap iref $box_irefs { string map {u " uA"} $iref }]
     set at [inline [list temp [plain [dict get $condition temp]] vdd [plain [dict get $condition vdd]] \
-        vin [plain [dict get $condition vin]] vout $edges vauxn $edges vauxp $centre]]
+        vin [plain [dict get $condition vin]] iref $irefs dout $offsets dauxn $offsets dauxp 0]]
     row [list \
         name    [quoted core_aux_gain_box_$name] \
-        figure  [quoted core.aux_gain_db] \
+        figure  [quoted box.aux_gain_db] \
         cell    [quoted az_core] \
         min     40 \
         unit    [quoted dB] \
         corners "\[[quoted [dict get $condition corner]]\]" \
         at      $at \
-        reason  [quoted [reason $condition "box centred on its window"]] \
-        about   [quoted "auxiliary gain over OUT and AUXN at $centre V +- 60 mV, AUXP at $centre V,\
-                inputs at [plain [dict get $condition vin]] V, [place $condition]"]]
+        reason  [quoted [reason $condition "box at the generated VREFA, IBIAS 20 % either side"]] \
+        about   [quoted "auxiliary gain over OUT and AUXN at VREFA +- 60 mV, AUXP at VREFA of vrefa_ref,\
+                inputs at [plain [dict get $condition vin]] V, IBIAS [join [lrange $spoken 0 end-1] {, }] and\
+                [lindex $spoken end], [place $condition]"]]
 }
 
 proc rows::amplifier {condition} {
@@ -494,9 +501,9 @@ proc rows::render {conditions cases input shifts output} {
 
     lappend parts [section "Box of OUT and auxiliary level"]
     lappend parts [join [list \
-        "# Each box is centred on the window in which A'on holds 40 dB with OUT" \
-        "# and both auxiliary inputs at one level, as benches/az_core/window.tcl" \
-        "# finds it at each condition." ] \n]
+        "# OUT and AUXN at the VREFA of vrefa_ref +- 60 mV and AUXP at VREFA, on" \
+        "# the box bench, at every condition of the window centres and with" \
+        "# IBIAS 20 % either side of 1 uA." ] \n]
     foreach condition $conditions { lappend parts [box $condition] }
 
     lappend parts [section "Main amplifier at the window centre"]
