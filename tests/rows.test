@@ -128,28 +128,49 @@ test rows-case-header {the first lines say the file is generated and name the co
     "# main bench; edit those or signoff/rows.tcl, never this file:" \
     "#   tclsh signoff/rows.tcl tests/cases/rows_centres.txt tests/cases/rows_shifts.txt $case_output"]
 
-test rows-case-box {the box at a crossing, edges 60 mV either side of the centre} -body {
+test rows-case-box {the box at a crossing, on the box bench around the generated VREFA} -body {
     set start [string first {name    = "core_aux_gain_box_ss_cold_low"} $case_text]
     string range $case_text $start [expr {[string first \n\n $case_text $start] - 1}]
 } -result {name    = "core_aux_gain_box_ss_cold_low"
-figure  = "core.aux_gain_db"
+figure  = "box.aux_gain_db"
 cell    = "az_core"
 min     = 40
 unit    = "dB"
 corners = ["ss_hot"]
-at      = {temp = -40, vdd = 1.14, vin = 0.6, vout = [0.635, 0.755], vauxn = [0.635, 0.755], vauxp = 0.695}
-reason  = "crossing of the ranges, ss at -40 C and 1.14 V, box centred on its window"
-about   = "auxiliary gain over OUT and AUXN at 0.695 V +- 60 mV, AUXP at 0.695 V, inputs at 0.6 V, ss at -40 C and 1.14 V"}
+at      = {temp = -40, vdd = 1.14, vin = 0.6, iref = ["0.8u", "1u", "1.2u"], dout = [-0.060, 0.060], dauxn = [-0.060, 0.060], dauxp = 0}
+reason  = "crossing of the ranges, ss at -40 C and 1.14 V, box at the generated VREFA, IBIAS 20 % either side"
+about   = "auxiliary gain over OUT and AUXN at VREFA +- 60 mV, AUXP at VREFA of vrefa_ref, inputs at 0.6 V, IBIAS 0.8 uA, 1 uA and 1.2 uA, ss at -40 C and 1.14 V"}
 
 test rows-case-box-corner {a CI corner carries its own temperature and supply} -body {
     dict get $case_rows core_aux_gain_box_tt at
-} -result {{temp = 27, vdd = 1.2, vin = 0.6, vout = [0.690, 0.810], vauxn = [0.690, 0.810], vauxp = 0.750}}
+} -result {{temp = 27, vdd = 1.2, vin = 0.6, iref = ["0.8u", "1u", "1.2u"], dout = [-0.060, 0.060], dauxn = [-0.060, 0.060], dauxp = 0}}
 
 test rows-case-box-inputs {a box with the inputs at 0.62 V} -body {
     list [dict get $case_rows core_aux_gain_box_fs_hot_low_vin_high corners] \
         [dict get $case_rows core_aux_gain_box_fs_hot_low_vin_high at] \
         [dict get $case_rows core_aux_gain_box_fs_hot_low_vin_high reason]
-} -result {{["fs"]} {{temp = 85, vdd = 1.14, vin = 0.62, vout = [0.700, 0.820], vauxn = [0.700, 0.820], vauxp = 0.760}} {"crossing of the ranges, fs at 85 C and 1.14 V, inputs 20 mV above 0.6 V, box centred on its window"}}
+} -result {{["fs"]} {{temp = 85, vdd = 1.14, vin = 0.62, iref = ["0.8u", "1u", "1.2u"], dout = [-0.060, 0.060], dauxn = [-0.060, 0.060], dauxp = 0}} {"crossing of the ranges, fs at 85 C and 1.14 V, inputs 20 mV above 0.6 V, box at the generated VREFA, IBIAS 20 % either side"}}
+
+# The box no longer depends on the window centre, so two centres files
+# that differ only in a centre give the same box rows and different main
+# rows, in both orders of the change.
+foreach {name from to} {
+    up   {0.580  0.920  0.750} {0.580  0.920  0.760}
+    down {0.580  0.920  0.750} {0.580  0.920  0.740}
+} {
+    test rows-case-box-no-centre-$name "a centre moved $name changes the main rows and not the box" -body {
+        set text [read_text $cases/rows_centres.txt]
+        if {[string first $from $text] < 0} { error "rows.test: no '$from' in the centres case" }
+        set filename [file join $folder centres_$name.txt]
+        set handle [open $filename w]
+        puts -nonewline $handle [string map [list $from $to] $text]
+        close $handle
+        lassign [generate $filename $folder/moved_$name.rows.toml] code
+        set moved [spec_rows [read_text $folder/moved_$name.rows.toml]]
+        list $code [expr {[dict get $moved core_aux_gain_box_tt] eq [dict get $case_rows core_aux_gain_box_tt]}] \
+            [expr {[dict get $moved main_gain_tt at] eq [dict get $case_rows main_gain_tt at]}]
+    } -result {0 1 0}
+}
 
 test rows-case-passives {a passives crossing runs on its own corner} -body {
     list [dict get $case_rows main_gbw_ss_cap_bcs corners] [dict get $case_rows main_gbw_ss_cap_bcs reason]
@@ -390,10 +411,9 @@ test rows-committed-shifts-close {the committed shifts put OUT within 0.5 mV of 
     set far
 } -result {}
 
-# The rows at IBIAS +-20 % and the box over mismatch are written by hand
-# in signoff/ctaz_amp.toml, so they are held to the centres here and fail
-# when the centres move.
-test rows-ibias-centres {the rows at IBIAS +-20 % and the box over mismatch sit at their condition's window centre} -body {
+# The main rows at IBIAS +-20 % are written by hand in signoff/ctaz_amp.toml,
+# so they are held to the centres here and fail when the centres move.
+test rows-ibias-centres {the main rows at IBIAS +-20 % sit at their condition's window centre} -body {
     set centres [dict create]
     foreach condition [rows::read_centres benches/az_core/centres.txt] {
         dict set centres [dict get $condition condition] $condition
@@ -402,21 +422,50 @@ test rows-ibias-centres {the rows at IBIAS +-20 % and the box over mismatch sit 
     set checked 0
     set wrong {}
     dict for {name row} $rows {
-        if {![regexp {_(?:ibias|mismatch)_(\w+)$} $name -> condition]} continue
+        if {![regexp {^main_\w+_ibias_(\w+)$} $name -> condition]} continue
         incr checked
         if {![dict exists $centres $condition]} { lappend wrong "$name: no condition $condition"; continue }
         set expected [dict get $centres $condition]
-        set centre [format %.3f [dict get $expected centre]]
-        set level [expr {[string match core_* $name] ? "vauxp" : "vauxn"}]
         set at [dict get $row at]
-        foreach {key value} [list $level $centre temp [rows::plain [dict get $expected temp]] \
-                vdd [rows::plain [dict get $expected vdd]] vin [rows::plain [dict get $expected vin]]] {
+        foreach {key value} [list vauxn [format %.3f [dict get $expected centre]] \
+                temp [rows::plain [dict get $expected temp]] vdd [rows::plain [dict get $expected vdd]] \
+                vin [rows::plain [dict get $expected vin]]] {
             if {![regexp "\\m$key = $value\[,\}\]" $at]} { lappend wrong "$name: $key is not $value" }
         }
         if {[dict get $row corners] ne "\[\"[dict get $expected corner]\"\]"} { lappend wrong "$name: corner" }
     }
     list $checked $wrong
-} -result {5 {}}
+} -result {2 {}}
+
+# Every box row of az_core, generated or written by hand, runs on the box
+# bench at the generated level with the box of +-60 mV; no box row is left
+# on the core bench with absolute levels.
+test rows-box-generated-level {every box row holds OUT and AUXN at VREFA +- 60 mV and AUXP at VREFA} -body {
+    set rows [dict merge [spec_rows [read_text $committed]] [spec_rows [read_text signoff/ctaz_amp.toml]]]
+    set boxes 0
+    set wrong {}
+    dict for {name row} $rows {
+        if {![string match core_aux_gain_box_* $name]} continue
+        incr boxes
+        set at [dict get $row at]
+        if {[dict get $row figure] ne {"box.aux_gain_db"}} { lappend wrong "$name: figure" }
+        foreach pattern {{dout = \[-0.060, 0.060\]} {dauxn = \[-0.060, 0.060\]} {dauxp = 0[,\}]}} {
+            if {![regexp $pattern $at]} { lappend wrong "$name: $pattern" }
+        }
+        if {[regexp {\mv(out|auxp|auxn) =} $at]} { lappend wrong "$name: absolute level" }
+        if {![string match *_mismatch_* $name] && [string first {iref = ["0.8u", "1u", "1.2u"]} $at] < 0} {
+            lappend wrong "$name: IBIAS"
+        }
+    }
+    list $boxes $wrong
+} -result {38 {}}
+
+# The box over mismatch stands at the condition where the window is
+# narrowest, with IBIAS high.
+test rows-box-mismatch {the box over mismatch runs 40 samples at ff 85 C 1.14 V, inputs 0.62 V, IBIAS 1.2 uA} -body {
+    set row [dict get [spec_rows [read_text signoff/ctaz_amp.toml]] core_aux_gain_box_mismatch_ff_hot_low_vin_high]
+    list [dict get $row samples] [dict get $row corners] [dict get $row at]
+} -result {40 {["ff_cold"]} {{temp = 85, vdd = 1.14, vin = 0.62, iref = "1.2u", dout = [-0.060, 0.060], dauxn = [-0.060, 0.060], dauxp = 0}}}
 
 test rows-committed-validate {signoff validate passes on the committed configuration} -body {
     exec signoff validate signoff/ctaz_amp.toml 2>@1
