@@ -66,7 +66,8 @@ No cell is signed off. The state of each cell in the sign-off of commit 755dc24 
 
 | cell | built | own rows in the sign-off | listed in `signoff/pending` |
 |---|---|---|---|
-| `az_core` | netlist and layout | 43 own rows exist, six in `signoff/ctaz_amp.toml` (`core_aux_gain`, the two IBIAS box rows, the box over 40 mismatch samples and the stretch rows `core_gain` and `core_alpha`, which are only printed) and 37 box rows in `signoff/ctaz_amp.rows.toml`. All 41 binding rows are met after extraction, `core_aux_gain` at the seven corners of the configuration, and the box over mismatch with 0.32 dB to spare. | `bobnul:unbuilt:vrefa_tolerance`: the box rows are centred on measured window centres, not on a generated VREFA, and the earlier VREFA of 0.725 V of the BOBNUL Architecture gave 37.9 dB at ff 85 °C 1.14 V against 40 dB (BOBNUL Design Review, finding R4-4). `bobnul:unbuilt:check_layout`: no own check reads the built layout yet. |
+| `az_core` | netlist and layout | 41 own rows exist, four in `signoff/ctaz_amp.toml` (`core_aux_gain`, the box over 40 mismatch samples with `vrefa_ref` and the stretch rows `core_gain` and `core_alpha`, which are only printed) and 37 box rows in `signoff/ctaz_amp.rows.toml`, which run the box bench at the VREFA that `vrefa_ref` generates with IBIAS ±20 %. `core_aux_gain` is met after extraction at the seven corners of the configuration. The box rows are met on the schematic in the sign-off of commit 446697f (least 41.10 dB, and 40.08 dB over mismatch), and wait for the `vrefa_ref` layout. | `ctaz_amp:spec:core_aux_gain_box_*`: the box rows are held on the schematic until `vrefa_ref` is drawn (`bobnul:unbuilt:vrefa_ref_layout`). `bobnul:unbuilt:check_layout`: no own check reads the built layout yet. |
+| `vrefa_ref` | netlist, no layout | no row of its own; it sets the level of the box rows of `az_core` (VREFA reference vrefa_ref) | `bobnul:unbuilt:vrefa_ref_layout` |
 | `main_amp` | netlist, no layout | every own row on the schematic only: at the 37 conditions, at IBIAS ±20 % where gain and GBW are least, at 112 cases that stack IBIAS ±20 %, the input level and both output ends (each with a row that holds OUT within 5 mV of its end), over 40 mismatch samples at the failing case of finding R7-1 and at the least stacked gain, and into the block's load at the -40 °C 1.14 V crossings | `ctaz_amp:spec:main_*`: the rows after extraction wait for the layout (`bobnul:unbuilt:main_amp_layout`) |
 | `ctaz_amp` | not built | none | the rows of the specification (`ctaz_amp:spec:*`) and the parts under `bobnul:unbuilt` |
 
