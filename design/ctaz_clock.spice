@@ -70,18 +70,18 @@ XG4   SF    SA    KAB   KA    VDD VSS clock_gate
 * ---------------------------------------------------------------------------
 * Delay element
 * ---------------------------------------------------------------------------
-* Two long-channel inverters, each loaded by an NMOS and a PMOS gate, and a
-* weak inverter that squares the slow edge before the output stage, so the
-* crowbar current stays small.
+* Two long-channel inverters, each loaded by a MOS gate, and a weak inverter
+* that squares the slow edge before the output stage, so the crowbar
+* current stays small. D1 is high and D2 low while PD is asserted, so D1 is
+* loaded by a PMOS gate and D2 by an NMOS gate, both then at zero bias and
+* free of gate leakage.
 .subckt clock_delay A Y VDD VSS
-XMN1  D1    A     VSS   VSS sg13_lv_nmos w=0.15u  l=10u    ng=1 m=1
+XMN1  D1    A     VSS   VSS sg13_lv_nmos w=0.15u  l=10u   ng=1 m=1
 XMP1  D1    A     VDD   VDD sg13_lv_pmos w=0.4u   l=10u   ng=1 m=1
-XMC1  VSS   D1    VSS   VSS sg13_lv_nmos w=1u     l=3u    ng=1 m=1
-XMD1  VDD   D1    VDD   VDD sg13_lv_pmos w=1u     l=3u    ng=1 m=1
-XMN2  D2    D1    VSS   VSS sg13_lv_nmos w=0.15u  l=10u    ng=1 m=1
+XMC1  VDD   D1    VDD   VDD sg13_lv_pmos w=2.4u   l=3u    ng=1 m=1
+XMN2  D2    D1    VSS   VSS sg13_lv_nmos w=0.15u  l=10u   ng=1 m=1
 XMP2  D2    D1    VDD   VDD sg13_lv_pmos w=0.4u   l=10u   ng=1 m=1
-XMC2  VSS   D2    VSS   VSS sg13_lv_nmos w=1u     l=3u    ng=1 m=1
-XMD2  VDD   D2    VDD   VDD sg13_lv_pmos w=1u     l=3u    ng=1 m=1
+XMC2  VSS   D2    VSS   VSS sg13_lv_nmos w=2.4u   l=3u    ng=1 m=1
 XMN3  Y     D2    VSS   VSS sg13_lv_nmos w=0.15u  l=1u    ng=1 m=1
 XMP3  Y     D2    VDD   VDD sg13_lv_pmos w=0.3u   l=1u    ng=1 m=1
 .ends

@@ -39,12 +39,13 @@ Xdut  vdd 0 clk pd p1 p1b p2 p2b rst rstb ctaz_clock
 set num_threads=1
 run
 
-* PD high and CLK low at the operating point
-let ipd_na = -i(vdd)[0]*1e9
-print ipd_na
-
 let half = 0.5*v(vdd)[0]
 let tend = time[length(time)-1]
+
+* PD high and CLK low, settled from the operating point
+meas tran ipd_a avg i(vdd) from=0.5u to=0.95u
+let ipd_na = -ipd_a*1e9
+print ipd_na
 meas tran period_s trig v(clk) val=$&half rise=2 targ v(clk) val=$&half rise=3
 let tlast = tend - period_s
 
