@@ -83,6 +83,13 @@ let dead_rise_ns = (p1_rise - p2_fall)*1e9
 let dead_fall_ns = (p2_rise - p1_fall)*1e9
 print dead_rise_ns dead_fall_ns
 
+* complements behind their phases at the rising edge
+meas tran p1b_fall when v(p1b)=$&half fall=1 td=$&p2_fall
+meas tran p2b_fall when v(p2b)=$&half fall=1 td=$&p1_fall
+let skew_p1_ns = (p1b_fall - p1_rise)*1e9
+let skew_p2_ns = (p2b_fall - p2_rise)*1e9
+print skew_p1_ns skew_p2_ns
+
 * overlap after PD falls, and supply over the last two periods
 let both = (v(p1) gt half) * (v(p2) gt half)
 meas tran overlap_s integ both from=$&pd_fall to=$&tend
