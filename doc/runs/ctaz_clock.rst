@@ -1,0 +1,119 @@
+==============================
+ctaz_clock two-phase generator
+==============================
+
+1. Design
+=========
+
+``ctaz_clock`` (``design/ctaz_clock.spice``) derives the two non-overlapping phases of ``ctaz_amp`` from CLK and holds the reset of the hold capacitors for a counted number of clock edges after PD is released (BOBNUL Architecture, sections 3.2, 3.6 and 3.7). It is drawn with ``sg13_lv_nmos`` and ``sg13_lv_pmos`` only, needs no bias current and has no layout yet. Its pins are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+   * - CLK
+     - input
+     - nulling clock, 50 % square wave of 10 kHz to 200 kHz
+   * - PD
+     - input
+     - power-down, active high
+   * - P1, P1B
+     - output
+     - phase 1 (CLK high) and its complement
+   * - P2, P2B
+     - output
+     - phase 2 (CLK low) and its complement
+   * - RST, RSTB
+     - output
+     - reset of the hold capacitors and its complement
+
+The phases come from two cross-coupled 3-input NOR gates. The NOR of phase 1 takes the inverted CLK, P2 and RST, and the NOR of phase 2 takes the buffered CLK, P1 and RST. Each NOR drives a delay element, and two inverters after it give the phase and then its complement. A phase can therefore rise only after the other phase output has fallen and one delay element has passed, and the dead time is that delay at both edges.
+
+The delay element is bias-free. It is two inverters of 0.15/10 µm (NMOS) and 0.4/10 µm (PMOS), each loaded by a 2.4/3 µm MOS gate, followed by a 0.15/1 µm and 0.3/1 µm inverter that squares the slow edge so the output inverter draws little crossover current. The first slow node is high and the second low while PD is asserted, so the first is loaded by a PMOS gate to VDD and the second by an NMOS gate to VSS. Both loads then sit at zero bias, which removes their gate leakage from the power-down current.
+
+The count is kept by two rising-edge master-slave flip-flops of transmission gates in a shift register, the first with D tied to VDD. PD clears both through the NAND of the master and the NOR of the slave, and RST is the inverse of the second flip-flop's output. A clear released while CLK is high leaves the master holding 0, so the count always starts at the next rising edge, and RST falls at the second rising edge of CLK after PD falls. CLK is high at that edge, so phase 1 starts first. The flip-flops are clocked by their own pair of non-overlapping clocks (two NOR gates with two inverters in each feedback path), because with CLK and its inverse alone both latches were transparent for one inverter delay at the falling edge and the second flip-flop counted that edge. The feedback inverters of both latches are weak (0.15/0.5 µm), so the transmission gates always overwrite them.
+
+Logic gates use L = 0.2 µm. Longer gates raised the power-down current in a trial (5.85 nA at tt and 98 nA at ff 85 °C 1.14 V with L = 0.3 µm, against 4.92 nA and 76 nA at 0.2 µm), so only the delay element is long. Every PMOS is 2.4 µm wide or less. At rest with CLK at either level every gate has one side off, so the cell draws only leakage.
+
+2. Bench
+========
+
+``benches/ctaz_amp/clock.sp`` (bench ``clock``) drives CLK at ``{fclk}`` (50 kHz by default) from ``{vdd}`` with 2 ns edges, its first rising edge a quarter period after the start, and holds PD high until 1 µs. Each output is loaded by 50 fF, about the gates of the switches of one phase. The run lasts 4.5 periods at a maximum step of 10 ns with gear integration. With trap at a 2 ns maximum step the flip-flop nodes rang at the clock edges and the first flip-flop missed its edge, while trap at a 10 ps step over that edge and gear at 10 ns both counted it correctly at tt. The bench prints the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``dead_rise_ns``
+     - P2 falling to P1 rising, both at VDD/2, in the last period
+   * - ``dead_fall_ns``
+     - P1 falling to P2 rising, in the last period
+   * - ``rst_release_us``
+     - time at which RST falls through VDD/2
+   * - ``edges_to_release``
+     - CLK rising edges after PD falls and before RST falls
+   * - ``first_phase``
+     - 1 when P1 rises before P2 after RST falls, else 2
+   * - ``overlap_ns``
+     - time with P1 and P2 both above VDD/2 after PD falls
+   * - ``skew_p1_ns``, ``skew_p2_ns``
+     - P1B falling after P1 rising, P2B falling after P2 rising
+   * - ``idd_ua``
+     - VDD current averaged over the last two periods
+   * - ``ipd_na``
+     - VDD current averaged from 0.5 µs to 0.95 µs, PD high and CLK low
+
+A phase that never rises leaves its measures without a crossing, so ngspice fails them and the run is void and no dead time is printed. This was shown once with P1 held low in a copy of the cell (direct ngspice run at tt). The own rows of ``signoff/ctaz_amp.toml`` on the cell are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - ``clock_dead_rise``, ``clock_dead_fall``
+     - ``dead_rise_ns``, ``dead_fall_ns``
+     - 30 ns to 400 ns
+   * - ``clock_overlap``
+     - ``overlap_ns``
+     - at most 0
+   * - ``clock_release``
+     - ``edges_to_release``
+     - exactly 2
+   * - ``clock_first_phase``
+     - ``first_phase``
+     - exactly 1
+   * - ``clock_ipd``
+     - ``ipd_na``
+     - stretch, at most 20 nA
+
+3. Results
+==========
+
+The figures of the following table were made on the schematic of commit 4c6e233 with ``signoff sim signoff/ctaz_amp.toml clock --schematic --corner C``, adding ``--at temp=-40 --at vdd=1.14`` to ss_hot and ``--at temp=85 --at vdd=1.14`` to ff_cold for the two crossings. At every condition two rising edges were counted, RST fell at 25.00 µs (the second rising edge of CLK after PD falls at 1 µs), phase 1 started first and the overlap was 0.
+
+.. csv-table::
+   :header: condition, dead rise (ns), dead fall (ns), supply at 50 kHz (µA), PD current (nA)
+
+   tt, 93.42, 92.99, 0.071, 4.92
+   ss_hot, 124.90, 125.72, 0.064, 2.99
+   ff_cold, 67.03, 67.24, 0.082, 8.71
+   sf, 96.60, 97.54, 0.070, 3.91
+   fs, 90.26, 90.74, 0.078, 8.62
+   ss -40 °C 1.14 V, 83.94, 84.62, 0.047, 0.64
+   ff 85 °C 1.14 V, 113.11, 113.14, 0.169, 76.18
+
+At 200 kHz (``--corner tt --at fclk=200k``, the bench of commit 2aed123 on the same cell) the supply current is 0.260 µA with the 50 fF loads, against the plan's 0.5 µA for the clock generator and leakage, and the dead times are 93.37 ns and 93.53 ns. RST then falls at 6.25 µs. The complements lag their phases by less than 0.6 ns (0.32 ns and 0.37 ns at ff 85 °C 1.14 V, −0.58 ns and 0.47 ns at tt and 200 kHz, where P1B crosses VDD/2 just before P1 does).
+
+The power-down current is largest at ff 85 °C 1.14 V (76 nA), which is about a third of the 200 nA stretch row of the whole block, so the stretch row of the cell is held at 20 nA over the five corners only.
+
+4. Not run
+==========
+
+The following were not run: a layout, extraction and LVS of the cell, mismatch, the crossings other than ss −40 °C 1.14 V and ff 85 °C 1.14 V, CLK at 10 kHz, the supply at rest with CLK held high, the supply at 200 kHz at corners other than tt, and the output loads of the real switches of ``ctaz_amp``. The stuck-phase check was a direct ngspice run, not a signoff run.
