@@ -111,7 +111,9 @@ The figures of the following table were made on the schematic of commit 4c6e233 
 
 At 200 kHz (``--corner tt --at fclk=200k``, the bench of commit 2aed123 on the same cell) the supply current is 0.260 µA with the 50 fF loads, against the plan's 0.5 µA for the clock generator and leakage, and the dead times are 93.37 ns and 93.53 ns. RST then falls at 6.25 µs. The complements lag their phases by less than 0.6 ns (0.32 ns and 0.37 ns at ff 85 °C 1.14 V, −0.58 ns and 0.47 ns at tt and 200 kHz, where P1B crosses VDD/2 just before P1 does).
 
-The power-down current is largest at ff 85 °C 1.14 V (76 nA), which is about a third of the 200 nA stretch row of the whole block, so the stretch row of the cell is held at 20 nA over the five corners only.
+``signoff run signoff/ctaz_amp.toml --only spec`` at commit 2aed123 held every clock row on the schematic (items ``clock_*/schematic``) at the five corners and the two passives crossings. At ss_cap_bcs the dead times were 102.27 ns and 100.63 ns and the power-down current 1.33 nA, and at ff_cap_wcs 87.36 ns, 87.51 ns and 20.73 nA, which misses the 20 nA stretch row. The rows themselves wait for the layout and are listed in ``signoff/pending``. The rows of ``az_core`` failed in that run only because its layout had not been built in the clone.
+
+The power-down current is largest at ff 85 °C 1.14 V (76 nA), about a third of the 200 nA stretch row of the whole block.
 
 4. Not run
 ==========
