@@ -14,7 +14,8 @@ source [file join $root tests lib comments.tcl]
 # Example files
 # ---------------------------------------------------------------------------
 
-foreach {name count} {baseline 8 main_amp_ff_hot_low 6 main_amp_ss_cold_low 6} {
+foreach {name count} {baseline 8 main_amp_ff_hot_low 6 main_amp_ss_cold_low 6 ctaz_amp_choice_ff_hot_low 6
+        ctaz_amp_choice_ss_cold_low 6} {
     test examples-$name "every figure in the comments of $name.txt" -body {
         set results [comments::check [file join $root doc examples $name.txt]]
         list [llength $results] [lsort -unique [lmap result $results { lindex $result 3 }]]

@@ -1,0 +1,70 @@
+* ctaz_amp nulling bench
+* ---------------------------------------------------------------------------
+* nulling.sp  ctaz_amp follower from power-down release to steady state
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Levels and timing
+* ---------------------------------------------------------------------------
+.param vin=0.6 iref=1u cload=2p
+.param fclk=50k trelease=1u tstartup=200u periods=4 tmax=200n
+.param tperiod={1/fclk}
+.param tstop={trelease + tstartup + periods*tperiod}
+
+* ---------------------------------------------------------------------------
+* Sources and load
+* ---------------------------------------------------------------------------
+* IBIAS is sourced from VDD, so the supply current counts it. CLK rises at
+* 0 and PD falls at {trelease}.
+Vdd   vdd   0     {vdd}
+Iib   vdd   ibias {iref}
+Vinp  inp   0     {vin}
+Vclk  clk   0     pulse(0 {vdd} 0 2n 2n {tperiod/2 - 2n} {tperiod})
+Vpd   pd    0     pwl(0 {vdd} {trelease} {vdd} {trelease + 2n} 0)
+Cl    out   0     {cload}
+
+Xdut  vdd 0 inp out out clk pd ibias ctaz_amp
+
+* ---------------------------------------------------------------------------
+* Analyses
+* ---------------------------------------------------------------------------
+* Gear at a maximum step of 200 ns, with the truncation error allowed at
+* trtol = 20, keeps a run to about 11 s. Trap leaves a numerical
+* alternation of about 19 uV on the nulling output.
+.options method=gear maxord=2 trtol=20
+.csparam tstop = {tstop}
+.csparam tmax  = {tmax}
+.csparam tlast = {tstop - 2*tperiod}
+.csparam tfrom = {trelease + tstartup - tperiod}
+.csparam tto   = {trelease + tstartup}
+.csparam vhalf = {vdd/2}
+
+.control
+set num_threads=1
+tran 20n $&tstop 0 $&tmax
+
+let err     = v(out) - v(inp)
+let err_abs = abs(err)
+let idd     = -i(vdd)
+meas tran offset_v     avg err          from=$&tlast to=$&tstop
+meas tran startup_v    avg err_abs      from=$&tfrom to=$&tto
+meas tran idd_a        avg idd          from=$&tlast to=$&tstop
+meas tran vrefa_v      avg v(xdut.vrefa) from=$&tlast to=$&tstop
+meas tran nh_end_v     avg v(xdut.nh)   from=$&tlast to=$&tstop
+meas tran mh_end_v     avg v(xdut.mh)   from=$&tlast to=$&tstop
+
+* hold levels when the reset opens
+meas tran reset_open_s when v(xdut.rst)=$&vhalf fall=1
+meas tran nh_open_v    find v(xdut.nh)  when v(xdut.rst)=$&vhalf fall=1
+meas tran nr_open_v    find v(xdut.nr)  when v(xdut.rst)=$&vhalf fall=1
+meas tran mh_open_v    find v(xdut.mh)  when v(xdut.rst)=$&vhalf fall=1
+meas tran mr_open_v    find v(xdut.mr)  when v(xdut.rst)=$&vhalf fall=1
+
+let offset_uv     = offset_v*1e6
+let startup_uv    = startup_v*1e6
+let idd_ua        = idd_a*1e6
+let reset_open_us = reset_open_s*1e6
+print offset_uv startup_uv idd_ua reset_open_us
+print nh_open_v nr_open_v mh_open_v mr_open_v vrefa_v nh_end_v mh_end_v
+.endc
+.end
