@@ -10,21 +10,9 @@ XMN   Y     A     VSS   VSS sg13_lv_nmos w=0.3u   l=0.2u  ng=1 m=1
 XMP   Y     A     VDD   VDD sg13_lv_pmos w=0.6u   l=0.2u  ng=1 m=1
 .ends
 
-.subckt clock_keeper A Y VDD VSS
-XMN   Y     A     VSS   VSS sg13_lv_nmos w=0.15u  l=0.5u  ng=1 m=1
-XMP   Y     A     VDD   VDD sg13_lv_pmos w=0.15u  l=0.5u  ng=1 m=1
-.ends
-
 .subckt clock_driver A Y VDD VSS
 XMN   Y     A     VSS   VSS sg13_lv_nmos w=0.6u   l=0.2u  ng=1 m=1
 XMP   Y     A     VDD   VDD sg13_lv_pmos w=1.2u   l=0.2u  ng=1 m=1
-.ends
-
-.subckt clock_nand2 A B Y VDD VSS
-XMNA  Y     A     NS    VSS sg13_lv_nmos w=0.6u   l=0.2u  ng=1 m=1
-XMNB  NS    B     VSS   VSS sg13_lv_nmos w=0.6u   l=0.2u  ng=1 m=1
-XMPA  Y     A     VDD   VDD sg13_lv_pmos w=0.6u   l=0.2u  ng=1 m=1
-XMPB  Y     B     VDD   VDD sg13_lv_pmos w=0.6u   l=0.2u  ng=1 m=1
 .ends
 
 .subckt clock_nor2 A B Y VDD VSS
@@ -43,28 +31,24 @@ XMPB  PT    B     PS    VDD sg13_lv_pmos w=1.8u   l=0.2u  ng=1 m=1
 XMPC  Y     C     PT    VDD sg13_lv_pmos w=1.8u   l=0.2u  ng=1 m=1
 .ends
 
-.subckt clock_gate A Y EN ENB VDD VSS
-XMN   A     EN    Y     VSS sg13_lv_nmos w=0.3u   l=0.2u  ng=1 m=1
-XMP   A     ENB   Y     VDD sg13_lv_pmos w=0.3u   l=0.2u  ng=1 m=1
-.ends
 
 * ---------------------------------------------------------------------------
-* Rising-edge flip-flop with asynchronous clear
+* Dynamic shift stage with clear
 * ---------------------------------------------------------------------------
-* The master is open while KB is high and the slave while KA is high. KA and
-* KB never overlap, so data cannot race through both latches at an edge.
-* Clear holds the master at 0 through the NAND and the slave at 0 through
-* the NOR, so a clear released while CLK is high waits for the next rising
-* edge.
-.subckt clock_flop D Q KA KAB KB KBB CLR CLRB VDD VSS
-XG1   D     MA    KB    KBB   VDD VSS clock_gate
-XN1   MA    CLRB  MB    VDD VSS clock_nand2
-XI1   MB    MF    VDD VSS clock_keeper
-XG2   MF    MA    KBB   KB    VDD VSS clock_gate
-XG3   MB    SA    KA    KAB   VDD VSS clock_gate
-XN2   SA    CLR   Q     VDD VSS clock_nor2
-XI2   Q     SF    VDD VSS clock_keeper
-XG4   SF    SA    KAB   KA    VDD VSS clock_gate
+* Transmission gates on the two phases, with no static feedback, so Q
+* takes D after one phase 2 and the next phase 1. M and S keep their level
+* on 13.5 fF of MIM between refreshes. PD clears M to 0 and S to 1.
+.subckt clock_shift D Q F1 F1B F2 F2B PD PDB VDD VSS
+XTMN  D     F2    M     VSS sg13_lv_nmos w=0.3u   l=0.2u  ng=1 m=1
+XTMP  D     F2B   M     VDD sg13_lv_pmos w=0.3u   l=0.2u  ng=1 m=1
+XIM   M     MB    VDD VSS clock_inverter
+XTSN  MB    F1    S     VSS sg13_lv_nmos w=0.3u   l=0.2u  ng=1 m=1
+XTSP  MB    F1B   S     VDD sg13_lv_pmos w=0.3u   l=0.2u  ng=1 m=1
+XIS   S     Q     VDD VSS clock_inverter
+XCLM  M     PD    VSS   VSS sg13_lv_nmos w=0.3u   l=0.2u  ng=1 m=1
+XCLS  S     PDB   VDD   VDD sg13_lv_pmos w=0.3u   l=0.2u  ng=1 m=1
+XCM   M     VSS   cap_cmim w=3u l=3u m=1
+XCS   S     VSS   cap_cmim w=3u l=3u m=1
 .ends
 
 * ---------------------------------------------------------------------------
@@ -95,32 +79,31 @@ XMP3  Y     D2    VDD   VDD sg13_lv_pmos w=0.3u   l=1u    ng=1 m=1
 XIC1  CLK   CKB   VDD VSS clock_inverter
 XIC2  CKB   CK    VDD VSS clock_inverter
 XIR1  PD    CLRB  VDD VSS clock_inverter
-XIR2  CLRB  CLR   VDD VSS clock_inverter
 
-* non-overlapping clocks of the count
-XK1   CKB   KBD   KA    VDD VSS clock_nor2
-XK2   CK    KAD   KB    VDD VSS clock_nor2
-XK3   KA    KAB   VDD VSS clock_inverter
-XK4   KAB   KAD   VDD VSS clock_inverter
-XK5   KB    KBB   VDD VSS clock_inverter
-XK6   KBB   KBD   VDD VSS clock_inverter
+* phases before the reset, F1 with CLK high and F2 with CLK low
+* PD holds both low, which leaves every MOS load of the delay elements at
+* zero bias and so free of gate leakage.
+XO1   CKB   F2    PD    N1    VDD VSS clock_nor3
+XD1   N1    E1    VDD VSS clock_delay
+XF1   E1    F1    VDD VSS clock_inverter
+XO2   CK    F1    PD    N2    VDD VSS clock_nor3
+XD2   N2    E2    VDD VSS clock_delay
+XF2   E2    F2    VDD VSS clock_inverter
 
-* reset count, two rising edges of CLK
-XF1   VDD   Q1    KA    KAB   KB    KBB   CLR   CLRB  VDD VSS clock_flop
-XF2   Q1    Q2    KA    KAB   KB    KBB   CLR   CLRB  VDD VSS clock_flop
+* reset count, two shift stages from VDD
+* The first stage takes its 1 in the first phase 2 after PD falls, or in
+* the part of it that is left, so Q2 rises at the second rising edge of
+* CLK. Nothing in the count holds a state by static feedback, and D stays
+* at VDD, so every phase refreshes the stages after the count.
+XS1   VDD   Q1    F1    E1    F2    E2    PD    CLRB  VDD VSS clock_shift
+XS2   Q1    Q2    F1    E1    F2    E2    PD    CLRB  VDD VSS clock_shift
 XIQ1  Q2    RST   VDD VSS clock_driver
 XIQ2  RST   RSTB  VDD VSS clock_driver
 
-* phase 1
-XO1   CKB   P2    RST   N1    VDD VSS clock_nor3
-XD1   N1    E1    VDD VSS clock_delay
-XB1   E1    P1    VDD VSS clock_driver
+* phases held low while the reset is closed
+XP1   E1    RST   P1    VDD VSS clock_nor2
 XC1   P1    P1B   VDD VSS clock_driver
-
-* phase 2
-XO2   CK    P1    RST   N2    VDD VSS clock_nor3
-XD2   N2    E2    VDD VSS clock_delay
-XB2   E2    P2    VDD VSS clock_driver
+XP2   E2    RST   P2    VDD VSS clock_nor2
 XC2   P2    P2B   VDD VSS clock_driver
 
 .ends

@@ -29,15 +29,14 @@ Xdut  vdd 0 clk pd p1 p1b p2 p2b rst rstb ctaz_clock
 * ---------------------------------------------------------------------------
 * Analyses
 * ---------------------------------------------------------------------------
-* Gear integration: with trap at a 2 ns maximum step the flip-flop nodes
-* ring at the clock edges and a flip-flop can miss its edge, which a 10 ps
-* step and gear at 10 ns both resolve.
+* Gear at a 10 ns maximum step, run from the control block only, because
+* a .tran line would run a second time in batch mode.
 .options method=gear
-.tran 10n {tstop} 0 10n
+.csparam tstop = {tstop}
 
 .control
 set num_threads=1
-run
+tran 10n $&tstop 0 10n
 
 let half = 0.5*v(vdd)[0]
 let tend = time[length(time)-1]

@@ -7,7 +7,7 @@
 * Levels and timing
 * ---------------------------------------------------------------------------
 .param vin=0.6 iref=1u cload=2p
-.param fclk=50k trelease=1u tstartup=200u periods=4 tmax=200n
+.param fclk=20k trelease=1u tstartup=200u periods=4 tmax=200n
 .param tperiod={1/fclk}
 .param tstop={trelease + tstartup + periods*tperiod}
 
@@ -29,8 +29,9 @@ Xdut  vdd 0 inp out out clk pd ibias ctaz_amp
 * Analyses
 * ---------------------------------------------------------------------------
 * Gear at a maximum step of 200 ns, with the truncation error allowed at
-* trtol = 20, keeps a run to about 11 s. Trap leaves a numerical
-* alternation of about 19 uV on the nulling output.
+* trtol = 20, cut a run at tt from 33 s to 11 s with the offset within
+* 0.3 uV of reltol 1e-4. Trap leaves a numerical alternation of about
+* 19 uV on the nulling output.
 .options method=gear maxord=2 trtol=20
 .csparam tstop = {tstop}
 .csparam tmax  = {tmax}
@@ -55,16 +56,25 @@ meas tran mh_end_v     avg v(xdut.mh)   from=$&tlast to=$&tstop
 
 * hold levels when the reset opens
 meas tran reset_open_s when v(xdut.rst)=$&vhalf fall=1
-meas tran nh_open_v    find v(xdut.nh)  when v(xdut.rst)=$&vhalf fall=1
-meas tran nr_open_v    find v(xdut.nr)  when v(xdut.rst)=$&vhalf fall=1
-meas tran mh_open_v    find v(xdut.mh)  when v(xdut.rst)=$&vhalf fall=1
-meas tran mr_open_v    find v(xdut.mr)  when v(xdut.rst)=$&vhalf fall=1
+* The levels are read 20 ns before the reset opens, because phase 1
+* closes its switches as the reset opens.
+let topen = reset_open_s - 20e-9
+meas tran nh_open_v    find v(xdut.nh)  at=$&topen
+meas tran nr_open_v    find v(xdut.nr)  at=$&topen
+meas tran mh_open_v    find v(xdut.mh)  at=$&topen
+meas tran mr_open_v    find v(xdut.mr)  at=$&topen
+
+* dead times of the first clock period after the reset opens
+meas tran dead_fall_s  trig v(xdut.p1) val=$&vhalf fall=1 targ v(xdut.p2) val=$&vhalf rise=1
+meas tran dead_rise_s  trig v(xdut.p2) val=$&vhalf fall=1 targ v(xdut.p1) val=$&vhalf rise=2
 
 let offset_uv     = offset_v*1e6
 let startup_uv    = startup_v*1e6
 let idd_ua        = idd_a*1e6
 let reset_open_us = reset_open_s*1e6
-print offset_uv startup_uv idd_ua reset_open_us
+let dead_fall_ns  = dead_fall_s*1e9
+let dead_rise_ns  = dead_rise_s*1e9
+print offset_uv startup_uv idd_ua reset_open_us dead_fall_ns dead_rise_ns
 print nh_open_v nr_open_v mh_open_v mr_open_v vrefa_v nh_end_v mh_end_v
 .endc
 .end
