@@ -19,8 +19,10 @@ XCLK  VDD   VSS   CLK   PD    P1    P1B   P2    P2B   RST   RSTB  ctaz_clock
 * IBIAS copies
 * ---------------------------------------------------------------------------
 * The pin current is mirrored once to a PMOS diode, and one 1 uA copy is
-* sourced into the IBIAS diode of each cell and of the reference.
+* sourced into the IBIAS diode of each cell and of the reference. XCIB,
+* 150 fF on the pin, filters the bias line.
 XNB   IBIAS IBIAS VSS   VSS sg13_lv_nmos w=2u     l=4u    ng=1 m=1
+XCIB  IBIAS VSS   cap_cmim w=10u l=10u m=1
 XNM   PBI   IBIAS VSS   VSS sg13_lv_nmos w=2u     l=4u    ng=1 m=1
 XPB   PBI   PBI   VDD   VDD sg13_lv_pmos w=2u     l=4u    ng=1 m=1
 XPM   IBM   PBI   VDD   VDD sg13_lv_pmos w=2u     l=4u    ng=1 m=1

@@ -67,9 +67,10 @@ end
 let edges_to_release = edges
 print rst_release_us edges_to_release
 
-* first phase after release
-meas tran p1_first when v(p1)=$&half rise=1 td=$&rst_fall
-meas tran p2_first when v(p2)=$&half rise=1 td=$&rst_fall
+* first phase after release; both phases are held low until RST falls,
+* and P1 may cross VDD/2 before RST does
+meas tran p1_first when v(p1)=$&half rise=1 td=$&pd_fall
+meas tran p2_first when v(p2)=$&half rise=1 td=$&pd_fall
 let first_phase = 1 + (p2_first lt p1_first)
 print first_phase
 

@@ -14,13 +14,17 @@
 * ---------------------------------------------------------------------------
 * Sources and load
 * ---------------------------------------------------------------------------
-* IBIAS is sourced from VDD, so the supply current counts it. CLK rises at
-* 0 and PD falls at {trelease}.
+* IBIAS is sourced from VDD, so the supply current counts it, with 100 Mohm
+* of source resistance (0.5 % of it at the pin level), without which 8 of
+* 200 mismatch runs stopped on a time step too small at IBIAS. CLK rises
+* at 0 and PD falls in 100 ns from {trelease}, since a 2 ns edge stopped
+* 3 of 200 runs in the same way.
 Vdd   vdd   0     {vdd}
 Iib   vdd   ibias {iref}
+Rib   ibias 0     100Meg
 Vinp  inp   0     {vin}
 Vclk  clk   0     pulse(0 {vdd} 0 2n 2n {tperiod/2 - 2n} {tperiod})
-Vpd   pd    0     pwl(0 {vdd} {trelease} {vdd} {trelease + 2n} 0)
+Vpd   pd    0     pwl(0 {vdd} {trelease} {vdd} {trelease + 100n} 0)
 Cl    out   0     {cload}
 
 Xdut  vdd 0 inp out out clk pd ibias ctaz_amp
@@ -28,11 +32,11 @@ Xdut  vdd 0 inp out out clk pd ibias ctaz_amp
 * ---------------------------------------------------------------------------
 * Analyses
 * ---------------------------------------------------------------------------
-* Gear at a maximum step of 200 ns, with the truncation error allowed at
-* trtol = 20, cut a run at tt from 33 s to 11 s with the offset within
-* 0.3 uV of reltol 1e-4. Trap leaves a numerical alternation of about
-* 19 uV on the nulling output.
-.options method=gear maxord=2 trtol=20
+* Gear at a maximum step of 200 ns with the default tolerances. Against
+* reltol 1e-4, abstol 1e-13 and vntol 1e-7 it is about three times faster
+* with the offset within 0.3 uV. Trap leaves a numerical alternation of
+* about 19 uV on the nulling output.
+.options method=gear maxord=2
 .csparam tstop = {tstop}
 .csparam tmax  = {tmax}
 .csparam tlast = {tstop - 2*tperiod}
@@ -63,6 +67,7 @@ meas tran nh_open_v    find v(xdut.nh)  at=$&topen
 meas tran nr_open_v    find v(xdut.nr)  at=$&topen
 meas tran mh_open_v    find v(xdut.mh)  at=$&topen
 meas tran mr_open_v    find v(xdut.mr)  at=$&topen
+meas tran vrefa_open_v find v(xdut.vrefa) at=$&topen
 
 * dead times of the first clock period after the reset opens
 meas tran dead_fall_s  trig v(xdut.p1) val=$&vhalf fall=1 targ v(xdut.p2) val=$&vhalf rise=1
@@ -74,7 +79,8 @@ let idd_ua        = idd_a*1e6
 let reset_open_us = reset_open_s*1e6
 let dead_fall_ns  = dead_fall_s*1e9
 let dead_rise_ns  = dead_rise_s*1e9
+let vrefa_step_mv = (vrefa_v - vrefa_open_v)*1e3
 print offset_uv startup_uv idd_ua reset_open_us dead_fall_ns dead_rise_ns
-print nh_open_v nr_open_v mh_open_v mr_open_v vrefa_v nh_end_v mh_end_v
+print nh_open_v nr_open_v mh_open_v mr_open_v vrefa_v nh_end_v mh_end_v vrefa_step_mv
 .endc
 .end

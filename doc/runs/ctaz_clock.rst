@@ -32,18 +32,18 @@ ctaz_clock two-phase generator
      - output
      - reset of the hold capacitors and its complement
 
-The phases come from two cross-coupled 3-input NOR gates. The NOR of phase 1 takes the inverted CLK, P2 and RST, and the NOR of phase 2 takes the buffered CLK, P1 and RST. Each NOR drives a delay element, and two inverters after it give the phase and then its complement. A phase can therefore rise only after the other phase output has fallen and one delay element has passed, and the dead time is that delay at both edges.
+The phases come from two cross-coupled 3-input NOR gates. The NOR of phase 1 takes the inverted CLK, F2 and PD, and the NOR of phase 2 takes the buffered CLK, F1 and PD. Each NOR drives a delay element, whose output E1 or E2 is the inverse of the free phase F1 or F2. A free phase can therefore rise only after the other has fallen and one delay element has passed, and the dead time is that delay at both edges. The outputs are P1 = NOR(E1, RST) and P2 = NOR(E2, RST), each followed by a driver for its complement, so both phases stay low while RST is high.
 
 The delay element is bias-free. It is two inverters of 0.15/10 µm (NMOS) and 0.4/10 µm (PMOS), each loaded by a 2.4/3 µm MOS gate, followed by a 0.15/1 µm and 0.3/1 µm inverter that squares the slow edge so the output inverter draws little crossover current. The first slow node is high and the second low while PD is asserted, so the first is loaded by a PMOS gate to VDD and the second by an NMOS gate to VSS. Both loads then sit at zero bias, which removes their gate leakage from the power-down current.
 
-The count is kept by two rising-edge master-slave flip-flops of transmission gates in a shift register, the first with D tied to VDD. PD clears both through the NAND of the master and the NOR of the slave, and RST is the inverse of the second flip-flop's output. A clear released while CLK is high leaves the master holding 0, so the count always starts at the next rising edge, and RST falls at the second rising edge of CLK after PD falls. CLK is high at that edge, so phase 1 starts first. The flip-flops are clocked by their own pair of non-overlapping clocks (two NOR gates with two inverters in each feedback path), because with CLK and its inverse alone both latches were transparent for one inverter delay at the falling edge and the second flip-flop counted that edge. The feedback inverters of both latches are weak (0.15/0.5 µm), so the transmission gates always overwrite them.
+The count is kept by two dynamic shift stages in series, the first with D tied to VDD. Each stage is a transmission gate on phase 2 into a node M, an inverter, a transmission gate on phase 1 into a node S and a second inverter, so its output takes D after one phase 2 and the next phase 1. M and S each carry 13.5 fF of ``cap_cmim`` to hold their level between phases. PD clears M to 0 and S to 1, and RST is the inverse of the second stage's output. The first stage takes its 1 in the first phase 2 after PD falls, or in what is left of it, so RST falls at the second rising edge of CLK after PD falls, and phase 1 starts first. The stages hold no state by static feedback, and D stays at VDD, so every phase refreshes them after the count. A first version of the count used two static master-slave flip-flops, and a second a chain of four set-reset latches. In nulling runs of ``ctaz_amp`` over mismatch (gear, trtol = 20) ngspice set or lost a state with no input to do so: 27 of 200 runs with the flip-flops never opened the reset, and with the latches, at reltol 1e-4, the reset opened at 1 µs to 75 µs instead of 100 µs in 66 of the 135 runs that finished before the sign-off was stopped. The latches alone at reltol 1e-5 and a 1 ns maximum step counted correctly, so the circuit was right and the simulation of its static state was not. The shift stages counted correctly in 24 mismatch samples and at three corners of the cell alone (gear, trtol = 20, default reltol), and in every nulling run of section 3.
 
 Logic gates use L = 0.2 µm. Longer gates raised the power-down current in a trial (5.85 nA at tt and 98 nA at ff 85 °C 1.14 V with L = 0.3 µm, against 4.92 nA and 76 nA at 0.2 µm), so only the delay element is long. Every PMOS is 2.4 µm wide or less. At rest with CLK at either level every gate has one side off, so the cell draws only leakage.
 
 2. Bench
 ========
 
-``benches/ctaz_amp/clock.sp`` (bench ``clock``) drives CLK at ``{fclk}`` (50 kHz by default) from ``{vdd}`` with 2 ns edges, its first rising edge a quarter period after the start, and holds PD high until 1 µs. Each output is loaded by 50 fF, about the gates of the switches of one phase. The run lasts 4.5 periods at a maximum step of 10 ns with gear integration. With trap at a 2 ns maximum step the flip-flop nodes rang at the clock edges and the first flip-flop missed its edge, while trap at a 10 ps step over that edge and gear at 10 ns both counted it correctly at tt. The bench prints the figures in the following table.
+``benches/ctaz_amp/clock.sp`` (bench ``clock``) drives CLK at ``{fclk}`` (50 kHz by default) from ``{vdd}`` with 2 ns edges, its first rising edge a quarter period after the start, and holds PD high until 1 µs. Each output is loaded by 50 fF, about the gates of the switches of one phase. The run lasts 4.5 periods at a maximum step of 10 ns with gear integration. The bench prints the figures in the following table.
 
 .. list-table::
    :header-rows: 1
