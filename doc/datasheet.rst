@@ -161,7 +161,7 @@ The figures were measured with the core bench (``benches/az_core/core.sp``) on t
    ss_cap_bcs, 62.30, 47.46, 5.52, 0.440, 8.83
    ff_cap_wcs, 62.64, 48.48, 5.10, 0.487, 9.18
 
-The supply current includes the 1 µA of IBIAS. The row ``core_aux_gain`` requires A'_on of at least 40 dB at every corner and is met, with 6.0 dB of margin at the worst corner (ss_hot), within the checks that the sign-off makes (section 3). α lies between 5.10 and 5.52, inside the range of 4 to 8.
+The supply current includes the 1 µA of IBIAS. The row ``core_aux_gain`` requires A'_on of at least 40 dB at every corner and is met, with 6.0 dB of margin at the worst corner (ss_hot), within the checks that the sign-off makes (section 4). α lies between 5.10 and 5.52, inside the range of 4 to 8.
 
 1.5 Window and box
 ------------------
@@ -209,7 +209,7 @@ In the nulling amplifier OUT and the auxiliary inputs sit anywhere in the hold r
    fs_hot_low_vin_low, 0.620 to 0.820, 0.720, 43.92
    fs_hot_low_vin_high, 0.660 to 0.820, 0.740, 42.17
 
-Every box row is met, within the checks that the sign-off makes (section 3). The least figure, 41.80 dB, is at ff 85 C 1.14 V with the inputs at 0.62 V, where the window is 0.67 V to 0.82 V. With IBIAS at 0.8 µA and 1.2 µA and the box at the nominal centre, the two own rows ``core_aux_gain_box_ibias_*`` at ff and fs 85 C 1.14 V with the inputs at 0.62 V hold 40.80 dB and 40.81 dB, so all 39 box rows are met. In the sign-off of commit 755dc24, whose box figures are those above, the own row ``core_aux_gain_box_mismatch_ff_hot_low_vin_high`` holds at least 40.32 dB over 40 mismatch samples at ff 85 C 1.14 V with the inputs at 0.62 V, IBIAS at 1.2 µA, OUT at 0.805 V, AUXP at 0.745 V and AUXN at 0.685 V (mean 40.71 dB, σ 0.22 dB), and 40.95 dB with AUXN at 0.805 V (mean 41.44 dB, σ 0.25 dB). The box rows are centred on the measured window centres, not on a generated VREFA. The earlier VREFA of 0.725 V of the BOBNUL Architecture gave 37.9 dB at ff 85 C 1.14 V on the second version of the cell (BOBNUL Design Review, finding R4-4), a miss of the 40 dB row, and the VREFA reference is listed in ``signoff/pending`` under ``bobnul:unbuilt:vrefa_tolerance``. The centres run from 0.690 V (ss -40 C 1.14 V) to 0.805 V (ff 85 C 1.26 V), and the VREFA reference of ``ctaz_amp`` must follow them. At 85 C and 1.14 V the top edge of every window is 0.82 V, set by the PMOS side, while the bottom edge moves with the NMOS corner and the input level. The figures of every row at every condition, with the levels at which each least figure occurs, are given in Crossings of az_core and main_amp, section 2.
+Every box row is met, within the checks that the sign-off makes (section 4). The least figure, 41.80 dB, is at ff 85 C 1.14 V with the inputs at 0.62 V, where the window is 0.67 V to 0.82 V. With IBIAS at 0.8 µA and 1.2 µA and the box at the nominal centre, the two own rows ``core_aux_gain_box_ibias_*`` at ff and fs 85 C 1.14 V with the inputs at 0.62 V hold 40.80 dB and 40.81 dB, so all 39 box rows are met. In the sign-off of commit 755dc24, whose box figures are those above, the own row ``core_aux_gain_box_mismatch_ff_hot_low_vin_high`` holds at least 40.32 dB over 40 mismatch samples at ff 85 C 1.14 V with the inputs at 0.62 V, IBIAS at 1.2 µA, OUT at 0.805 V, AUXP at 0.745 V and AUXN at 0.685 V (mean 40.71 dB, σ 0.22 dB), and 40.95 dB with AUXN at 0.805 V (mean 41.44 dB, σ 0.25 dB). Since commit 446697f the box rows are held instead at the level that the reference ``vrefa_ref`` generates at each condition, with IBIAS at 0.8 µA, 1 µA and 1.2 µA, on the box bench with the schematic of the reference, and the least of them is 41.10 dB (VREFA reference vrefa_ref, section 3). The earlier VREFA of 0.725 V of the BOBNUL Architecture gave 37.9 dB at ff 85 C 1.14 V on the second version of the cell (BOBNUL Design Review, finding R4-4). The centres run from 0.690 V (ss -40 C 1.14 V) to 0.805 V (ff 85 C 1.26 V), and the VREFA reference of ``ctaz_amp`` must follow them. At 85 C and 1.14 V the top edge of every window is 0.82 V, set by the PMOS side, while the bottom edge moves with the NMOS corner and the input level. The figures of every row at every condition, with the levels at which each least figure occurs, are given in Crossings of az_core and main_amp, section 2.
 
 1.6 Offset range
 ----------------
@@ -219,7 +219,7 @@ The raw input offset of the core, from the kit's Pelgrom coefficients (3.9 mV·�
 1.7 Layout
 ----------
 
-The layout has an area of 10048 µm² (``az_core.area_um2``), with 501 fF of extracted wiring capacitance (``az_core.wiring_fF``), in the sign-off of commit 43388a9. The first version was 10581 µm², the second 6391 µm², 7372 µm² with the inputs matched and 10048 µm² with the NMOS cascodes at eight fingers. The primary pair is drawn as two common-centroid rows, ABBA over BAAB, and the auxiliary pair and the PMOS load mirror are each one ABBA row, each with a dummy at both ends, and every other row has end dummies too. The NMOS cascodes are drawn with eight fingers of 4 µm, the PMOS cascodes with four and the load units with two. The tracks under each pair are mirrored, the gate tracks of INP and INN included, and the two follower halves sit at mirrored places beside the primary tail units. The extracted wiring of INP and INN is 68.89 fF and 69.24 fF (0.50 % apart, against 30.09 fF and 48.22 fF before the gate tracks were mirrored), from ``signoff extract signoff/ctaz_amp.toml az_core`` and ``tclsh benches/az_core/net_caps.tcl`` at the layout of commit 43388a9; about 18 fF of each is the coupling between the two inputs. The NMOS devices are inside one closed ptap ring tied to VSS and the PMOS devices inside one closed ntap ring tied to VDD. Metal5 and TopMetal1 are left free for the MIM capacitors of ``ctaz_amp``. DRC and LVS are clean in that sign-off, within the checks that it makes. Antenna rules are not run, density rules are not run on the cell, and the extraction holds capacitance only (section 3).
+The layout has an area of 10048 µm² (``az_core.area_um2``), with 501 fF of extracted wiring capacitance (``az_core.wiring_fF``), in the sign-off of commit 43388a9. The first version was 10581 µm², the second 6391 µm², 7372 µm² with the inputs matched and 10048 µm² with the NMOS cascodes at eight fingers. The primary pair is drawn as two common-centroid rows, ABBA over BAAB, and the auxiliary pair and the PMOS load mirror are each one ABBA row, each with a dummy at both ends, and every other row has end dummies too. The NMOS cascodes are drawn with eight fingers of 4 µm, the PMOS cascodes with four and the load units with two. The tracks under each pair are mirrored, the gate tracks of INP and INN included, and the two follower halves sit at mirrored places beside the primary tail units. The extracted wiring of INP and INN is 68.89 fF and 69.24 fF (0.50 % apart, against 30.09 fF and 48.22 fF before the gate tracks were mirrored), from ``signoff extract signoff/ctaz_amp.toml az_core`` and ``tclsh benches/az_core/net_caps.tcl`` at the layout of commit 43388a9; about 18 fF of each is the coupling between the two inputs. The NMOS devices are inside one closed ptap ring tied to VSS and the PMOS devices inside one closed ntap ring tied to VDD. Metal5 and TopMetal1 are left free for the MIM capacitors of ``ctaz_amp``. DRC and LVS are clean in that sign-off, within the checks that it makes. Antenna rules are not run, density rules are not run on the cell, and the extraction holds capacitance only (section 4).
 
 2. main_amp
 ===========
@@ -413,7 +413,7 @@ The figures were measured with the main bench (``benches/main_amp/main.sp``) on 
    fs_hot_low_vin_low, 85.50, 3.02, 81.3, not held
    fs_hot_low_vin_high, 84.74, 3.04, 81.2, not held
 
-Every own row is met on the schematic at every condition, within the checks that the sign-off makes (section 3). The gain of at least 80 dB holds with 4.34 dB to spare at ff 85 C 1.14 V with the inputs at 0.62 V and AUXP at 0.685 V, the swing gain with 3.01 dB at ff 85 C 1.14 V with OUT at the bottom of its range, the GBW of at least 2.2 MHz with 0.65 MHz at ss 85 C 1.14 V with the inputs at 0.58 V, and the phase margin of at least 60° with 13.3° at fs -40 C 1.14 V. The least swing gain is at the bottom of the output range at every condition. With IBIAS at 0.8 µA and 1.2 µA, the own row at fs 85 C 1.14 V with the inputs at 0.62 V holds a gain of at least 84.67 dB (at 1.2 µA), and the own row at ss 85 C 1.14 V with the inputs at 0.58 V a GBW of at least 2.45 MHz (at 0.8 µA). The stacked rows of section 2.5 hold the gain at IBIAS ±20 % at seven conditions.
+Every own row is met on the schematic at every condition, within the checks that the sign-off makes (section 4). The gain of at least 80 dB holds with 4.34 dB to spare at ff 85 C 1.14 V with the inputs at 0.62 V and AUXP at 0.685 V, the swing gain with 3.01 dB at ff 85 C 1.14 V with OUT at the bottom of its range, the GBW of at least 2.2 MHz with 0.65 MHz at ss 85 C 1.14 V with the inputs at 0.58 V, and the phase margin of at least 60° with 13.3° at fs -40 C 1.14 V. The least swing gain is at the bottom of the output range at every condition. With IBIAS at 0.8 µA and 1.2 µA, the own row at fs 85 C 1.14 V with the inputs at 0.62 V holds a gain of at least 84.67 dB (at 1.2 µA), and the own row at ss 85 C 1.14 V with the inputs at 0.58 V a GBW of at least 2.45 MHz (at 0.8 µA). The stacked rows of section 2.5 hold the gain at IBIAS ±20 % at seven conditions.
 
 The supply current, IBIAS included, is the bench's ``idd_ua`` in the run logs. At IBIAS 1 µA it is 30.87 µA to 31.11 µA at tt and at most 31.67 µA at any condition with OUT at the input level, and at most 33.19 µA with OUT at either end of its range, both at sf -40 C 1.26 V. At IBIAS 1.2 µA, which the rows hold at 1.14 V only, it is at most 36.56 µA with OUT at the input level and at most 38.37 µA with OUT at an end (ss -40 C 1.14 V, inputs at 0.62 V, OUT at 0.79 V). At IBIAS 0.8 µA it is at most 26.54 µA. Every run of the bench holds AUXP 60 mV from AUXN, so this sign-off gives no systematic input offset. With PD asserted and IBIAS off the supply current is 0.46 nA to 11.8 nA over the five corners and the two crossings of the passives, against the stretch row of 200 nA. The repair that brought the gain at 85 C and 1.14 V above 80 dB, the resize of commit 0d19f2e for the stacked cases and the hand calculation are given in main_amp main bench and hand check, sections 3, 3.1 and 4.
 
@@ -493,7 +493,168 @@ Three rows run over 40 mismatch samples, with the kit's mismatch libraries and s
 
 Every sample of the three rows is met. The case of finding R7-1 was chosen before the resize of commit 0d19f2e, and at this sizing its nominal gain is 2.51 dB above the least stacked gain, which the second main row holds over mismatch.
 
-3. Checks left out
+3. ctaz_amp
+===========
+
+3.1 Description
+---------------
+
+``ctaz_amp`` is the continuous-time auto-zeroed output amplifier: ``main_amp`` stays in the signal path, and ``az_core`` is the nulling amplifier, which zeroes itself in phase 1 and the main amplifier in phase 2 (Finvers, Noise Analysis of a Continuous-Time Auto-Zeroed Amplifier, Fig. 1). The nulling amplifier's output is held on Cn at its own inverting auxiliary input AUXN in phase 1, and on Cm at the non-inverting auxiliary input AUXP of ``main_amp`` in phase 2. Each auxiliary pair is pseudo-differential: its second input sits on a replica capacitor that a switch of the same size ties to VREFA on the same phase, so the injected charge is common mode on the pair. The block holds four cells, each instantiated once: ``main_amp``, ``az_core``, the VREFA reference ``vrefa_ref`` and the clock generator ``ctaz_clock``. The one IBIAS pin feeds an NMOS diode, which is mirrored once to a PMOS diode, and a 1 µA copy of it is sourced into the IBIAS diode of each of the three biased cells. Only ``sg13_lv_nmos``, ``sg13_lv_pmos`` and ``cap_cmim`` are used. The netlist is ``design/ctaz_amp.spice``, and no layout is drawn yet.
+
+3.2 Pins
+--------
+
+The pins are listed in the following table, in the order of the subcircuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+   * - INP
+     - input
+     - non-inverting input of the main amplifier, and in phase 2 of the nulling amplifier
+   * - INN
+     - input
+     - inverting input of both amplifiers, tied to OUT in the follower
+   * - OUT
+     - output
+     - output of ``main_amp``, high impedance while PD is asserted
+   * - CLK
+     - input
+     - nulling clock, 50 % square wave, 20 kHz
+   * - PD
+     - input
+     - power-down, active high
+   * - IBIAS
+     - input
+     - bias current, 1 µA sunk into an NMOS diode
+
+The nets VREFA, NH and NR (the hold node on Cn and its replica), MH and MR (the hold node on Cm and its replica), NO (the nulling output), P1, P2 and RST are named in the top cell so that benches can probe them.
+
+3.3 Phases and switches
+-----------------------
+
+``ctaz_clock`` makes the phases P1 (CLK high) and P2 (CLK low) from CLK with a dead time between them, and the reset RST. The switch positions are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - input NIP of the nulling amplifier
+     - nulling output NO
+     - Cn (NH) and replica (NR)
+     - Cm (MH) and replica (MR)
+   * - phase 1
+     - INN, through a transmission gate
+     - to NH
+     - NH on NO, NR on VREFA
+     - held
+   * - phase 2
+     - INP, through a transmission gate
+     - to MH
+     - held
+     - MH on NO, MR on VREFA
+   * - dead time
+     - held
+     - open
+     - held
+     - held
+   * - PD asserted and reset
+     - held
+     - open
+     - both on VREFA
+     - both on VREFA
+
+The inverting input of the nulling amplifier is wired to INN. PD forces both phases low and RST high. RST stays high after PD falls until the fourth of a chain of latches is set, each by the phase after the one that set the latch before it, so the reset opens at the second rising edge of CLK after PD falls and phase 1 starts as it opens.
+
+3.4 Sizes
+---------
+
+The devices of the top cell are given in the following table. The hold capacitors are ``cap_cmim`` units of 28.9 µm by 28.9 µm, four to each of Cm, Cn and their replicas (5.01 pF each, 20.0 pF in all), because the kit's model ignores ``m``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - function
+     - type
+     - W/L (µm)
+   * - XS1, XS1R, XS2, XS2R
+     - hold switches of NH, NR, MH and MR
+     - PMOS
+     - 1/0.13
+   * - XD1, XD1R, XD2, XD2R
+     - half-size dummies, drain and source on the hold node, gate on the opposite phase
+     - PMOS
+     - 0.5/0.13
+   * - XRNH, XRNR, XRMH, XRMR
+     - reset of the hold nodes to VREFA
+     - PMOS
+     - 1/0.13
+   * - XT1N, XT1P, XT2N, XT2P
+     - input transmission gates of the nulling amplifier, to INN in phase 1 and INP in phase 2
+     - NMOS, PMOS
+     - 0.5/0.13, 1/0.13
+   * - XCM1 to XCM4, XCR1 to XCR4, XCN1 to XCN4, XCQ1 to XCQ4
+     - Cm, its replica, Cn and its replica
+     - ``cap_cmim``
+     - 28.9/28.9 each
+   * - XNB, XNM
+     - IBIAS diode and its copy
+     - NMOS
+     - 2/4
+   * - XPB, XPM, XPN, XPR
+     - PMOS diode and the 1 µA copies into ``main_amp``, ``az_core`` and ``vrefa_ref``
+     - PMOS
+     - 2/4
+   * - XIPP, XIPN
+     - PD inverter
+     - PMOS, NMOS
+     - 1/0.5, 0.5/0.5
+   * - XSB, XSP, XSN, XSR
+     - power-down of the IBIAS diode, the PMOS mirror and the IBIAS nets of ``az_core`` and ``vrefa_ref``
+     - NMOS, PMOS
+     - 0.5/0.5
+
+Cm, Cn and f_clk were chosen with ``bin/bobnul predict``, with the loop zero G4/(2π α_m Cm) below a tenth of the unity-gain frequency (ctaz_amp nulling bench, section 3). ``vrefa_ref`` is described in VREFA reference vrefa_ref, section 1, and ``ctaz_clock`` in ctaz_clock two-phase generator, section 1.
+
+3.5 Figures at tt
+-----------------
+
+The figures were measured with the nulling bench (``benches/ctaz_amp/nulling.sp``) on the schematic, by one ``signoff run signoff/ctaz_amp.toml`` at commit f154d94 in a copy of the tree on 8 cores. The block is a unity-gain follower with INN tied to OUT, INP at 0.6 V, 2 pF on OUT, IBIAS 1 µA sourced from VDD, CLK at 20 kHz rising at 0 and PD released at 1 µs, and the run lasts 401 µs. Each row holds 40 mismatch samples with seeds 1 to 40. The figures at tt are given in the following table, with σ the standard deviation of the samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - at tt
+   * - ``offset``
+     - mean of OUT - INP over the last two periods, \|mean\| + 3σ
+     - at most 150 µV
+     - 24.60 µV (mean 2.79 µV, σ 7.27 µV)
+   * - ``startup``
+     - mean \|OUT - INP\| over the period that ends 200 µs after release, every sample
+     - at most 150 µV
+     - 25.41 µV at most
+   * - ``supply``
+     - VDD current over the last two periods, IBIAS included, every sample
+     - at most 60 µA
+     - 49.12 µA to 54.13 µA
+   * - ``reset_release`` (own)
+     - time at which the counted reset opens
+     - 100 µs to 101 µs
+     - 100.23 µs to 100.24 µs
+
+The hold nodes and their replicas sit at VREFA, 0.7335 V to 0.7377 V over the samples, 20 ns before the reset opens, and VREFA then differs from its mean over the last two periods by -0.57 mV to 0.37 mV, so bias and reference have settled when the loops start. The dead times of the first clock period after the reset are 85.9 ns to 99.3 ns. At the other four corners every run that ended met the limits (offset 23.39 µV to 28.07 µV as \|mean\| + 3σ over the runs that ended, start-up 29.41 µV at most, supply 57.27 µA at most at ff_cold), but 4 of the 160 runs stopped in ngspice on a time step too small at IBIAS near a clock edge, so those rows have no figure and are listed in ``signoff/pending``. With PD asserted and IBIAS off the supply current is 9.4 nA (ff_cold) to 54.7 nA (ss_hot) at the five corners and ff_cap_wcs, and 467.9 nA at ss_cap_bcs, where the operating point leaves OUT at 0.79 V and the unbiased reference at 0.07 V, which misses the 200 nA stretch row. Every row is held on the schematic only, because the block has no layout, and none is yet run at the 22 crossings. The choice of Cm, Cn and f_clk, the run times and the numerical settings are given in ctaz_amp nulling bench, sections 3 to 6.
+
+4. Checks left out
 ==================
 
 A row met or a layout called clean in this datasheet is met or clean only within the checks that signoff makes. The signoff command names what it leaves out in the notes of its report, and its manual (``signoff help drawn``) gives the drawn checks as not checking "antennas, voltages across devices, gates that float in the schematic too, and cells that are not listed". The notes that bear on the two cells are given in the following table, as printed by the one ``signoff run signoff/ctaz_amp.toml`` of ``bash .ci/run`` in a clean clone of commit 755dc24 and recorded in its report.

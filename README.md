@@ -62,7 +62,7 @@ A failing case listed in `signoff/pending` under `bobnul:miss:NAME` is reported 
 
 The project needs the `signoff` command, which judges what the project has built: the kit's DRC and LVS, Magic extraction and the benches of `benches/` on the extracted netlists over the corners of the specification. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the one list of unmet figures and unbuilt parts of the design. The specification's limits are the locked file `signoff/ctaz_amp.limits.toml`, which is copied from the project's lock and never edited here.
 
-No cell is signed off. The state of each cell in the sign-off of commit 755dc24 (one `signoff run signoff/ctaz_amp.toml` by `bash .ci/run` in a clean clone, reported in Crossings of az_core and main_amp and the BOBNUL datasheet, sections 1.4 and 2.4) is given in the following table. The sign-off as a whole is `SIGNOFF OPEN`, because everything that fails in it is listed in `signoff/pending`. What signoff leaves out even where a row is met (antenna rules, density rules on unfinished cells, wire resistance under a capacitance-only extraction, mismatch) is listed in the BOBNUL datasheet, section 3.
+No cell is signed off. The state of each cell in the sign-off of commit 755dc24 (one `signoff run signoff/ctaz_amp.toml` by `bash .ci/run` in a clean clone, reported in Crossings of az_core and main_amp and the BOBNUL datasheet, sections 1.4 and 2.4) is given in the following table. The sign-off as a whole is `SIGNOFF OPEN`, because everything that fails in it is listed in `signoff/pending`. What signoff leaves out even where a row is met (antenna rules, density rules on unfinished cells, wire resistance under a capacitance-only extraction, mismatch) is listed in the BOBNUL datasheet, section 4.
 
 | cell | built | own rows in the sign-off | listed in `signoff/pending` |
 |---|---|---|---|
