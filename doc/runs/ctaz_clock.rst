@@ -96,24 +96,20 @@ A phase that never rises leaves its measures without a crossing, so ngspice fail
 3. Results
 ==========
 
-The figures of the following table were made on the schematic of commit 4c6e233 with ``signoff sim signoff/ctaz_amp.toml clock --schematic --corner C``, adding ``--at temp=-40 --at vdd=1.14`` to ss_hot and ``--at temp=85 --at vdd=1.14`` to ff_cold for the two crossings. At every condition two rising edges were counted, RST fell at 25.00 µs (the second rising edge of CLK after PD falls at 1 µs), phase 1 started first and the overlap was 0.
+The figures of the following table come from the clock bench in ``signoff run signoff/ctaz_amp.toml`` at commit f154d94 (schematic, the cell with the shift-stage count), at the five corners and the two crossings of the passives. At every condition two rising edges were counted, RST fell at 25.18 µs to 25.31 µs (the second rising edge of CLK after PD falls at 1 µs, plus the dead time), phase 1 started first and the overlap was 0.
 
 .. csv-table::
    :header: condition, dead rise (ns), dead fall (ns), supply at 50 kHz (µA), PD current (nA)
 
-   tt, 93.42, 92.99, 0.071, 4.92
-   ss_hot, 124.90, 125.72, 0.064, 2.99
-   ff_cold, 67.03, 67.24, 0.082, 8.71
-   sf, 96.60, 97.54, 0.070, 3.91
-   fs, 90.26, 90.74, 0.078, 8.62
-   ss -40 °C 1.14 V, 83.94, 84.62, 0.047, 0.64
-   ff 85 °C 1.14 V, 113.11, 113.14, 0.169, 76.18
+   tt, 93.39, 93.11, 0.070, 4.33
+   ss_hot, 125.05, 125.90, 0.062, 2.49
+   ff_cold, 67.80, 68.33, 0.083, 7.79
+   sf, 97.68, 97.47, 0.068, 3.38
+   fs, 89.90, 90.01, 0.078, 7.42
+   ss_cap_bcs, 101.97, 102.04, 0.055, 1.11
+   ff_cap_wcs, 87.46, 87.55, 0.108, 17.23
 
-At 200 kHz (``--corner tt --at fclk=200k``, the bench of commit 2aed123 on the same cell) the supply current is 0.260 µA with the 50 fF loads, against the plan's 0.5 µA for the clock generator and leakage, and the dead times are 93.37 ns and 93.53 ns. RST then falls at 6.25 µs. The complements lag their phases by less than 0.6 ns (0.32 ns and 0.37 ns at ff 85 °C 1.14 V, −0.58 ns and 0.47 ns at tt and 200 kHz, where P1B crosses VDD/2 just before P1 does).
-
-``signoff run signoff/ctaz_amp.toml --only spec`` at commit 2aed123 held every clock row on the schematic (items ``clock_*/schematic``) at the five corners and the two passives crossings. At ss_cap_bcs the dead times were 102.27 ns and 100.63 ns and the power-down current 1.33 nA, and at ff_cap_wcs 87.36 ns, 87.51 ns and 20.73 nA, which misses the 20 nA stretch row. The rows themselves wait for the layout and are listed in ``signoff/pending``. The rows of ``az_core`` failed in that run only because its layout had not been built in the clone.
-
-The power-down current is largest at ff 85 °C 1.14 V (76 nA), about a third of the 200 nA stretch row of the whole block.
+Every clock row is met on the schematic at those seven conditions, and the stretch row of 20 nA with PD asserted too. The figures of the earlier flip-flop count at 200 kHz, at ss -40 °C 1.14 V and at ff 85 °C 1.14 V (commit 2aed123) were not run again for the shift stages. In the nulling runs of ``ctaz_amp`` at the same commit the dead times were 85.9 ns to 99.3 ns at tt and 63.4 ns to 131.5 ns over the five corners, and the reset opened at the counted edge in every run that ended (ctaz_amp nulling bench, section 4).
 
 4. Not run
 ==========
