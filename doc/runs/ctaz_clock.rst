@@ -114,4 +114,4 @@ Every clock row is met on the schematic at those seven conditions, and the stret
 4. Not run
 ==========
 
-The following were not run: a layout, extraction and LVS of the cell, mismatch, the crossings other than ss −40 °C 1.14 V and ff 85 °C 1.14 V, CLK at 10 kHz, the supply at rest with CLK held high, the supply at 200 kHz at corners other than tt, and the output loads of the real switches of ``ctaz_amp``. The stuck-phase check was a direct ngspice run, not a signoff run.
+The following were not run on the shift-stage count: a layout, extraction and LVS of the cell, mismatch on the cell alone beyond 24 samples at tt, the 22 crossings, CLK at 10 kHz, the supply at rest with CLK held high, the supply at 200 kHz at corners other than tt, and the output loads of the real switches of ``ctaz_amp``. The stuck-phase check was a direct ngspice run, not a signoff run.
