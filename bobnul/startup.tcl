@@ -27,6 +27,9 @@ namespace eval bobnul::startup {
 
     # a phase shorter than this many time constants leaves a residual
     variable settled 3.0
+
+    # phases worked out, map products and points evaluated by one predict
+    variable work [dict create phases 0 products 0 points 0]
 }
 
 # ---------------------------------------------------------------------------
@@ -132,39 +135,105 @@ proc bobnul::startup::next_edge {model phase t} {
     expr {($count * 0.5 - $phase) * [dict get $model period]}
 }
 
-# Advances {error held} from t0 to t1. Nothing moves before the bias, the
-# slew and the reset are done. In phase 1 the nulling amplifier settles
-# onto Cn with tau1 = Cn/G5 while Cm droops; in phase 2 the main error
-# decays with tau2 = alpha_m Cm/G4 towards the held nulling error plus
-# the main share, while Cn droops.
-proc bobnul::startup::advance {model phase state t0 t1} {
-    lassign $state error held
-    set begin [expr {max([dict get $model t_start], [opening $model $phase])}]
-    set t $t0
-    while {$t < $t1} {
-        if {$t < $begin} {
-            set t [expr {min($t1, $begin)}]
-            continue
-        }
-        set stop [expr {min($t1, [next_edge $model $phase $t])}]
-        set span [expr {$stop - $t}]
-        if {[phase_at $model $phase [expr {$t + 0.5 * $span}]] == 1} {
-            set final [dict get $model held_n]
-            set held [expr {$final + ($held - $final) * exp(-$span / [dict get $model tau1])}]
-            set error [expr {$error + [dict get $model droop_m] * $span}]
-        } else {
-            set target [expr {$held + [dict get $model residual]}]
-            set error [expr {$target + ($error - $target) * exp(-$span / [dict get $model tau2])}]
-            set held [expr {$held + [dict get $model droop_n] * $span}]
-        }
-        set t $stop
+# ---------------------------------------------------------------------------
+# Phases in closed form
+# ---------------------------------------------------------------------------
+
+# A phase is an affine map {a b c d e f} of the state {error held}:
+# error' = a error + b held + c, held' = d error + e held + f. In phase 1
+# the nulling amplifier settles onto Cn with tau1 = Cn/G5 while Cm droops;
+# in phase 2 the main error decays with tau2 = alpha_m Cm/G4 towards the
+# held nulling error plus the main share, while Cn droops.
+proc bobnul::startup::phase_map {model which span} {
+    variable work
+    dict incr work phases
+    if {$which == 1} {
+        set decay [expr {exp(-$span / [dict get $model tau1])}]
+        return [list 1.0 0.0 [expr {[dict get $model droop_m] * $span}] \
+            0.0 $decay [expr {(1.0 - $decay) * [dict get $model held_n]}]]
     }
-    list $error $held
+    set decay [expr {exp(-$span / [dict get $model tau2])}]
+    list $decay [expr {1.0 - $decay}] [expr {(1.0 - $decay) * [dict get $model residual]}] \
+        0.0 1.0 [expr {[dict get $model droop_n] * $span}]
+}
+
+proc bobnul::startup::apply_map {map state} {
+    lassign $map a b c d e f
+    lassign $state error held
+    list [expr {$a * $error + $b * $held + $c}] [expr {$d * $error + $e * $held + $f}]
+}
+
+# The map of inner followed by outer.
+proc bobnul::startup::compose {outer inner} {
+    variable work
+    dict incr work products
+    lassign $outer a b c d e f
+    lassign $inner p q r s u v
+    list [expr {$a * $p + $b * $s}] [expr {$a * $q + $b * $u}] [expr {$a * $r + $b * $v + $c}] \
+         [expr {$d * $p + $e * $s}] [expr {$d * $q + $e * $u}] [expr {$d * $r + $e * $v + $f}]
+}
+
+# A map applied count times, by squaring: at most twice the bits of count
+# products.
+proc bobnul::startup::power {map count} {
+    set result {1.0 0.0 0.0 0.0 1.0 0.0}
+    while {$count > 0} {
+        if {$count & 1} { set result [compose $map $result] }
+        set count [expr {$count >> 1}]
+        if {$count > 0} { set map [compose $map $map] }
+    }
+    return $result
+}
+
+# The instant the loops start: bias and slew done and the reset open.
+proc bobnul::startup::begin {model phase} {
+    expr {max([dict get $model t_start], [opening $model $phase])}
+}
+
+# One phase, or the part of it up to t1: {t state which span}.
+proc bobnul::startup::step {model phase state t t1} {
+    set stop [expr {min($t1, [next_edge $model $phase $t])}]
+    set span [expr {$stop - $t}]
+    set which [phase_at $model $phase [expr {$t + 0.5 * $span}]]
+    list $stop [apply_map [phase_map $model $which $span] $state] $which $span
+}
+
+# Advances {error held} from t0 to t1. Nothing moves before the loops
+# start. The phase under way is run to its edge, whole clock periods go
+# at once as a power of the period's map, and the rest phase by phase.
+proc bobnul::startup::advance {model phase state t0 t1} {
+    set period [dict get $model period]
+    set t [expr {max($t0, min($t1, [begin $model $phase]))}]
+    if {$t < $t1} {
+        lassign [step $model $phase $state $t $t1] t state
+    }
+    set count [expr {$t < $t1 ? entier(floor(($t1 - $t) / $period)) : 0}]
+    if {$count > 0} {
+        set half [expr {0.5 * $period}]
+        set first [phase_at $model $phase [expr {$t + 0.25 * $period}]]
+        set map [compose [phase_map $model [expr {3 - $first}] $half] [phase_map $model $first $half]]
+        set state [apply_map [power $map $count] $state]
+        set t [expr {$t + $count * $period}]
+    }
+    while {$t < $t1} {
+        lassign [step $model $phase $state $t $t1] t state
+    }
+    return $state
+}
+
+# The slew the output has still to make at time t.
+proc bobnul::startup::slewing {model t} {
+    set slewing [dict get $model slew]
+    if {$t >= [dict get $model t_bias]} {
+        set slewing [expr {max(0.0, $slewing - [dict get $model rate] * ($t - [dict get $model t_bias]))}]
+    }
+    return $slewing
 }
 
 # The output error at each time of an ascending list: the held error plus
 # what the output has still to slew.
 proc bobnul::startup::trajectory {model phase times} {
+    variable work
     set state [list [dict get $model main] [dict get $model nulling]]
     set t 0.0
     set errors {}
@@ -172,13 +241,34 @@ proc bobnul::startup::trajectory {model phase times} {
         if {$time < $t} { error "bobnul: startup times must ascend" }
         set state [advance $model $phase $state $t $time]
         set t $time
-        set slewing [dict get $model slew]
-        if {$time >= [dict get $model t_bias]} {
-            set slewing [expr {max(0.0, $slewing - [dict get $model rate] * ($time - [dict get $model t_bias]))}]
-        }
-        lappend errors [expr {[lindex $state 0] + $slewing}]
+        dict incr work points
+        lappend errors [expr {[lindex $state 0] + [slewing $model $time]}]
     }
     return $errors
+}
+
+# ---------------------------------------------------------------------------
+# Points within a phase
+# ---------------------------------------------------------------------------
+
+# The error at offset u into a phase that starts from state.
+proc bobnul::startup::error_at {model which state u} {
+    variable work
+    dict incr work points
+    lassign $state error held
+    if {$which == 1} { return [expr {$error + [dict get $model droop_m] * $u}] }
+    set target [expr {$held + [dict get $model residual]}]
+    expr {$target + ($error - $target) * exp(-$u / [dict get $model tau2])}
+}
+
+# The last index from low to high at which test holds, where it holds at
+# low and the indices at which it holds are a run that starts there.
+proc bobnul::startup::last_true {test low high} {
+    while {$high > $low} {
+        set middle [expr {($low + $high + 1) / 2}]
+        if {[{*}$test $middle]} { set low $middle } else { set high [expr {$middle - 1}]}
+    }
+    return $low
 }
 
 # ---------------------------------------------------------------------------
@@ -186,40 +276,145 @@ proc bobnul::startup::trajectory {model phase times} {
 # ---------------------------------------------------------------------------
 
 # The start-up figure, the mean of |error| over the clock period that ends
-# at t_startup by the midpoint rule, and the largest |error| there.
+# at t_startup by the midpoint rule on its points, and the largest |error|
+# there. The state reaches the first point in closed form and is then
+# carried from point to point.
 proc bobnul::startup::figure {model phase t_startup} {
     variable points
     set period [dict get $model period]
     set first [expr {$t_startup - $period}]
     if {$first < 0} { refuse t_startup $t_startup "shorter than one clock period" }
+
     set times {}
     for {set index 0} {$index < $points} {incr index} {
         lappend times [expr {$first + ($index + 0.5) * $period / $points}]
     }
+    set start [lindex $times 0]
+    set state [advance $model $phase [list [dict get $model main] [dict get $model nulling]] 0.0 $start]
     set sum 0.0
     set largest 0.0
-    foreach value [trajectory $model $phase $times] {
+    foreach value [walk $model $phase $state $start $times] {
         set sum [expr {$sum + abs($value)}]
         set largest [expr {max($largest, abs($value))}]
     }
     list [expr {$sum / $points}] $largest
 }
 
+# The output error at each time of an ascending list, carried point by
+# point from state at t. Between two points an open hold node moves by
+# its droop while the other loop settles towards the level it held at
+# the first point, the same step as advance takes over a phase. The
+# phase is worked out once for every edge, not for every point.
+proc bobnul::startup::walk {model phase state t times} {
+    variable work
+    set tau1     [dict get $model tau1]
+    set tau2     [dict get $model tau2]
+    set final    [dict get $model held_n]
+    set residual [dict get $model residual]
+    set droop_m  [dict get $model droop_m]
+    set droop_n  [dict get $model droop_n]
+    set begin    [begin $model $phase]
+    set slewed   [dict get $model t_start]
+    lassign $state error held
+
+    set edge -Inf
+    set steps 0
+    set errors {}
+    foreach time $times {
+        while {$t < $time} {
+            if {$t < $begin} {
+                set t [expr {min($time, $begin)}]
+                continue
+            }
+            if {$t >= $edge} {
+                set edge [next_edge $model $phase $t]
+                set which [phase_at $model $phase [expr {0.5 * ($t + $edge)}]]
+            }
+            set stop [expr {min($time, $edge)}]
+            set span [expr {$stop - $t}]
+            if {$which == 1} {
+                set held [expr {$final + ($held - $final) * exp(-$span / $tau1)}]
+                set error [expr {$error + $droop_m * $span}]
+            } else {
+                set target [expr {$held + $residual}]
+                set error [expr {$target + ($error - $target) * exp(-$span / $tau2)}]
+                set held [expr {$held + $droop_n * $span}]
+            }
+            incr steps
+            set t $stop
+        }
+        if {$time >= $slewed} {
+            lappend errors $error
+        } else {
+            lappend errors [expr {$error + [slewing $model $time]}]
+        }
+    }
+    dict incr work phases $steps
+    dict incr work points [llength $times]
+    return $errors
+}
+
 # The first time after which |error| stays below level up to t_end, or
-# an empty string when it does not get there.
+# an empty string when it does not get there, on a grid of the period
+# over its points. The last grid point at or above the level is found
+# phase by phase: the error is monotonic within a phase and before the
+# loops start, so each part needs its two end points and a bisection.
 proc bobnul::startup::settle_time {model phase level t_end} {
     variable points
     set step [expr {[dict get $model period] / $points}]
-    set times {}
-    for {set t 0.0} {$t <= $t_end} {set t [expr {$t + $step}]} { lappend times $t }
+    set final [expr {entier(floor($t_end / $step + 1e-9))}]
+    set begin [begin $model $phase]
+    set state [list [dict get $model main] [dict get $model nulling]]
+
     set last ""
-    foreach time $times value [trajectory $model $phase $times] {
-        if {abs($value) >= $level} { set last $time }
+    set count [expr {$begin > $t_end ? $final + 1 : min($final + 1, entier(ceil($begin / $step - 1e-9)))}]
+    if {$count > 0} {
+        set above [list held_above $model [lindex $state 0] $step $level]
+        if {[{*}$above [expr {$count - 1}]]} {
+            set last [expr {$count - 1}]
+        } elseif {[{*}$above 0]} {
+            set last [last_true $above 0 [expr {$count - 1}]]
+        }
     }
+
+    set t $begin
+    set done $count
+    while {$done <= $final} {
+        lassign [step $model $phase $state $t $t_end] stop next which
+        set end [expr {$stop >= $t_end ? $final : min($final, entier(ceil($stop / $step - 1e-9)) - 1)}]
+        if {$end >= $done} {
+            set offset [expr {$done * $step - $t}]
+            set above [list phase_above $model $which $state $offset $step $level]
+            set span [expr {$end - $done}]
+            if {[{*}$above $span]} {
+                set last $end
+            } elseif {[{*}$above 0]} {
+                set last [expr {$done + [last_true $above 0 $span]}]
+            }
+            set done [expr {$end + 1}]
+        }
+        if {$stop >= $t_end} break
+        set t $stop
+        set state $next
+    }
+
     if {$last eq ""} { return 0.0 }
-    if {$last >= [lindex $times end]} { return "" }
-    expr {$last + $step}
+    if {$last >= $final} { return "" }
+    expr {($last + 1) * $step}
 }
+
+# |error| at or above level at grid point index, before the loops start
+# and inside one phase.
+proc bobnul::startup::held_above {model error step level index} {
+    variable work
+    dict incr work points
+    expr {abs($error + [slewing $model [expr {$index * $step}]]) >= $level}
+}
+
+proc bobnul::startup::phase_above {model which state offset step level index} {
+    expr {abs([error_at $model $which $state [expr {$offset + $index * $step}]]) >= $level}
+}
+
 
 # The worst of a list {key figure ...}: the largest figure, the first of
 # equal figures.
@@ -248,6 +443,8 @@ proc bobnul::startup::release {model t_startup} {
 
 proc bobnul::startup::predict {values {coefficients {}}} {
     variable settled
+    variable work
+    set work [dict create phases 0 products 0 points 0]
     set coefficients [bobnul::offset::coefficients $values $coefficients]
     set model [setup $values $coefficients]
     set t_startup [dict get $values t_startup]
@@ -290,7 +487,7 @@ proc bobnul::startup::predict {values {coefficients {}}} {
     dict create model $model rows $rows worst_sample $index worst_phase $phase figure $figure \
         largest $largest mean [expr {$sum / $count}] seed $seed samples $count \
         settle [settle_time $worst_model $phase [dict get $values settle_level] $t_startup] \
-        level [dict get $values settle_level] t_startup $t_startup warnings $warnings
+        level [dict get $values settle_level] t_startup $t_startup warnings $warnings work $work
 }
 
 proc bobnul::startup::report {result} {

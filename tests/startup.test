@@ -382,4 +382,241 @@ test startup-report-units {each printed figure carries its unit factor} -body {
     list [llength $checks] [lsort -unique $checks]
 } -result {26 1}
 
+# ---------------------------------------------------------------------------
+# Work bounded by count
+# ---------------------------------------------------------------------------
+
+# Second method: every phase from release stepped one by one, then point
+# to point, with the phase taken from the parity of the half period.
+proc reference_walk {model phase times} {
+    set period [dict get $model period]
+    set begin [expr {max([dict get $model t_start], [bobnul::startup::opening $model $phase])}]
+    set error [dict get $model main]
+    set held [dict get $model nulling]
+    set t 0.0
+    set errors {}
+    foreach time $times {
+        if {$t < $begin} { set t [expr {min($time, $begin)}] }
+        while {$t < $time} {
+            set half [expr {entier(floor(($t / $period + $phase) * 2.0 + 1e-9))}]
+            set stop [expr {min($time, (($half + 1) * 0.5 - $phase) * $period)}]
+            set span [expr {$stop - $t}]
+            if {$half % 2 == 0} {
+                set final [dict get $model held_n]
+                set held [expr {$final + ($held - $final) * exp(-$span / [dict get $model tau1])}]
+                set error [expr {$error + [dict get $model droop_m] * $span}]
+            } else {
+                set target [expr {$held + [dict get $model residual]}]
+                set error [expr {$target + ($error - $target) * exp(-$span / [dict get $model tau2])}]
+                set held [expr {$held + [dict get $model droop_n] * $span}]
+            }
+            set t $stop
+        }
+        lappend errors [expr {$error + [bobnul::startup::slewing $model $time]}]
+    }
+    return $errors
+}
+
+proc reference_figure {model phase t_startup} {
+    set period [dict get $model period]
+    set times {}
+    for {set index 0} {$index < 256} {incr index} {
+        lappend times [expr {$t_startup - $period + ($index + 0.5) * $period / 256}]
+    }
+    set sum 0.0
+    foreach value [reference_walk $model $phase $times] { set sum [expr {$sum + abs($value)}] }
+    expr {$sum / 256}
+}
+
+proc reference_settle {model phase level t_end} {
+    set step [expr {[dict get $model period] / 256}]
+    set times {}
+    for {set index 0} {$index * $step <= $t_end * (1.0 + 1e-12)} {incr index} { lappend times [expr {$index * $step}] }
+    set last ""
+    foreach time $times value [reference_walk $model $phase $times] {
+        if {abs($value) >= $level} { set last $time }
+    }
+    if {$last eq ""} { return 0.0 }
+    if {$last >= [lindex $times end]} { return "" }
+    expr {$last + $step}
+}
+
+# The model of one drawn sample of a parameter file.
+proc drawn {values index} {
+    set coefficients [bobnul::offset::coefficients $values $::kit]
+    set draws [bobnul::offset::draw [bobnul::offset::terms $values $coefficients] \
+        [expr {entier([dict get $values seed])}] $index]
+    bobnul::startup::sample [bobnul::startup::setup $values $coefficients] [lindex $draws end]
+}
+
+proc parameters {path} {
+    set table [dict merge $bobnul::fourport::keys $bobnul::offset::keys $bobnul::startup::keys]
+    bobnul::cli::read_parameters $path $table
+}
+
+# The most work one predict may take: per sample and release phase the
+# points of one period, the phases between them and a few more, and the
+# products of the period's map by squaring; the settle time walks two
+# phases a period and bisects twice.
+proc work_bound {values} {
+    set samples [dict get $values samples]
+    set periods [expr {entier(ceil([dict get $values t_startup] * [dict get $values fclk]))}]
+    set bits [expr {entier(ceil(log($periods + 1) / log(2)))}]
+    dict create \
+        phases   [expr {$samples * 16 * (256 + 8) + 2 * $periods + 4}] \
+        products [expr {$samples * 16 * (2 * $bits + 1)}] \
+        points   [expr {$samples * 16 * 256 + 2 * (2 * $periods + 4) + 64}]
+}
+
+proc within {work bound} {
+    lmap key {phases products points} { expr {[dict get $work $key] <= [dict get $bound $key]} }
+}
+
+# 10 MHz gives 2000 periods to t_startup and took 12.5 s when every phase
+# was stepped.
+set fast_file [text_variant $baseline $scratch/fast.txt {^fclk .*$} {fclk = 10MHz}]
+set many_file [text_variant $baseline $scratch/many.txt {^samples .*$} {samples = 1000}]
+
+test startup-power {a map to the power 0, 1 and 13 against repeated composition} -body {
+    set map {0.5 0.25 1e-3 0.125 0.75 -2e-3}
+    set repeated {1.0 0.0 0.0 0.0 1.0 0.0}
+    set checks {}
+    for {set count 1} {$count <= 13} {incr count} {
+        set repeated [bobnul::startup::compose $map $repeated]
+        if {$count in {1 13}} {
+            foreach a [bobnul::startup::power $map $count] b $repeated { lappend checks [near $a $b 1e-12] }
+        }
+    }
+    list [bobnul::startup::power $map 0] [lsort -unique $checks]
+} -result {{1.0 0.0 0.0 0.0 1.0 0.0} 1}
+
+# Over 1999.3 periods released a third of the way into a period, so the
+# jump starts and ends inside a phase.
+test startup-advance-jump {whole periods by squaring against every phase stepped} -body {
+    set model [drawn [parameters $fast_file] 13]
+    set checks {}
+    foreach phase {0.0 0.33 0.5625 0.9375} {
+        set end [expr {1999.3 * [dict get $model period]}]
+        set jumped [bobnul::startup::advance $model $phase [list [dict get $model main] [dict get $model nulling]] 0.0 $end]
+        lappend checks [near [lindex $jumped 0] [lindex [reference_walk $model $phase [list $end]] 0] 1e-9]
+    }
+    lsort -unique $checks
+} -result 1
+
+test startup-fast-clock {10 MHz: the figure and settle time against every phase stepped} -body {
+    set values [parameters $fast_file]
+    set result [bobnul::startup::predict $values $kit]
+    set model [drawn $values [dict get $result worst_sample]]
+    set phase [dict get $result worst_phase]
+    list [dict get $result worst_sample] $phase [format %.4f [expr {1e6 * [dict get $result figure]}]] \
+        [near [dict get $result figure] [reference_figure $model $phase 200e-6] 1e-9] \
+        [near [dict get $result settle] [reference_settle $model $phase 1e-3 200e-6] 1e-9] \
+        [within [dict get $result work] [work_bound $values]]
+} -result {13 0.625 48.9587 1 1 {1 1 1}}
+
+test startup-many-samples {1000 samples: the figure against every phase stepped} -body {
+    set values [parameters $many_file]
+    set result [bobnul::startup::predict $values $kit]
+    set model [drawn $values [dict get $result worst_sample]]
+    set phase [dict get $result worst_phase]
+    list [dict get $result worst_sample] $phase [format %.4f [expr {1e6 * [dict get $result figure]}]] \
+        [near [dict get $result figure] [reference_figure $model $phase 200e-6] 1e-9] \
+        [near [dict get $result settle] [reference_settle $model $phase 1e-3 200e-6] 1e-9] \
+        [within [dict get $result work] [work_bound $values]]
+} -result {932 0.5625 60.8107 1 1 {1 1 1}}
+
+# The baseline as documented: 49.1339 uV from sample 13 at release phase
+# 0.5625, settled below 1 mV at 97.85 us.
+test startup-baseline-figures {the baseline figure, mean and settle time} -body {
+    set values [parameters $baseline]
+    set result [bobnul::startup::predict $values $kit]
+    set model [drawn $values 13]
+    list [dict get $result worst_sample] [dict get $result worst_phase] \
+        [format %.4f [expr {1e6 * [dict get $result figure]}]] [format %.4f [expr {1e6 * [dict get $result mean]}]] \
+        [format %.4g [expr {1e6 * [dict get $result settle]}]] \
+        [near [dict get $result figure] [reference_figure $model 0.5625 200e-6] 1e-9]
+} -result {13 0.5625 49.1339 16.5944 97.85 1}
+
+# The old count stepped every phase of every release: 40 x 16 x 4000
+# phases at 10 MHz. The bound of the work is below a tenth of that.
+test startup-work-fast {the work at 10 MHz by count} -body {
+    set values [parameters $fast_file]
+    set work [dict get [bobnul::startup::predict $values $kit] work]
+    list [within $work [work_bound $values]] [expr {[dict get $work phases] < 40 * 16 * 4000 / 10}]
+} -result {{1 1 1} 1}
+
+test startup-work-bound-past {one phase too many is past the bound} -body {
+    set values [parameters $baseline]
+    set work [dict get [bobnul::startup::predict $values $kit] work]
+    set bound [work_bound $values]
+    dict set bound phases [expr {[dict get $work phases] - 1}]
+    within $work $bound
+} -result {0 1 1}
+
+# Slew of 0.6 V at 0.6 V/us from 2 us, the reset open from 100 us and a
+# main offset of -2 mV: below 1 mV the output stays at -2 mV from the end
+# of the slew until the loops start, so the settle time lies after
+# 100 us; below 0.5 V it is left during the slew at 2.163 us, which is
+# the grid point 2.344 us (12 steps of 195.3 ns).
+test startup-settle-before-loops {settle with the slew and a held negative offset} -body {
+    set values [dict merge $start {t_bias 2e-6 slew_rate 6e5 slew_step 0.6 reset_edges 2 vsys_m -2e-3}]
+    set model [nominal $values]
+    set checks {}
+    foreach phase {0.0 0.5} level {1e-3 0.1e-3} {
+        lappend checks [near [bobnul::startup::settle_time $model $phase $level 200e-6] \
+            [reference_settle $model $phase $level 200e-6] 1e-9]
+    }
+    list $checks [expr {[bobnul::startup::settle_time $model 0.0 1e-3 200e-6] > 100e-6}] \
+        [format %.4g [expr {1e6 * [bobnul::startup::settle_time $model 0.0 0.5 200e-6]}]]
+} -result {{1 1} 1 2.344}
+
+# With +1 mV held the output falls below 0.5 V once the slew has less
+# than 0.499 V left, at 2.168 us, so again at the grid point 2.344 us.
+test startup-settle-slew-only {a level above the held offset is left during the slew} -body {
+    set values [dict merge $start {t_bias 2e-6 slew_rate 6e5 slew_step 0.6 reset_edges 2}]
+    set model [nominal $values]
+    list [format %.4g [expr {1e6 * [bobnul::startup::settle_time $model 0.0 0.5 200e-6]}]] \
+        [near [bobnul::startup::settle_time $model 0.0 0.5 200e-6] [reference_settle $model 0.0 0.5 200e-6] 1e-9]
+} -result {2.344 1}
+
+test startup-last-true {the bisection at each end and inside} -body {
+    set run [list apply {{limit index} { expr {$index <= $limit} }}]
+    list [bobnul::startup::last_true [linsert $run end 0] 0 9] [bobnul::startup::last_true [linsert $run end 4] 0 9] \
+         [bobnul::startup::last_true [linsert $run end 9] 0 9] [bobnul::startup::last_true [linsert $run end 3] 3 3]
+} -result {0 4 9 3}
+
+test startup-samples-inside {1000 samples, the stated bound, are accepted} -body {
+    dict get [bobnul::startup::setup [dict replace $start samples 1000] $kit] period
+} -result 5e-5
+
+test startup-samples-past {1001 samples are refused with the key and value} -body {
+    set path [text_variant $baseline $scratch/past.txt {^samples .*$} {samples = 1001}]
+    bobnul_run $scratch predict startup $path
+} -result {1 {} {bobnul: samples = '1001': above 1000}}
+
+# The target of phase 2 moves with the droop of Cn. Taken point by point
+# the main error follows it, but a phase taken whole settles towards the
+# level Cn held at its start, so the error entering the last period
+# misses the droop of the phase 2 before it. With 10 pA on 1 pF
+# (50 uV a half period) the second method, carried on 15 points for each
+# point of the grid from release, gives 51.0 uV where the model gives
+# 25.9 uV. A listed miss until the phase map carries the droop.
+proc fine_figure {model phase split} {
+    set period [dict get $model period]
+    set step [expr {$period / 256.0 / $split}]
+    set times {}
+    for {set index 0} {$index < 1024 * $split} {incr index} { lappend times [expr {($index + 0.5) * $step}] }
+    set values [reference_walk $model $phase $times]
+    set sum 0.0
+    for {set point 0} {$point < 256} {incr point} {
+        set sum [expr {$sum + abs([lindex $values [expr {(768 + $point) * $split + ($split - 1) / 2}]])}]
+    }
+    expr {$sum / 256}
+}
+
+test startup-droop-carried {the droop of Cn in phase 2 reaches the main error} -body {
+    set model [nominal [dict merge $start {i_leak 10e-12}]]
+    near [lindex [bobnul::startup::figure $model 0.0 200e-6] 0] [fine_figure $model 0.0 15] 0.05
+} -result 1
+
 cleanupTests
