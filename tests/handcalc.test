@@ -238,4 +238,112 @@ test handcalc-schematic-tt {hand and bench agree within 30 % on the schematic} -
     lindex [handcalc::compare [handcalc::gains $op] $bench] 0
 } -result 1
 
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+# Runs the script in a tclsh of its own; gives exit code, standard output
+# and standard error, each trimmed.
+proc handcalc_command {args} {
+    set folder [file join $::root build tests handcalc command]
+    file mkdir $folder
+    set status [catch {
+        exec tclsh $::root/benches/az_core/handcalc.tcl {*}$args >$folder/stdout 2>$folder/stderr
+    } result options]
+    set texts {}
+    foreach stream {stdout stderr} {
+        set handle [open $folder/$stream]
+        lappend texts [string trim [read $handle]]
+        close $handle
+    }
+    set code 0
+    if {$status} {
+        set errorcode [dict get $options -errorcode]
+        set code [expr {[lindex $errorcode 0] eq "CHILDSTATUS" ? [lindex $errorcode 2] : -1}]
+    }
+    list $code {*}$texts
+}
+
+# Margins over the box at ff 85 C 1.14 V, the run "margins over the box"
+# of az_core core bench and hand check, section 1. Five ngspice runs of
+# one thread, about 3 s, made once for the two tests below.
+#
+# The table of that report, section 6, was recorded at commit b0c7fa2, and
+# the same command on a tree of that commit prints it digit for digit. The
+# primary pair in 2.5 um units (commit 78598e3) and the wider NMOS
+# cascodes with XMRM at 0.65 um (commit 43388a9, section 13 of the report)
+# have since moved the rows of XMT, XM1, XM2, XM5 and XM6 by up to 15 mV
+# (XM6 at OUT 0.685 V is 12 mV now, -3 mV recorded). The first test holds
+# the table of the current sizing, and the second holds the rows that did
+# not move against the recorded table. The split form (--split 1) prints
+# other rows for XM1, XM2, XM5 and XM6 and a least A'on of 42.34 dB.
+set box_table {Vds - Vdsat (mV) at ff 85 C 1.14 V, box of OUT/AUXN around 0.745 V, input at 0.6 V
+device       centre 0.685/0.685 0.685/0.805 0.805/0.685 0.805/0.805
+xmt             124         129         119         129         119
+xm1              42          48          37          48          37
+xm2              40          32          45          36          49
+xm5             143         136         150         136         150
+xm6              74          12          17         130         135
+xm7              17          20          13          20          13
+xm8              17          14          21          14          20
+xm9              13          11          15          11          15
+xm10             83         145         141          25          22
+xmta            148         124         175         124         175
+xm3             385         389         380         389         380
+xm4             384         432         334         433         335
+A'on          45.77       44.17       45.74       42.52       43.44}
+
+set box_run ""
+proc box_run {} {
+    if {$::box_run eq ""} {
+        set ::box_run [handcalc_command --corner ff --temp 85 --vdd 1.14 --box 0.745]
+    }
+    return $::box_run
+}
+
+test handcalc-command-box {the margins over the box as the script prints them} -body {
+    lassign [box_run] code output error
+    list $code [expr {$output eq $box_table}] $error
+} -result {0 1 {}}
+
+# Rows of az_core core bench and hand check, section 6, that the changes
+# after commit b0c7fa2 left alone, in mV at the centre and the four
+# corners (OUT/AUXN), held to the 1 mV of their rounding.
+set recorded {
+    xm7  {16 19 13 19 13}
+    xm8  {17 14 21 13 20}
+    xm9  {13 11 15 11 15}
+    xm10 {83 145 141 25 22}
+    xmta {148 124 175 124 175}
+    xm3  {385 389 380 389 380}
+    xm4  {384 432 334 433 335}
+}
+
+test handcalc-command-box-recorded {the PMOS side and the auxiliary pair against the recorded table} -body {
+    lassign [box_run] code output error
+    set checks {}
+    dict for {device cells} $recorded {
+        if {![regexp -line "^$device\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\$" $output -> a b c d e]} {
+            lappend checks "$device missing"
+            continue
+        }
+        foreach printed [list $a $b $c $d $e] cell $cells {
+            lappend checks [expr {abs($printed - $cell) <= 1}]
+        }
+    }
+    list $code [llength $checks] [lsort -unique $checks]
+} -result {0 35 1}
+
+# A level that is not a number, empty or missing stops the script before
+# any ngspice run.
+foreach {name level} {garbled abc unit 0.745V empty {}} {
+    test handcalc-command-box-$name "--box '$level' is refused" -body {
+        handcalc_command --corner ff --temp 85 --vdd 1.14 --box $level
+    } -result [list 2 {} "handcalc: --box $level is not a level"]
+}
+
+test handcalc-command-box-missing {--box without a level is refused} -body {
+    handcalc_command --corner ff --temp 85 --vdd 1.14 --box
+} -result {2 {} {handcalc: --box  is not a level}}
+
 cleanupTests

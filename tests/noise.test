@@ -96,6 +96,51 @@ test noise-negative-images {images on both sides are summed} -body {
 } -result {1 1}
 
 # ---------------------------------------------------------------------------
+# Even images with Cn apart from Cm
+# ---------------------------------------------------------------------------
+
+# Model 1 of Table I with Cn = 0.2 uF against Cm = 0.1 uF, a white input of
+# S_BB = 1e-16 V^2/Hz, the even images 0 < |x| <= 20 at f = 100 Hz, from
+# (22) and (23) of Noise Analysis of a Continuous-Time Auto-Zeroed
+# Amplifier, section III.B. With G5 = 5 uS and fclk = 100 Hz,
+# 2 pi x Cm fclk/G5 = 4 pi x and 2 pi x Cn fclk/G5 = 8 pi x, and the
+# roll-off at 100 Hz is |1/(1 + j 2 pi f Cm/G5)|^2 = 1/(1 + (4 pi)^2)
+# = 6.2927e-3. With a = 8 pi x the bracket of (22) is
+#   1/(1 - j a) - 1/(2 (1 - j a/2)) = ((2 - a^2) + j 3a)/((1 + a^2)(4 + a^2)),
+# whose squared size is 1/((1 + a^2)(4 + a^2)), near 1/a^4: the leading
+# terms of the two hold capacitors cancel, so the nulling source is weak.
+# The bracket of (23) squared is 0.25/(1 + (4 pi x)^2). Over x = +-2 ...
+# +-20:
+#   source n  sum 1/((1 + a^2)(4 + a^2)) = 3.3836e-7 (x = 2 gives 1.5634e-7)
+#   source m  sum 0.25/(1 + (4 pi x)^2)  = 1.2254e-3 (x = 2 gives 3.9516e-4)
+# so 1e-16 x 6.2927e-3 x 3.3836e-7 = 2.1292e-25 V^2/Hz for source n and
+# 1e-16 x 6.2927e-3 x 1.2254e-3 = 7.7111e-22 V^2/Hz for source m. With
+# the sources swapped in (22) and (23) the two figures trade places, a
+# factor of 3622; with Cn = Cm both brackets would be 0.25/(1 + (4 pi x)^2).
+set apart [dict replace $model1 Cn 0.2e-6]
+
+foreach {name source expected} {n n 2.129e-25 m m 7.711e-22} {
+    test noise-even-apart-$name "even images of source $source with Cn = 2 Cm, by hand $expected V^2/Hz" -body {
+        near [bobnul::noise::psd $apart {S_BB 1e-16 fk 0.0} 100.0 20 $source even] $expected 1e-3
+    } -result 1
+}
+
+# The closed forms above summed here, against the module's complex sums.
+test noise-even-apart-closed-form {even images with Cn = 2 Cm against the closed forms} -body {
+    set rolloff [expr {1.0 / (1.0 + 16.0 * $pi * $pi)}]
+    set nulling 0.0
+    set main 0.0
+    for {set x -20} {$x <= 20} {incr x 2} {
+        if {$x == 0} continue
+        set a2 [expr {64.0 * $pi * $pi * $x * $x}]
+        set nulling [expr {$nulling + 1.0 / ((1.0 + $a2) * (4.0 + $a2))}]
+        set main [expr {$main + 0.25 / (1.0 + $a2 / 4.0)}]
+    }
+    list [near [bobnul::noise::psd $apart {S_BB 1e-16 fk 0.0} 100.0 20 n even] [expr {1e-16 * $rolloff * $nulling}] 1e-9] \
+         [near [bobnul::noise::psd $apart {S_BB 1e-16 fk 0.0} 100.0 20 m even] [expr {1e-16 * $rolloff * $main}] 1e-9]
+} -result {1 1}
+
+# ---------------------------------------------------------------------------
 # One image with flicker noise
 # ---------------------------------------------------------------------------
 

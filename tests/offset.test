@@ -549,4 +549,123 @@ test offset-command-missing-key {a file without vrefa} -body {
     bobnul_run $scratch predict offset [write_text $scratch/novrefa.txt $text]
 } -result {1 {} {bobnul: vrefa = '': missing}}
 
+# ---------------------------------------------------------------------------
+# First draws by hand
+# ---------------------------------------------------------------------------
+
+# The minimal standard generator of Park and Miller (Random Number
+# Generators: Good Ones Are Hard to Find, 1988) from seed 1: its first
+# states are 16807^k mod (2^31 - 1), and its state after 10000 draws is
+# 1043618065, the check value of that paper. The first uniform is
+# 16807/(2^31 - 1).
+test offset-draw-generator {the generator's states against the published sequence} -body {
+    set state 1
+    set first {}
+    for {set index 1} {$index <= 10000} {incr index} {
+        set value [bobnul::offset::uniform state]
+        if {$index == 1} { set uniform $value }
+        if {$index <= 4} { lappend first $state }
+    }
+    list $first $state [expr {$uniform == 16807 / 2147483647.0}]
+} -result {{16807 282475249 1622650073 984943658} 1043618065 1}
+
+# Box-Muller in a second form: each normal takes two uniforms u1, u2 of the
+# generator, in that order, and is sqrt(-2 ln u1) cos(2 pi u2); here the
+# cosine is worked out as 1 - 2 sin^2(pi u2) from the generator's own
+# uniforms, for the first three samples of two terms (six normals, twelve
+# uniforms), and a term of mean 2 uV and sigma 3 uV takes 2 uV plus 3 uV
+# times the first normal.
+test offset-draw-box-muller {the first normals against Box-Muller worked out here} -body {
+    set state 1
+    set expected {}
+    for {set index 0} {$index < 6} {incr index} {
+        set u1 [bobnul::offset::uniform state]
+        set u2 [bobnul::offset::uniform state]
+        set half [expr {sin($pi * $u2)}]
+        lappend expected [expr {sqrt(-2.0 * log($u1)) * (1.0 - 2.0 * $half * $half)}]
+    }
+    set drawn {}
+    foreach sample [bobnul::offset::draw {{a 0.0 1.0} {b 0.0 1.0}} 1 3] {
+        lappend drawn [dict get $sample a] [dict get $sample b]
+    }
+    set scaled [dict get [lindex [bobnul::offset::draw {{c 2e-6 3e-6}} 1 1] 0] c]
+    concat [lmap value $drawn reference $expected { expr {abs($value - $reference) <= 1e-12 * max(1.0, abs($reference))} }] \
+        [expr {abs($scaled - (2e-6 + 3e-6 * [lindex $expected 0])) <= 1e-18}]
+} -result {1 1 1 1 1 1 1}
+
+# The first normals of seed 1 by hand:
+#   u1 = 16807/(2^31 - 1) = 7.826369e-6, sqrt(-2 ln u1) = sqrt(23.516024) = 4.849332
+#   u2 = 282475249/(2^31 - 1) = 0.1315378, cos(2 pi u2) = 0.677472
+#   so 4.849332 x 0.677472 = 3.285286
+#   u1 = 0.7556053, u2 = 0.4586501: 0.748647 x -0.966439 = -0.723522
+# With the angle pi u2 in place of 2 pi u2 they would be 4.441141 and
+# 0.096979. The mean 2 uV and sigma 3 uV give 2 + 3 x 3.285286 = 11.8559 uV.
+test offset-draw-printed {the first normals of seed 1 as printed} -body {
+    set samples [bobnul::offset::draw {{a 0.0 1.0} {b 0.0 1.0}} 1 2]
+    concat [lmap sample $samples { dict map {name value} $sample { format %.6f $value } }] \
+        [format %.4f [expr {1e6 * [dict get [lindex [bobnul::offset::draw {{c 2e-6 3e-6}} 1 1] 0] c]}]]
+} -result {{a 3.285286 b -0.723522} {a 0.217484 b -1.068676} 11.8559}
+
+# ---------------------------------------------------------------------------
+# Draws and start-up figure of the baseline
+# ---------------------------------------------------------------------------
+
+proc baseline_values {} {
+    set table [dict merge $bobnul::fourport::keys $bobnul::offset::keys $bobnul::startup::keys]
+    bobnul::cli::read_parameters $::baseline $table
+}
+
+# The baseline's terms with the kit's coefficients, drawn with its seed 1.
+# main_raw comes first, so its first value takes the first normal of seed
+# 1: 12.1513 uV + 6.0756 uV x 3.285286 = 32.1114 uV. A sample's residual is
+# the sum of its ten terms; samples 1 and 2 as the BOBNUL manual,
+# section 9, prints them (25.1130 uV and 12.4011 uV), and sample 13, the
+# worst of the row, 49.3325 uV.
+test offset-draw-baseline {the first samples of the baseline, and its worst} -body {
+    set terms [bobnul::offset::terms [baseline_values] $kit]
+    lassign [term $terms main_raw] mean sigma
+    set draws [bobnul::offset::draw $terms 1 40]
+    set first [dict get [lindex $draws 0] main_raw]
+    set residuals {}
+    foreach index {0 1 12} {
+        set sum 0.0
+        dict for {name value} [lindex $draws $index] { set sum [expr {$sum + $value}] }
+        lappend residuals [format %.4f [expr {1e6 * $sum}]]
+    }
+    list [near $first [expr {$mean + 3.285286 * $sigma}] 1e-6] [format %.4f [expr {1e6 * $first}]] \
+        [llength [dict keys [lindex $draws 0]]] $residuals
+} -result {1 32.1114 10 {25.1130 12.4011 49.3325}}
+
+# predict startup on the baseline, as the BOBNUL manual, section 9, prints
+# it: the first two sample rows, the worst sample 13 at release phase
+# 0.5625 with 49.1339 uV, and the mean of the 40 figures, 16.5944 uV.
+# Second methods: both loops settle within 1.1 us, long before 200 us,
+# so a sample's figure is its residual less three quarters of leakage_m
+# and a quarter of leakage_n (section 9 of the manual). The leakage
+# terms are 0.2 pA/(2 x 20 kHz x 5 pF) = 1 uV over alpha_m = 5 and over
+# alpha_n = 24.3/4.62 = 5.2597, 0.2000 uV and 0.1901 uV, so for sample 13
+#   49.3325 - 0.75 x 0.2000 - 0.25 x 0.1901 = 49.1350 uV,
+# held to 5e-5; and the mean is that of the printed column of the 40
+# figures, held to 1e-4 uV.
+test offset-command-startup-baseline {the start-up row of the baseline as documented} -body {
+    lassign [bobnul_run $scratch predict startup $baseline] code output error
+    set figures {}
+    set residual ""
+    foreach line [split $output \n] {
+        if {[regexp {^(\d+)\s+\S+\s+\S+\s+(\S+)\s+\S+\s+(\S+)\s+\S+$} $line -> index sample figure]} {
+            lappend figures $figure
+            if {$index == 13} { set residual $sample }
+        }
+    }
+    regexp -line {^startup  = (\S+) uV} $output -> figure
+    regexp -line {^mean     = (\S+) uV} $output -> mean
+    set hand [expr {$residual - 0.75 * 1.0 / 5.0 - 0.25 * 1.0 / (24.3 / 4.62)}]
+    list $code $error [llength $figures] \
+        [regexp -line {^1              7\.9279      -0\.7344        25\.1130   0\.5625        24\.9144        25\.1037$} $output] \
+        [regexp -line {^2              2\.2329       1\.0607        12\.4011   0\.5625        12\.2025        12\.3918$} $output] \
+        [regexp -line {^startup  = 49\.1339 uV  worst of 40 samples, sample 13 at release phase 0\.5625, } $output] \
+        [regexp -line {^mean     = 16\.5944 uV  mean of the samples' figures$} $output] \
+        [near $figure $hand 5e-5] [expr {abs([tcl::mathop::+ {*}$figures] / 40.0 - $mean) <= 1e-4}]
+} -result {0 {} 40 1 1 1 1 1 1}
+
 cleanupTests

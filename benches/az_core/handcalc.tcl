@@ -312,18 +312,21 @@ proc handcalc::split_netlist {root vin} {
 proc handcalc::main {argv} {
     set root [file normalize [file join [file dirname [info script]] ../..]]
     set corner tt; set temp 27; set vdd 1.2; set centre ""; set split 0; set vin 0.6
+    # --box given empty or as the last word without a level is refused
+    # below, rather than read as no box
+    set boxed 0
     foreach {key value} $argv {
         switch -- $key {
             --corner { set corner $value }
             --temp   { set temp   $value }
             --vdd    { set vdd    $value }
-            --box    { set centre $value }
+            --box    { set centre $value; set boxed 1 }
             --vin    { set vin    $value }
             --split  { set split  $value }
             default  { error "handcalc: unknown option $key" }
         }
     }
-    if {$centre ne ""} {
+    if {$boxed} {
         if {![string is double -strict $centre]} { error "handcalc: --box $centre is not a level" }
         set netlist ""
         if {$split} { set netlist [split_netlist $root $vin] }
