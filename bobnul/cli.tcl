@@ -35,7 +35,7 @@ proc bobnul::cli::usage_text {} {
         "  predict offset FILE         residual offset, hold range, steering and phase-2 loop;"
         "                              exit 3 when a rule is missed"
         "  predict startup FILE        start-up error against time from power-down release"
-        "  size                        not built yet, exits 1"
+        "  size, report, kit           not built yet, exit 1"
         "  help, --help                this text"
         ""
         "noise options"
@@ -72,6 +72,21 @@ proc bobnul::cli::usage_text {} {
 
 proc bobnul::cli::usage {} {
     return -code error -errorcode {BOBNUL USAGE} [usage_text]
+}
+
+# A missing or unknown command, named ahead of the usage.
+proc bobnul::cli::refuse_command {command} {
+    if {$command eq ""} {
+        set message "bobnul: command missing\n\n[usage_text]"
+    } else {
+        set message "bobnul: $command: unknown command\n\n[usage_text]"
+    }
+    return -code error -errorcode [list BOBNUL USAGE $command] $message
+}
+
+proc bobnul::cli::unbuilt {command result} {
+    return -code error -errorcode [list BOBNUL UNBUILT $command] \
+        "bobnul: $command: not built yet, so no $result"
 }
 
 # ---------------------------------------------------------------------------
@@ -214,8 +229,15 @@ proc bobnul::cli::predict {arguments} {
 }
 
 proc bobnul::cli::size {arguments} {
-    return -code error -errorcode {BOBNUL UNBUILT size} \
-        "bobnul: size: not built yet, so no sizing is written"
+    unbuilt size "sizing is written"
+}
+
+proc bobnul::cli::report {arguments} {
+    unbuilt report "datasheet table is written"
+}
+
+proc bobnul::cli::kit {arguments} {
+    unbuilt kit "gm/Id table is written"
 }
 
 proc bobnul::cli::chopper {arguments} {
@@ -242,7 +264,9 @@ proc bobnul::cli::main {arguments} {
             chopper  { chopper  [lrange $arguments 1 end] }
             predict  { predict  [lrange $arguments 1 end] }
             size     { size     [lrange $arguments 1 end] }
-            default  { usage }
+            report   { report   [lrange $arguments 1 end] }
+            kit      { kit      [lrange $arguments 1 end] }
+            default  { refuse_command $command }
         }
     } output options]
     set bobnul::given [dict create]

@@ -51,14 +51,75 @@ foreach word {help --help} {
     } -result {0 {} {}}
 }
 
-test command-usage-unknown {an unknown command prints the usage on standard error} -body {
+test command-usage-unknown {an unknown command is named, then the usage on standard error} -body {
     lassign [run nosuchcommand] code output error
-    list $code $output [string match "usage: bobnul*" $error]
-} -result {1 {} 1}
+    set lines [split $error \n]
+    list $code $output [lindex $lines 0] [string match "usage: bobnul*" [lindex $lines 2]]
+} -result {1 {} {bobnul: nosuchcommand: unknown command} 1}
 
-test command-size-unbuilt {size says it is not built and writes nothing} -body {
-    run size
-} -result {1 {} {bobnul: size: not built yet, so no sizing is written}}
+test command-usage-missing {no command says so, then the usage on standard error} -body {
+    lassign [run] code output error
+    set lines [split $error \n]
+    list $code $output [lindex $lines 0] [string match "usage: bobnul*" [lindex $lines 2]]
+} -result {1 {} {bobnul: command missing} 1}
+
+test command-usage-near {a command one letter past a known one is unknown} -body {
+    lassign [run sizes] code output error
+    list $code $output [lindex [split $error \n] 0]
+} -result {1 {} {bobnul: sizes: unknown command}}
+
+foreach {name arguments message} {
+    size           {size}              {bobnul: size: not built yet, so no sizing is written}
+    report         {report}            {bobnul: report: not built yet, so no datasheet table is written}
+    report-word    {report xyz}        {bobnul: report: not built yet, so no datasheet table is written}
+    kit            {kit}               {bobnul: kit: not built yet, so no gm/Id table is written}
+    kit-word       {kit xyz}           {bobnul: kit: not built yet, so no gm/Id table is written}
+} {
+    test command-unbuilt-$name "$arguments says it is not built and writes nothing" -body {
+        run {*}$arguments
+    } -result [list 1 {} $message]
+}
+
+# ---------------------------------------------------------------------------
+# Output encoding
+# ---------------------------------------------------------------------------
+
+# The command in an empty environment, with its two channels as bytes.
+proc run_bare {args} {
+    set folder [file join $::scratch bare]
+    file mkdir $folder
+    catch {
+        exec env -i PATH=$::env(PATH) [info nameofexecutable] $::root/bin/bobnul {*}$args \
+            >$folder/stdout 2>$folder/stderr
+    }
+    set streams {}
+    foreach stream {stdout stderr} {
+        set handle [open $folder/$stream rb]
+        lappend streams [read $handle]
+        close $handle
+    }
+    return $streams
+}
+
+# Micro signs as UTF-8 pairs and as lone Latin-1 bytes.
+proc micro_bytes {bytes} {
+    set pairs [regexp -all {\xc2\xb5} $bytes]
+    list $pairs [expr {[regexp -all {\xb5} $bytes] - $pairs}]
+}
+
+test command-bare-locale {an empty environment leaves Tcl without UTF-8 output} -body {
+    exec env -i PATH=$::env(PATH) [info nameofexecutable] << {puts [fconfigure stdout -encoding]}
+} -result iso8859-1
+
+test command-bare-stdout {the usage on standard output is UTF-8 without a locale} -body {
+    lassign [run_bare help] output error
+    micro_bytes $output
+} -result {1 0}
+
+test command-bare-stderr {the usage on standard error is UTF-8 without a locale} -body {
+    lassign [run_bare nosuchcommand] output error
+    list [string length $output] {*}[micro_bytes $error]
+} -result {0 1 0}
 
 # ---------------------------------------------------------------------------
 # Parameter files
