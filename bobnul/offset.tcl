@@ -50,7 +50,7 @@ namespace eval bobnul::offset {
     }
     variable fourport {R1 R2 R3 G1 G2 G3 G4 G5 Cm Cn Csh fclk beta}
 
-    # the systematic offset taken on top of 6 sigma in the range rules
+    # multiple of the raw sigma in the range and steering rules
     variable sigmas 6.0
 
     # rules held in volts, in the order that breaks a tie of margins

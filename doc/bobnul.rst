@@ -303,7 +303,7 @@ The report lists every missed rule and then names one rule. A missed rule is nam
 8.4 Baseline
 ------------
 
-``doc/examples/baseline.txt`` holds the baseline: the main amplifier at the operating point of BOBNUL Architecture, section 3.4 (G1 = 85 µS, α_m = 5, Cc = 4 pF, a raw σ of 1.5 mV and 3 mV of systematic offset, as in section 3.6), ``az_core`` at tt as the nulling amplifier (G4 = 24.3 µS, α_n = 5.26, A'_on = 235, its raw σ from its areas), 5 pF hold capacitors, a 20 kHz clock, the box of ±60 mV around a VREFA of 0.745 V inside the window of ``az_core`` at ff 85 °C 1.14 V (0.67 V to 0.82 V), and the auxiliary tails of the two cells as drawn (2.4 µA and 1.2 µA at 1 µA of IBIAS). ``bin/bobnul predict offset doc/examples/baseline.txt`` printed the following at commit fb37385.
+``doc/examples/baseline.txt`` holds the baseline: the main amplifier at the operating point of BOBNUL Architecture, section 3.4 (G1 = 85 µS, α_m = 5, Cc = 4 pF, a raw σ of 1.5 mV and 3 mV of systematic offset, as in section 3.6), ``az_core`` at tt as the nulling amplifier (G4 = 24.3 µS, α_n = 5.26, A'_on = 235, its raw σ from its areas), 5 pF hold capacitors, a 20 kHz clock, the box of ±60 mV around a VREFA of 0.745 V inside the window of ``az_core`` at ff 85 °C 1.14 V with the inputs at 0.62 V (0.67 V to 0.82 V, BOBNUL datasheet, section 1.5), and the auxiliary tails of the two cells as drawn (2.4 µA and 1.2 µA at 1 µA of IBIAS). ``bin/bobnul predict offset doc/examples/baseline.txt`` printed the following at commit fb37385.
 
 .. code-block:: text
 

@@ -415,7 +415,7 @@ The figures were measured with the main bench (``benches/main_amp/main.sp``) on 
 
 Every own row is met on the schematic at every condition, within the checks that the sign-off makes (section 4). The gain of at least 80 dB holds with 4.34 dB to spare at ff 85 C 1.14 V with the inputs at 0.62 V and AUXP at 0.685 V, the swing gain with 3.01 dB at ff 85 C 1.14 V with OUT at the bottom of its range, the GBW of at least 2.2 MHz with 0.65 MHz at ss 85 C 1.14 V with the inputs at 0.58 V, and the phase margin of at least 60° with 13.3° at fs -40 C 1.14 V. The least swing gain is at the bottom of the output range at every condition. With IBIAS at 0.8 µA and 1.2 µA, the own row at fs 85 C 1.14 V with the inputs at 0.62 V holds a gain of at least 84.67 dB (at 1.2 µA), and the own row at ss 85 C 1.14 V with the inputs at 0.58 V a GBW of at least 2.45 MHz (at 0.8 µA). The stacked rows of section 2.5 hold the gain at IBIAS ±20 % at seven conditions.
 
-The supply current, IBIAS included, is the bench's ``idd_ua`` in the run logs. At IBIAS 1 µA it is 30.87 µA to 31.11 µA at tt and at most 31.67 µA at any condition with OUT at the input level, and at most 33.19 µA with OUT at either end of its range, both at sf -40 C 1.26 V. At IBIAS 1.2 µA, which the rows hold at 1.14 V only, it is at most 36.56 µA with OUT at the input level and at most 38.37 µA with OUT at an end (ss -40 C 1.14 V, inputs at 0.62 V, OUT at 0.79 V). At IBIAS 0.8 µA it is at most 26.54 µA. Every run of the bench holds AUXP 60 mV from AUXN, so this sign-off gives no systematic input offset. With PD asserted and IBIAS off the supply current is 0.46 nA to 11.8 nA over the five corners and the two crossings of the passives, against the stretch row of 200 nA. The repair that brought the gain at 85 C and 1.14 V above 80 dB, the resize of commit 0d19f2e for the stacked cases and the hand calculation are given in main_amp main bench and hand check, sections 3, 3.1 and 4.
+The supply current, IBIAS included, is the bench's ``idd_ua`` in the run logs. At IBIAS 1 µA it is 30.87 µA to 31.11 µA at tt and at most 31.67 µA at any condition with OUT at the input level, and at most 33.19 µA with OUT at either end of its range, both at sf -40 C 1.26 V. At IBIAS 1.2 µA, which the rows hold at 1.14 V only, it is at most 36.56 µA with OUT at the input level and at most 38.37 µA with OUT at an end (ss -40 C 1.14 V, inputs at 0.62 V, OUT at 0.79 V). At IBIAS 0.8 µA it is at most 26.54 µA. Every run of the bench holds AUXP 60 mV from AUXN, so this sign-off gives no systematic input offset. It is taken instead from the steering sweep of the follower, as the correction INN - INP with AUXP at AUXN, INP at 0.6 V and IBIAS at 1 µA. The correction is 0.1 µV at tt, -4.8 µV at ss -40 C 1.14 V and 8.2 µV at ff 85 C 1.14 V in ``tclsh benches/lib/steer.tcl --cell main_amp --csv build/steer_three/steering.csv tt,27,1.2 ss,-40,1.14 ff,85,1.14`` at commit 2afaceb, whose ``main_amp`` netlist is that of commit 0d19f2e. The figures were read from the run logs with the driver's interpolation at zero, because its CSV rounds them to 0.01 mV (``corr0_mv``, Steering limit of the auxiliary pairs, section 3). With PD asserted and IBIAS off the supply current is 0.46 nA to 11.8 nA over the five corners and the two crossings of the passives, against the stretch row of 200 nA. The repair that brought the gain at 85 C and 1.14 V above 80 dB, the resize of commit 0d19f2e for the stacked cases and the hand calculation are given in main_amp main bench and hand check, sections 3, 3.1 and 4.
 
 2.5 Stacked worst cases
 -----------------------
