@@ -35,6 +35,7 @@ proc bobnul::cli::usage_text {} {
         "  predict offset FILE         residual offset, hold range, steering and phase-2 loop;"
         "                              exit 3 when a rule is missed"
         "  predict startup FILE        start-up error against time from power-down release"
+        "  predict noise               not built yet, exits 1"
         "  size, report, kit           not built yet, exit 1"
         "  help, --help                this text"
         ""
@@ -74,12 +75,15 @@ proc bobnul::cli::usage {} {
     return -code error -errorcode {BOBNUL USAGE} [usage_text]
 }
 
-# A missing or unknown command, named ahead of the usage.
-proc bobnul::cli::refuse_command {command} {
+# A missing or unknown command, followed by the usage, or a command with
+# the reason its sub-command was refused.
+proc bobnul::cli::refuse_command {command {reason ""}} {
     if {$command eq ""} {
         set message "bobnul: command missing\n\n[usage_text]"
-    } else {
+    } elseif {$reason eq ""} {
         set message "bobnul: $command: unknown command\n\n[usage_text]"
+    } else {
+        set message "bobnul: $command: $reason"
     }
     return -code error -errorcode [list BOBNUL USAGE $command] $message
 }
@@ -211,9 +215,14 @@ proc bobnul::cli::noise {arguments} {
 # predict offset|startup FILE, with the four-port keys and those of both
 # models in one file
 proc bobnul::cli::predict {arguments} {
-    if {[llength $arguments] == 0} { refuse model "" "missing, must be offset or startup" }
+    if {[llength $arguments] == 0} {
+        refuse_command predict "sub-command missing, must be offset or startup"
+    }
     lassign $arguments model filename
-    if {$model ni {offset startup}} { refuse model $model "must be offset or startup" }
+    if {$model eq "noise"} { unbuilt "predict noise" "noise is predicted" }
+    if {$model ni {offset startup}} {
+        refuse_command predict "unknown sub-command '$model', must be offset or startup"
+    }
     if {[llength $arguments] != 2} { usage }
     set table [dict merge $bobnul::fourport::keys $bobnul::offset::keys $bobnul::startup::keys]
     set values [read_parameters $filename $table]

@@ -124,7 +124,7 @@ The command is ``bin/bobnul``, run from anywhere. Its commands are listed in the
      - the residual offset of section 8, term by term, with the hold range, the steering limits and the phase-2 loop, and exit code 3 when a rule is missed
    * - ``predict startup FILE``
      - the start-up error of section 9 for each of the row's samples at its worst release phase, the worst sample, the mean and the time to settle
-   * - ``size``, ``report``, ``kit``
+   * - ``predict noise``, ``size``, ``report``, ``kit``
      - not built yet; each says so and exits with code 1
    * - ``help``, ``--help``
      - the usage, with every option's unit and default
@@ -189,7 +189,7 @@ A noise density in V²/Hz takes its prefix squared with the volt, so ``200nV^2/H
 5. Errors
 =========
 
-A missing, unknown or garbled input stops the command with a message that names the key or option and the value as given in the file, for example ``bobnul: fclk = '20MHz': above 1e7 Hz``. Where two keys conflict, the message names the one that is out of its range for the command: a clock whose period is longer than ``t_startup`` names ``fclk`` (``bobnul: fclk = '1kHz': its period of 1000 us is longer than t_startup (200 us), ...``). Nothing is printed on standard output, and the exit code is 1. The inputs refused are the following: an unknown key or option, a key or option given twice, a unit that cannot be read, a value outside its bounds or too large for a number, a folder or an unreadable file given as a file, a byte that is not UTF-8, a model number other than 1 to 4, a frequency on a multiple of the clock while the flicker term is on, and a copy of a table with a row missing, a row given twice or a cell that is not a number. A computed figure that comes out infinite or not a number is refused in the same way. Any other error is reported as ``bobnul: COMMAND: unexpected error: ...`` with exit code 2. ``predict offset`` prints its whole report on standard output and exits with code 3 when one of its rules is missed. A missing or unknown command is named ahead of the usage on standard error (``bobnul: xyz: unknown command``), with exit code 1.
+A missing, unknown or garbled input stops the command with a message that names the key or option and the value as given in the file, for example ``bobnul: fclk = '20MHz': above 1e7 Hz``. Where two keys conflict, the message names the one that is out of its range for the command: a clock whose period is longer than ``t_startup`` names ``fclk`` (``bobnul: fclk = '1kHz': its period of 1000 us is longer than t_startup (200 us), ...``). Nothing is printed on standard output, and the exit code is 1. The inputs refused are the following: an unknown key or option, a key or option given twice, a unit that cannot be read, a value outside its bounds or too large for a number, a folder or an unreadable file given as a file, a byte that is not UTF-8, a model number other than 1 to 4, a frequency on a multiple of the clock while the flicker term is on, and a copy of a table with a row missing, a row given twice or a cell that is not a number. A computed figure that comes out infinite or not a number is refused in the same way. Any other error is reported as ``bobnul: COMMAND: unexpected error: ...`` with exit code 2. ``predict offset`` prints its whole report on standard output and exits with code 3 when one of its rules is missed. A missing or unknown command is named ahead of the usage on standard error (``bobnul: xyz: unknown command``), and a missing or unknown sub-command of ``predict`` is named alone (``bobnul: predict: unknown sub-command 'xyz', must be offset or startup``), both with exit code 1.
 
 6. Readings of the printed equations
 ====================================

@@ -74,11 +74,38 @@ foreach {name arguments message} {
     report-word    {report xyz}        {bobnul: report: not built yet, so no datasheet table is written}
     kit            {kit}               {bobnul: kit: not built yet, so no gm/Id table is written}
     kit-word       {kit xyz}           {bobnul: kit: not built yet, so no gm/Id table is written}
+    predict-noise  {predict noise}     {bobnul: predict noise: not built yet, so no noise is predicted}
+    predict-noise-file {predict noise doc/examples/baseline.txt} {bobnul: predict noise: not built yet, so no noise is predicted}
 } {
     test command-unbuilt-$name "$arguments says it is not built and writes nothing" -body {
         run {*}$arguments
     } -result [list 1 {} $message]
 }
+
+# ---------------------------------------------------------------------------
+# Sub-commands of predict
+# ---------------------------------------------------------------------------
+
+foreach {name word message} {
+    missing  {}       {bobnul: predict: sub-command missing, must be offset or startup}
+    unknown  xyz      {bobnul: predict: unknown sub-command 'xyz', must be offset or startup}
+    past     offsets  {bobnul: predict: unknown sub-command 'offsets', must be offset or startup}
+    case     Startup  {bobnul: predict: unknown sub-command 'Startup', must be offset or startup}
+    empty    {""}     {bobnul: predict: unknown sub-command '', must be offset or startup}
+} {
+    test command-predict-$name "predict, sub-command $name" -body {
+        run predict {*}$word
+    } -result [list 1 {} $message]
+}
+
+test command-predict-known {offset and startup are taken as sub-commands} -body {
+    set codes {}
+    foreach word {offset startup} {
+        lassign [run predict $word $root/doc/examples/baseline.txt] code output error
+        lappend codes $code [expr {$output ne ""}] $error
+    }
+    set codes
+} -result {0 1 {} 0 1 {}}
 
 # ---------------------------------------------------------------------------
 # Output encoding

@@ -36,7 +36,7 @@ The sizing, the noise prediction and the parameters measured on an extracted net
 | command or part | purpose | state |
 |---|---|---|
 | `bin/bobnul size` | sizing of `ctaz_amp`, committed as its sizing file | not built; the command says so and exits 1 |
-| `bin/bobnul predict noise` | noise predicted from a sizing | not built |
+| `bin/bobnul predict noise` | noise predicted from a sizing | not built; the command says so and exits 1 |
 | four-port parameters from a netlist | A_on, A'_on, α, G5 and the noise fit measured at pins of an extracted netlist for `predict` | not built |
 | `bin/bobnul report` | the datasheet tables, each figure with the run that made it | not built; the command says so and exits 1 |
 | `bin/bobnul kit` | gm/Id tables of `sg13_lv_nmos` and `sg13_lv_pmos` at every corner | not built; the command says so and exits 1 |
