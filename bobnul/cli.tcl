@@ -241,12 +241,13 @@ proc bobnul::cli::size {arguments} {
     unbuilt size "sizing is written"
 }
 
+# The sub-command as given is named, although none exists yet.
 proc bobnul::cli::report {arguments} {
-    unbuilt report "datasheet table is written"
+    unbuilt [string trim "report [lindex $arguments 0]"] "datasheet table is written"
 }
 
 proc bobnul::cli::kit {arguments} {
-    unbuilt kit "gm/Id table is written"
+    unbuilt [string trim "kit [lindex $arguments 0]"] "gm/Id table is written"
 }
 
 proc bobnul::cli::chopper {arguments} {

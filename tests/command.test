@@ -71,9 +71,9 @@ test command-usage-near {a command one letter past a known one is unknown} -body
 foreach {name arguments message} {
     size           {size}              {bobnul: size: not built yet, so no sizing is written}
     report         {report}            {bobnul: report: not built yet, so no datasheet table is written}
-    report-word    {report xyz}        {bobnul: report: not built yet, so no datasheet table is written}
+    report-word    {report xyz}        {bobnul: report xyz: not built yet, so no datasheet table is written}
     kit            {kit}               {bobnul: kit: not built yet, so no gm/Id table is written}
-    kit-word       {kit xyz}           {bobnul: kit: not built yet, so no gm/Id table is written}
+    kit-word       {kit xyz}           {bobnul: kit xyz: not built yet, so no gm/Id table is written}
     predict-noise  {predict noise}     {bobnul: predict noise: not built yet, so no noise is predicted}
     predict-noise-file {predict noise doc/examples/baseline.txt} {bobnul: predict noise: not built yet, so no noise is predicted}
 } {

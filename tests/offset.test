@@ -529,13 +529,13 @@ test offset-command-vrefa-outside {VREFA outside the window names a missed range
          [regexp -line {^missed   = range_m range_n$} $output] $error
 } -result {3 1 1 {}}
 
-test offset-command-model {a model other than offset or startup} -body {
+test offset-command-model {predict noise is refused as not built} -body {
     bobnul_run $scratch predict noise $baseline
-} -result {1 {} {bobnul: model = 'noise': must be offset or startup}}
+} -result {1 {} {bobnul: predict noise: not built yet, so no noise is predicted}}
 
-test offset-command-no-model {predict without a model names both} -body {
+test offset-command-no-model {predict without a sub-command names both} -body {
     bobnul_run $scratch predict
-} -result {1 {} {bobnul: model = '': missing, must be offset or startup}}
+} -result {1 {} {bobnul: predict: sub-command missing, must be offset or startup}}
 
 test offset-command-old-window {the main window is no key of its own} -body {
     bobnul_run $scratch predict offset [baseline_with oldwindow window_low_m 0.68V]

@@ -294,6 +294,98 @@ The narrowest window is at ff 85 C 1.14 V. Vds - Vdsat of every device of the st
      - 433
      - 335
 
+The table above was printed at commit b0c7fa2. The primary pair in 2.5 µm units (commit 78598e3) and the wider NMOS cascodes with XMRM at 0.65 µm (commit 43388a9) moved the NMOS side by up to 15 mV since. The same command at commit 0b90733 prints the following table, which ``tests/handcalc.test`` holds as printed (A'on in dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - centre
+     - 0.685/0.685
+     - 0.685/0.805
+     - 0.805/0.685
+     - 0.805/0.805
+   * - XMT
+     - 124
+     - 129
+     - 119
+     - 129
+     - 119
+   * - XM1
+     - 42
+     - 48
+     - 37
+     - 48
+     - 37
+   * - XM2
+     - 40
+     - 32
+     - 45
+     - 36
+     - 49
+   * - XM5
+     - 143
+     - 136
+     - 150
+     - 136
+     - 150
+   * - XM6
+     - 74
+     - 12
+     - 17
+     - 130
+     - 135
+   * - XM7
+     - 17
+     - 20
+     - 13
+     - 20
+     - 13
+   * - XM8
+     - 17
+     - 14
+     - 21
+     - 14
+     - 20
+   * - XM9
+     - 13
+     - 11
+     - 15
+     - 11
+     - 15
+   * - XM10
+     - 83
+     - 145
+     - 141
+     - 25
+     - 22
+   * - XMTA
+     - 148
+     - 124
+     - 175
+     - 124
+     - 175
+   * - XM3
+     - 385
+     - 389
+     - 380
+     - 389
+     - 380
+   * - XM4
+     - 384
+     - 432
+     - 334
+     - 433
+     - 335
+   * - A'on
+     - 45.77
+     - 44.17
+     - 45.74
+     - 42.52
+     - 43.44
+
+At the present sizing XM6 keeps 12 mV at OUT 0.685 V and XM10 22 mV at OUT 0.805 V, so the window's low edge has moved below the box. The paragraph that follows describes the sizing of commit b0c7fa2.
+
 The low edge of the window is set by the NMOS cascode XM6, which is 3 mV below its saturation voltage at OUT 0.685 V, and the high edge by the PMOS cascode XM10 (22 mV at OUT 0.805 V). The primary pair and the PMOS load keep 11 mV to 42 mV, and the auxiliary pair about 0.33 V to 0.43 V, which the first version lacked. The stack leaves little room at this condition, because four saturation voltages sit on top of a primary tail that the input level fixes, and the box takes 0.12 V of what is left.
 
 The core bench emulates the core's offset by moving INN, and XMRF's gate is on INN, so the bench also moves the replica bias, which the amplifier does not. The hand calculation therefore runs the box at ff 85 C 1.14 V on a copy of the netlist in which XMRF's gate sits on a source at the input level (``--split 1``), and ``tests/handcalc.test`` holds it at 40 dB. The two forms of the box are given in the following table as the least A'_on over its four corners.
