@@ -579,6 +579,20 @@ test startup-settle-slew-only {a level above the held offset is left during the 
         [near [bobnul::startup::settle_time $model 0.0 0.5 200e-6] [reference_settle $model 0.0 0.5 200e-6] 1e-9]
 } -result {2.344 1}
 
+# 10 pA on 1 pF droops the held main error by 50 uV over every phase 1,
+# so it rises through 30 uV late in each phase 1 and the start never
+# stays below that level by 200 us: a phase that ends above the level
+# while it began below is the last one to count. Ended at 160 us instead,
+# phase 2 takes the 51 uV at 150 us towards 1 uV with tau2 = 1 us and
+# passes 30 uV after ln(50/29) us = 0.545 us, so the last grid point
+# above is 770 steps of 0.1953 us (150.39 us) and the start settles at
+# 150.59 us.
+test startup-settle-droop-rises {a level crossed upwards by the droop is never settled} -body {
+    set model [nominal [dict merge $start {i_leak 10e-12}]]
+    list [bobnul::startup::settle_time $model 0.5 30e-6 200e-6] [reference_settle $model 0.5 30e-6 200e-6] \
+        [format %.5g [expr {1e6 * [bobnul::startup::settle_time $model 0.5 30e-6 160e-6]}]]
+} -result {{} {} 150.59}
+
 test startup-last-true {the bisection at each end and inside} -body {
     set run [list apply {{limit index} { expr {$index <= $limit} }}]
     list [bobnul::startup::last_true [linsert $run end 0] 0 9] [bobnul::startup::last_true [linsert $run end 4] 0 9] \
