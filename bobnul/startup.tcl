@@ -190,12 +190,12 @@ proc bobnul::startup::begin {model phase} {
     expr {max([dict get $model t_start], [opening $model $phase])}
 }
 
-# One phase, or the part of it up to t1: {t state which span}.
+# One phase, or the part of it up to t1: {t state which}.
 proc bobnul::startup::step {model phase state t t1} {
     set stop [expr {min($t1, [next_edge $model $phase $t])}]
     set span [expr {$stop - $t}]
     set which [phase_at $model $phase [expr {$t + 0.5 * $span}]]
-    list $stop [apply_map [phase_map $model $which $span] $state] $which $span
+    list $stop [apply_map [phase_map $model $which $span] $state] $which
 }
 
 # Advances {error held} from t0 to t1. Nothing moves before the loops
