@@ -345,7 +345,7 @@ The model is static. It leaves out the ripple of the clock, the offset of a loop
 
 Power-down resets every hold capacitor to VREFA, and the reset stays closed after release for ``reset_edges`` clock periods counted by the clock generator, until bias and VREFA have settled (BOBNUL Architecture, sections 3.6 and 3.7). It opens at the start of a phase 1, between (N - 1)/f_clk and N/f_clk after release for N counted periods, and ``reset_edges = 0`` opens it at release. The bias settles within ``t_bias`` and the output slews to the input level at ``slew_rate`` over ``slew_step``. The loops start when both the reset has opened and the slew has ended. In phase 1 the nulling amplifier settles onto Cn with τ1 = Cn/G5 towards its share of the residual plus the hold terms of Cn, while Cm droops by the leakage. In phase 2 the main error decays with τ2 = α_m Cm/G4 towards the held nulling error plus the main share and the hold terms of Cm, while Cn droops. The decay in each phase is e^(-T/(2τ)), and what is left at the end of a phase is carried into the next. When T/2 is below 3τ1 or 3τ2 the report warns that each phase leaves a residual. Leakage droops each open hold node at I_leak/(α C), which over half a period is the leakage term of section 8.1. Settled, a sample's figure is therefore the size of its residual, less part of the leakage terms, which the offset model counts whole (a quarter of the nulling term and three quarters of the main term when both loops settle fast).
 
-The start-up figure of a sample is that of the specification, the mean of |error| over the clock period that ends 200 µs after release (``t_startup``), worked out on 256 points of the period. The release is tried at 16 phases of the clock period for every sample, and the worst is kept. The row's figure is the worst sample, and the report also gives the mean of the samples' figures and the largest |error| within the period of the worst sample, with the time for that sample to fall below ``settle_level``. A clock whose period is longer than ``t_startup`` is refused on ``fclk``, a ``t_startup`` longer than 2000 clock periods is refused on ``t_startup``, and ``samples`` above 1000 is refused on ``samples``. The state is carried to the first point of the last period in closed form: the phase under way is run to its edge, the whole periods go as one power of the period's affine map (at most 23 products for 2000 periods), and the rest of the way phase by phase. Only the 256 points of the last period are then stepped one by one. The time to settle is found phase by phase, from the two end points of each phase and a bisection, because the error is monotonic within a phase. A start-up therefore takes at most samples × 16 × 264 phases and samples × 16 × 256 points, plus two phases and about four points a clock period for the settle time, whatever the clock. Before this bound (BOBNUL Design Review, finding R7-2) every phase up to the last period was stepped, and the baseline with ``fclk = 10MHz`` took 12.5 s and with ``samples = 1000`` took 35.7 s here, against 0.9 s and 12.8 s after, with the same printed figures. Note that a phase before the last period is taken whole, so the droop of Cn during phase 2 does not reach the main error that enters that period, while within the last period it does between points. With the baseline's 0.2 pA this is below the 0.19 µV leakage term of the nulling amplifier, but with 10 pA on 1 pF the figure is half of what every phase stepped at a finer grid gives. This is a listed miss (``startup-droop-carried`` in ``signoff/pending``). ``bin/bobnul predict startup doc/examples/baseline.txt`` printed the following at commit fb37385 (the sample table is cut after two of its 40 lines).
+The start-up figure of a sample is that of the specification, the mean of |error| over the clock period that ends 200 µs after release (``t_startup``), worked out on 256 points of the period. The release is tried at 16 phases of the clock period for every sample, and the worst is kept. The row's figure is the worst sample, and the report also gives the mean of the samples' figures and the largest |error| within the period of the worst sample, with the time for that sample to fall below ``settle_level``. A clock whose period is longer than ``t_startup`` is refused on ``fclk``, a ``t_startup`` longer than 2000 clock periods is refused on ``t_startup``, and ``samples`` above 1000 is refused on ``samples``. The state is carried to the first point of the last period in closed form: the phase under way is run to its edge, the whole periods go as one power of the period's affine map (at most 23 products for 2000 periods), and the rest of the way phase by phase. Only the 256 points of the last period are then stepped one by one. The time to settle is found phase by phase, from the two end points of each phase and a bisection, because the error is monotonic within a phase. A start-up therefore takes at most samples × 16 × 264 phases and samples × 16 × 256 points, plus two phases and about four points a clock period for the settle time, whatever the clock. Before this bound (BOBNUL Design Review, finding R7-2) every phase up to the last period was stepped. ``time bin/bobnul predict startup`` on the baseline with ``fclk = 10MHz`` took 12.5 s at commit 2afaceb and 0.9 s at commit 0b90733, and with ``samples = 1000`` 35.7 s and 12.8 s, on one core of the 8-core development machine, with the same printed figures. Note that a phase before the last period is taken whole, so the droop of Cn during phase 2 does not reach the main error that enters that period, while within the last period it does between points. With the baseline's 0.2 pA this is below the 0.19 µV leakage term of the nulling amplifier, but with 10 pA on 1 pF the figure is half of what every phase stepped at a finer grid gives. This is a listed miss (``startup-droop-carried`` in ``signoff/pending``). ``bin/bobnul predict startup doc/examples/baseline.txt`` printed the following at commit fb37385 (the sample table is cut after two of its 40 lines).
 
 .. code-block:: text
 
