@@ -517,7 +517,7 @@ The pins are listed in the following table, in the order of the subcircuit.
      - 1.2 V and ground
    * - INP
      - input
-     - non-inverting input of the main amplifier, and in phase 2 of the nulling amplifier
+     - non-inverting input of the main amplifier, and in phase 2 of the nulling amplifier, driven from a low-impedance source as in the nulling bench, because the switched input of the nulling amplifier draws a mean current from INP, and a high-impedance or capacitive source turns that current into offset
    * - INN
      - input
      - inverting input of both amplifiers, tied to OUT in the follower
@@ -570,7 +570,7 @@ The nets VREFA, NH and NR (the hold node on Cn and its replica), MH and MR (the 
      - both on VREFA
      - both on VREFA
 
-The inverting input of the nulling amplifier is wired to INN. PD forces both phases low and RST high. RST stays high after PD falls until the fourth of a chain of latches is set, each by the phase after the one that set the latch before it, so the reset opens at the second rising edge of CLK after PD falls and phase 1 starts as it opens.
+The inverting input of the nulling amplifier is wired to INN. PD forces both phases low and RST high. Two dynamic shift stages count the reset after PD falls (ctaz_clock two-phase generator, section 1). The reset opens at the second rising edge of CLK after PD falls, and phase 1 starts as it opens, only while the nodes held by the stages keep their level through a phase. With fast NMOS at 85 °C (ff and fs), a held node leaks away within one phase at 20 kHz. RST then opens early and rises again in every period, the hold capacitors are reset, and the block does not null (``ctaz_amp:miss:count_hot_fast`` in ``signoff/pending``).
 
 3.4 Sizes
 ---------
@@ -652,7 +652,7 @@ The figures were measured with the nulling bench (``benches/ctaz_amp/nulling.sp`
      - 100 µs to 101 µs
      - 100.23 µs to 100.24 µs
 
-The hold nodes and their replicas sit at VREFA, 0.7335 V to 0.7377 V over the samples, 20 ns before the reset opens, and VREFA then differs from its mean over the last two periods by -0.57 mV to 0.37 mV, so bias and reference have settled when the loops start. The dead times of the first clock period after the reset are 85.9 ns to 99.3 ns. At the other four corners every run that ended met the limits (offset 23.39 µV to 28.07 µV as \|mean\| + 3σ over the runs that ended, start-up 29.41 µV at most, supply 57.27 µA at most at ff_cold), but 4 of the 160 runs stopped in ngspice on a time step too small at IBIAS near a clock edge, so those rows have no figure and are listed in ``signoff/pending``. With PD asserted and IBIAS off the supply current is 9.4 nA (ff_cold) to 54.7 nA (ss_hot) at the five corners and ff_cap_wcs, and 467.9 nA at ss_cap_bcs, where the operating point leaves OUT at 0.79 V and the unbiased reference at 0.07 V, which misses the 200 nA stretch row. Every row is held on the schematic only, because the block has no layout, and none is yet run at the 22 crossings. The choice of Cm, Cn and f_clk, the run times and the numerical settings are given in ctaz_amp nulling bench, sections 3 to 6.
+The hold nodes and their replicas sit at VREFA, 0.7335 V to 0.7377 V over the samples, 20 ns before the reset opens, and VREFA then differs from its mean over the last two periods by -0.57 mV to 0.37 mV, so bias and reference have settled when the loops start. The dead times of the first clock period after the reset are 85.9 ns to 99.3 ns. At the other four corners every run that ended met the limits (offset 23.39 µV to 28.07 µV as \|mean\| + 3σ over the runs that ended, start-up 29.41 µV at most, supply 57.27 µA at most at ff_cold), but 4 of the 160 runs stopped in ngspice on a time step too small at IBIAS near a clock edge, so those rows have no figure and are listed in ``signoff/pending``. With PD asserted and IBIAS off the supply current is 9.4 nA (ff_cold) to 54.7 nA (ss_hot) at the five corners and ff_cap_wcs. At ss_cap_bcs the operating point of the sign-off run came from ngspice's transient fallback, which ended in no state of the block, so that run gives no figure there. Every row is held on the schematic only, because the block has no layout. The block fails to null at ff and fs at 85 °C (section 3.3), and the other crossings are not run. The choice of Cm, Cn and f_clk, the run times and the numerical settings are given in ctaz_amp nulling bench, sections 3 to 6.
 
 4. Checks left out
 ==================

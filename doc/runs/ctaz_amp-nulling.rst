@@ -77,4 +77,4 @@ One nulling run at tt took 11.5 s on one core, and the 40-sample group 234 s on 
 7. Not run
 ==========
 
-The 22 crossings, the ac, step and noise benches, extraction, the comparison of the predictions with the bench (issue of the predictions), the two maximum steps on the final netlist, and the cause of the stopped runs.
+The crossings other than ff and fs at 85 °C, where the block fails to null (BOBNUL datasheet, section 3.3), the ac, step and noise benches, extraction, the comparison of the predictions with the bench (issue of the predictions), the two maximum steps on the final netlist, and the cause of the stopped runs.
