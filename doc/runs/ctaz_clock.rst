@@ -36,7 +36,7 @@ The phases come from two cross-coupled 3-input NOR gates. The NOR of phase 1 tak
 
 The delay element is bias-free. It is two inverters of 0.15/10 µm (NMOS) and 0.4/10 µm (PMOS), each loaded by a 2.4/3 µm MOS gate, followed by a 0.15/1 µm and 0.3/1 µm inverter that squares the slow edge so the output inverter draws little crossover current. The first slow node is high and the second low while PD is asserted, so the first is loaded by a PMOS gate to VDD and the second by an NMOS gate to VSS. Both loads then sit at zero bias, which removes their gate leakage from the power-down current.
 
-The count is kept by two dynamic shift stages in series, the first with D tied to VDD. Each stage is a transmission gate on phase 2 into a node M, an inverter, a transmission gate on phase 1 into a node S and a second inverter, so its output takes D after one phase 2 and the next phase 1. M and S each carry 13.5 fF of ``cap_cmim`` to hold their level between phases. PD clears M to 0 and S to 1, and RST is the inverse of the second stage's output. The first stage takes its 1 in the first phase 2 after PD falls, or in what is left of it, so RST falls at the second rising edge of CLK after PD falls, and phase 1 starts first. The stages hold no state by static feedback, and D stays at VDD, so every phase refreshes them after the count, but only while M and S keep their level from one refresh to the next. The off clear transistor of M (gate on PD) and the junctions on M discharge it, and with fast NMOS at 85 °C they empty it within one phase of a slow clock (section 3). A first version of the count used two static master-slave flip-flops, and a second a chain of four set-reset latches. In nulling runs of ``ctaz_amp`` over mismatch (gear, trtol = 20) ngspice set or lost a state with no input to do so: 27 of 200 runs with the flip-flops never opened the reset, and with the latches, at reltol 1e-4, the reset opened at 1 µs to 75 µs instead of 100 µs in 66 of the 135 runs that finished before the sign-off was stopped. The latches alone at reltol 1e-5 and a 1 ns maximum step counted correctly, so the circuit was right and the simulation of its static state was not. The shift stages counted correctly in 24 mismatch samples and at three corners of the cell alone (gear, trtol = 20, default reltol), and in every nulling run of section 3.
+The count is kept by two dynamic shift stages in series, the first with D tied to VDD. Each stage is a transmission gate on phase 2 into a node M, an inverter, a transmission gate on phase 1 into a node S and a second inverter, so its output takes D after one phase 2 and the next phase 1. M and S each carry 13.5 fF of ``cap_cmim`` to hold their level between phases. PD clears M to 0 and S to 1, and RST is the inverse of the second stage's output. The first stage takes its 1 in the first phase 2 after PD falls, or in what is left of it, so RST falls at the second rising edge of CLK after PD falls, and phase 1 starts first. The stages hold no state by static feedback, and D stays at VDD, so every phase refreshes them after the count, but only while M and S keep their level from one refresh to the next. The off clear transistor of M (gate on PD) and the junctions on M discharge it, and with fast NMOS at 85 °C they empty it within one phase at the 20 kHz clock of ``ctaz_amp`` (section 3). A first version of the count used two static master-slave flip-flops, and a second a chain of four set-reset latches. In nulling runs of ``ctaz_amp`` over mismatch (gear, trtol = 20) ngspice set or lost a state with no input to do so: 27 of 200 runs with the flip-flops never opened the reset, and with the latches, at reltol 1e-4, the reset opened at 1 µs to 75 µs instead of 100 µs in 66 of the 135 runs that finished before the sign-off was stopped. The latches alone at reltol 1e-5 and a 1 ns maximum step counted correctly, so the circuit was right and the simulation of its static state was not. The shift stages counted correctly in 24 mismatch samples and at three corners of the cell alone (gear, trtol = 20, default reltol), and in every nulling run of section 3.
 
 Logic gates use L = 0.2 µm. Longer gates raised the power-down current in a trial (5.85 nA at tt and 98 nA at ff 85 °C 1.14 V with L = 0.3 µm, against 4.92 nA and 76 nA at 0.2 µm), so only the delay element is long. Every PMOS is 2.4 µm wide or less. At rest with CLK at either level every gate has one side off, so the cell draws only leakage.
 
@@ -109,9 +109,9 @@ The figures of the following table come from the clock bench in ``signoff run si
    ss_cap_bcs, 101.97, 102.04, 0.055, 1.11
    ff_cap_wcs, 87.46, 87.55, 0.108, 17.23
 
-Every clock row is met on the schematic at those seven conditions, and the stretch row of 20 nA with PD asserted too.
+Every clock row is met on the schematic at those seven conditions, and the stretch row of 20 nA with PD asserted too. The figures of the earlier flip-flop count at 200 kHz, at ss -40 °C 1.14 V and at ff 85 °C 1.14 V (commit 2aed123) were not run again for the shift stages. In the nulling runs of ``ctaz_amp`` at the same commit the dead times were 85.9 ns to 99.3 ns at tt and 63.4 ns to 131.5 ns over the five corners, and the reset opened at the counted edge in every run that ended (ctaz_amp nulling bench, section 4).
 
-The count fails at ff and fs at 85 °C with CLK at 10 kHz and 20 kHz. The high level written on M of the first stage in phase 2 leaks below the threshold of the inverter that follows it before phase 1 ends, so the output of that stage falls back to 0. RST then opens before the second rising edge of CLK and rises again in every later period, and ``ctaz_amp`` resets its hold capacitors in every period and does not null (``ctaz_amp:miss:count_hot_fast`` in ``signoff/pending``). The benches did not show this failure for two reasons. The clock bench runs at 50 kHz, where a phase lasts 10 µs instead of 25 µs. The clock and nulling benches run only at the five corners and the passive crossings, whose one hot condition, ss_hot, has slow NMOS. The figures of the earlier flip-flop count at 200 kHz, at ss -40 °C 1.14 V and at ff 85 °C 1.14 V (commit 2aed123) were not run again for the shift stages. In the nulling runs of ``ctaz_amp`` at the same commit the dead times were 85.9 ns to 99.3 ns at tt and 63.4 ns to 131.5 ns over the five corners, and the reset opened at the counted edge in every run that ended (ctaz_amp nulling bench, section 4).
+The count fails at ff and fs at 85 °C with CLK at 10 kHz and 20 kHz. The high level written on M of the first stage in phase 2 leaks below the threshold of the inverter that follows it before phase 1 ends, so the output of that stage falls back to 0. RST then opens before the second rising edge of CLK and rises again in every later period, and ``ctaz_amp`` resets its hold capacitors in every period and does not null (``ctaz_amp:miss:count_hot_fast`` in ``signoff/pending``). The benches did not show this failure for two reasons. The clock bench runs at 50 kHz, where a phase lasts 10 µs instead of 25 µs. The clock and nulling benches run only at the five corners and the passive crossings, whose one hot condition, ss_hot, has slow NMOS.
 
 4. Not run
 ==========
