@@ -97,7 +97,7 @@ XF2   E2    F2    VDD VSS clock_inverter
 * at VDD, so every phase refreshes the stages after the count. That holds
 * only while M keeps its level through phase 1. With fast NMOS at 85 C the
 * off clear device and the junctions empty M within a 25 us phase, so RST
-* re-asserts every period there (ctaz_amp:miss:count_hot_fast).
+* re-asserts every period there (ctaz_clock:miss:count_hot_fast).
 XS1   VDD   Q1    F1    E1    F2    E2    PD    CLRB  VDD VSS clock_shift
 XS2   Q1    Q2    F1    E1    F2    E2    PD    CLRB  VDD VSS clock_shift
 XIQ1  Q2    RST   VDD VSS clock_driver

@@ -570,7 +570,7 @@ The nets VREFA, NH and NR (the hold node on Cn and its replica), MH and MR (the 
      - both on VREFA
      - both on VREFA
 
-The inverting input of the nulling amplifier is wired to INN. PD forces both phases low and RST high. Two dynamic shift stages count the reset after PD falls (ctaz_clock two-phase generator, section 1). The reset opens at the second rising edge of CLK after PD falls, and phase 1 starts as it opens, only while the nodes held by the stages keep their level through a phase. With fast NMOS at 85 °C (ff and fs), a held node leaks away within one phase at 20 kHz. RST then opens early and rises again in every period, the hold capacitors are reset, and the block does not null (``ctaz_amp:miss:count_hot_fast`` in ``signoff/pending``).
+The inverting input of the nulling amplifier is wired to INN. PD forces both phases low and RST high. Two dynamic shift stages count the reset after PD falls (ctaz_clock two-phase generator, section 1). The reset opens at the second rising edge of CLK after PD falls, and phase 1 starts as it opens, only while the nodes held by the stages keep their level through a phase. With fast NMOS at 85 °C (ff and fs), a held node leaks away within one phase at 20 kHz. RST then opens early and rises again in every period, the hold capacitors are reset, and the block does not null (``ctaz_clock:miss:count_hot_fast`` in ``signoff/pending``).
 
 3.4 Sizes
 ---------

@@ -111,7 +111,7 @@ The figures of the following table come from the clock bench in ``signoff run si
 
 Every clock row is met on the schematic at those seven conditions, and the stretch row of 20 nA with PD asserted too. The figures of the earlier flip-flop count at 200 kHz, at ss -40 °C 1.14 V and at ff 85 °C 1.14 V (commit 2aed123) were not run again for the shift stages. In the nulling runs of ``ctaz_amp`` at the same commit the dead times were 85.9 ns to 99.3 ns at tt and 63.4 ns to 131.5 ns over the five corners, and the reset opened at the counted edge in every run that ended (ctaz_amp nulling bench, section 4).
 
-The count fails at ff and fs at 85 °C with CLK at 10 kHz and 20 kHz. The high level written on M of the first stage in phase 2 leaks below the threshold of the inverter that follows it before phase 1 ends, so the output of that stage falls back to 0. RST then opens before the second rising edge of CLK and rises again in every later period, and ``ctaz_amp`` resets its hold capacitors in every period and does not null (``ctaz_amp:miss:count_hot_fast`` in ``signoff/pending``). The benches did not show this failure for two reasons. The clock bench runs at 50 kHz, where a phase lasts 10 µs instead of 25 µs. The clock and nulling benches run only at the five corners and the passive crossings, whose one hot condition, ss_hot, has slow NMOS.
+The count fails at ff and fs at 85 °C with CLK at 10 kHz and 20 kHz. The high level written on M of the first stage in phase 2 leaks below the threshold of the inverter that follows it before phase 1 ends, so the output of that stage falls back to 0. RST then opens before the second rising edge of CLK and rises again in every later period, and ``ctaz_amp`` resets its hold capacitors in every period and does not null (``ctaz_clock:miss:count_hot_fast`` in ``signoff/pending``). The benches did not show this failure for two reasons. The clock bench runs at 50 kHz, where a phase lasts 10 µs instead of 25 µs. The clock and nulling benches run only at the five corners and the passive crossings, whose one hot condition, ss_hot, has slow NMOS.
 
 4. Not run
 ==========
