@@ -116,4 +116,4 @@ The count fails at ff and fs at 85 °C with CLK at 10 kHz and 20 kHz. The high l
 4. Not run
 ==========
 
-The count fails at ff and fs at 85 °C with CLK at 10 kHz and 20 kHz (section 3). The following were not run on the shift-stage count: a layout, extraction and LVS of the cell, mismatch on the cell alone beyond 24 samples at tt, the other crossings, CLK at 10 kHz at the other conditions, the supply at rest with CLK held high, the supply at 200 kHz at corners other than tt, and the output loads of the real switches of ``ctaz_amp``. The stuck-phase check was a direct ngspice run, not a signoff run.
+The following were not run on the shift-stage count: a layout, extraction and LVS of the cell, mismatch on the cell alone beyond 24 samples at tt, the crossings other than ff and fs at 85 °C, where the count fails (section 3), CLK at 10 kHz at the other conditions, the supply at rest with CLK held high, the supply at 200 kHz at corners other than tt, and the output loads of the real switches of ``ctaz_amp``. The stuck-phase check was a direct ngspice run, not a signoff run.
